@@ -1,0 +1,78 @@
+"""HAMSUB calibration figures from the cal bench record"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
+from model.waveform import WaveformError, read_wrdata  # noqa: E402
+
+COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(cal_done)"]
+
+# Clock edges after reset release, as the calibration logic counts them. The
+# search keeps 10000 until edge 32 and votes on bit 0 over edges 105 to 112,
+# and the input ramp starts after edge 125.
+UNTRIMMED_EDGES = (20, 32)
+BIT0_EDGES = (104, 112)
+ZERO_EDGES = (121, 125)
+RAMP_EDGE = 130
+
+# The SR latch holds a decision from about 0.4 ns after its edge to the next one.
+READ_DELAY = 1.5e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise ResidualError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    level = float(vdd) / 2
+    path = os.path.join(folder, "cal_wave.txt")
+    print(f"reading {path}")
+    wave = read_wrdata(path, COLUMNS)
+    time, clock, flash_input = wave["time"], wave["v(clk)"], wave["vd"]
+    trim = [wave[f"v(trim{bit})"] for bit in (4, 3, 2, 1, 0)]
+
+    # count the search
+    cycles = cal_cycles(time, clock, wave["v(rst_n)"], wave["v(cal_done)"], level)
+    _, edges = clock_edges_after(time, clock, wave["v(rst_n)"], level)
+    if edges.size < RAMP_EDGE:
+        raise ResidualError(f"the record ends {edges.size} edges after reset")
+    print(f"cal_done after {cycles} cycles")
+
+    def edge(number):
+        return edges[number - 1]
+
+    # offset before the search
+    start, stop = edge(UNTRIMMED_EDGES[0]), edge(UNTRIMMED_EDGES[1])
+    for at in (start, stop):
+        if code_at(time, trim, at, level) != 16:
+            raise ResidualError(f"trim is not 10000 at {at * 1e9:.1f} ns")
+    untrimmed = window_mean(time, flash_input, start, stop)
+
+    # step from the code held through the bit 0 vote
+    start, stop = edge(BIT0_EDGES[0]), edge(BIT0_EDGES[1])
+    code = code_at(time, trim, start, level)
+    if code_at(time, trim, stop - 0.1e-9, level) != code or code == 16:
+        raise ResidualError("trim does not hold one code other than 10000 through the bit 0 vote")
+    step = (window_mean(time, flash_input, start, stop) - untrimmed) / (code - 16)
+    final = code_at(time, trim, edge(ZERO_EDGES[1]), level)
+    print(f"code {code:05b} in the bit 0 vote, final code {final:05b}")
+
+    # residual at the mid-scale transition
+    zero_window = (edge(ZERO_EDGES[0]), edge(ZERO_EDGES[1]))
+    offset = residual(time, clock, flash_input, wave["v(comp_mid)"], level, zero_window, edge(RAMP_EDGE), READ_DELAY)
+    print(f"zero-input flash level {window_mean(time, flash_input, *zero_window) * 1e3:.3f} mV, residual {offset * 1e3:.3f} mV")
+
+    print(f"cal_cycles = {cycles}")
+    print(f"step_mv = {step * 1e3:.4f}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"residual_mv = {abs(offset) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ResidualError, WaveformError) as error:
+        print(f"cal_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+* HAMSUB flash threshold ramp
+.include ../cells/hamsub_flash.spice
+
+* supply, references and bias
+Vdd vdd 0 {vdd}
+Vrefpsrc refpsrc 0 0.89375
+Rrefp refpsrc vrefp 2
+Vrefnsrc refnsrc 0 0.70625
+Rrefn refnsrc vrefn 2
+Ibias vdd ibias 20u
+
+* clock, rising edges at 1 ns + k 2 ns
+Vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
+Rclk clksrc clk 50
+
+* differential ramp from -190 to +190 mV at 1 mV/ns through the filter output impedance
+Vinp srcp 0 pwl(0 0.705 2n 0.705 382n 0.895 384n 0.895)
+Vinn srcn 0 pwl(0 0.895 2n 0.895 382n 0.705 384n 0.705)
+Rsp srcp inp 400
+Rsn srcn inn 400
+Csp inp 0 3p
+Csn inn 0 3p
+
+Xflash inp inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias vdd 0 hamsub_flash
+
+.control
+save v(inp) v(inn) v(vdd) i(Vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+tran 100p 384n 0 50p
+let supply_power = -i(Vdd)*v(vdd)
+meas tran flash_power avg supply_power from=10n to=380n
+let flash_power_mw = flash_power*1000
+print flash_power_mw
+
+* sample on a 100 ps grid for the post script
+linearize v(inp) v(inn) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+set wr_singlescale
+set wr_vecnames
+wrdata flash_ramp.txt v(inp)-v(inn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(vdd)
+.endc
+.end

@@ -1,0 +1,61 @@
+"""HAMSUB flash thresholds from the ramp record."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
+
+COMPARATORS = 15
+LSB = (0.89375 - 0.70625) / 8
+FIRST_EDGE = 1.025e-9
+PERIOD = 2e-9
+
+# The latch starts deciding one clock-buffer delay after the edge, and its SR latch
+# holds the result until the next edge, so read the bits late in the cycle.
+INPUT_DELAY = 0.05e-9
+DECISION_DELAY = 1.8e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise TransitionError("SIGNOFF_DIR is not set")
+    path = os.path.join(folder, "flash_ramp.txt")
+    print(f"reading {path}")
+    table = read_columns(path, 2 + COMPARATORS + 1)
+    time, ramp, levels, supply = table[:, 0], table[:, 1], table[:, 2:-1], table[:, -1]
+
+    # sample every clock cycle
+    cycles = int((time[-1] - FIRST_EDGE - DECISION_DELAY) // PERIOD) + 1
+    edges = FIRST_EDGE + PERIOD * np.arange(cycles)
+    ramp_at_edge = sample(time, ramp, edges + INPUT_DELAY)
+    vdd = float(np.median(supply))
+    print(f"{cycles} cycles, ramp {ramp_at_edge[0] * 1e3:.1f} to {ramp_at_edge[-1] * 1e3:.1f} mV, vdd {vdd:.3f} V")
+
+    # threshold of each comparator against (i - 8) LSB
+    errors = []
+    for column in range(COMPARATORS):
+        index = column + 1
+        bits = decisions(sample(time, levels[:, column], edges + DECISION_DELAY), vdd)
+        try:
+            measured = threshold(ramp_at_edge, bits)
+        except TransitionError as error:
+            raise TransitionError(f"t{index}: {error}") from error
+        ideal = (index - 8) * LSB
+        errors.append(measured - ideal)
+        print(f"t{index:<2d} threshold {measured * 1e3:8.2f} mV  ideal {ideal * 1e3:8.2f} mV  error {(measured - ideal) * 1e3:6.2f} mV")
+
+    index, value = worst(errors)
+    print(f"worst t{index + 1} at {value * 1e3:.2f} mV")
+    print(f"offset_mv = {rms(errors) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TransitionError as error:
+        print(f"flash_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,133 @@
+Common-mode loop gain of the filter
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 0.89375
+Vrefn vrefn 0 0.70625
+
+* static LO, path open to the input
+Vlop lop_src 0 {vdd}
+Vlon lon_src 0 0
+Vcal cal_src 0 0
+Vcalb calb_src 0 {vdd}
+Rlop lop_src lop 50
+Rlon lon_src lon 50
+Rcal cal_src cal_short 50
+Rcalb calb_src cal_shortb 50
+Vrfp srcp 0 0
+Vrfn srcn 0 0
+Rsp srcp rsp 50
+Rsn srcn rsn 50
+Ccp rsp rfp 100n
+Ccn rsn rfn 100n
+
+* filter for bias and vcm
+Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
+Xfilter bbp bbn outp outn vrefp vrefn vcm code2 code1 code0 vdd 0 hamsub_filter
+Vcode2 code2 0 {vdd}
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+
+* Rebuild the three filter nodes from the real units and loops, biased from
+* the filter's own vbn and vbp, because a loop can only be opened outside the
+* block. The connections and capacitors must follow hamsub_filter.
+.subckt filter_copy bbp bbn outp outn vcm vbn vbp fba1 fbb1 fba2 fbb2 fba3 fbb3 vdd vss
+Xg1 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
+Xg2 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
+Xg3 n1n n1p n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
+Xcm1 n1p n1n vcm fba1 vbn vdd vss hamsub_cmfb
+XC4 n1p vss cap_cmim w=38.6u l=38.6u
+XC5 n1n vss cap_cmim w=38.6u l=38.6u
+Xg4 n1p n1n n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
+Xg5 n2n n2p n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
+Xg6 outn outp n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
+Xcm2 n2p n2n vcm fba2 vbn vdd vss hamsub_cmfb
+XC6 n2p vss cap_cmim w=42.3u l=42.3u
+XC7 n2n vss cap_cmim w=42.3u l=42.3u
+Xg7 n2p n2n outp outn vbn vbp fbb3 vdd vss hamsub_gm
+Xcm3 outp outn vcm fba3 vbn vdd vss hamsub_cmfb
+XMC1 outp fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
+XMC2 outn fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
+XC8 outp vss cap_cmim w=21.6u l=21.6u
+XC9 outn vss cap_cmim w=21.6u l=21.6u
+XCw3 n1p vss cparasitic c=30f
+XCw4 n1n vss cparasitic c=30f
+XCw5 n2p vss cparasitic c=30f
+XCw6 n2n vss cparasitic c=30f
+XCw7 outp vss cparasitic c=40f
+XCw8 outn vss cparasitic c=40f
+.ends
+
+Xcopy bbp bbn cop con vcm xfilter.vbn xfilter.vbp fba1 fbb1 fba2 fbb2 fba3 fbb3 vdd 0 filter_copy
+
+* loop breaks, loop side b, common-mode amplifier side a
+Vz1 fbb1 fba1 dc 0 ac 0
+Iz1 0 fbb1 dc 0 ac 0
+Vz2 fbb2 fba2 dc 0 ac 0
+Iz2 0 fbb2 dc 0 ac 0
+Vz3 fbb3 fba3 dc 0 ac 0
+Iz3 0 fbb3 dc 0 ac 0
+
+* output loads at mid trim code
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 cop con tibias vdd 0 hamsub_trimdac
+Vtr4 tr4 0 {vdd}
+Vtr3 tr3 0 0
+Vtr2 tr2 0 0
+Vtr1 tr1 0 0
+Vtr0 tr0 0 0
+Vtb4 tb4 0 0
+Vtb3 tb3 0 {vdd}
+Vtb2 tb2 0 {vdd}
+Vtb1 tb1 0 {vdd}
+Vtb0 tb0 0 {vdd}
+Itrim vdd tibias 10u
+Xflash cop con vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
+Vclk clk_src 0 0
+Rclk clk_src clk 50
+Iflash vdd fibias 20u
+
+* the real filter output carries the same loads
+Xtrim2 tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 outp outn tibias2 vdd 0 hamsub_trimdac
+Itrim2 vdd tibias2 10u
+Xflash2 outp outn vrefp vrefn clk u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 fibias2 vdd 0 hamsub_flash
+Iflash2 vdd fibias2 20u
+
+.include ../cells/hamsub_mixer.spice
+.include ../cells/hamsub_filter.spice
+.include ../cells/hamsub_trimdac.spice
+.include ../cells/hamsub_flash.spice
+
+.control
+let worst = 360
+
+* Inject by voltage and then by current at each break, and combine the two
+* after Middlebrook.
+foreach k 1 2 3
+  echo "loop $k"
+  alter Vz$k ac = 1
+  ac dec 20 10k 10g
+  set vplot = $curplot
+  alter Vz$k ac = 0
+  alter Iz$k ac = 1
+  ac dec 20 10k 10g
+  alter Iz$k ac = 0
+  let tv = -{$vplot}.v(fba$k)/{$vplot}.v(fbb$k)
+  let ti = i(Vz$k)/(1 - i(Vz$k))
+  let loopgain = (tv*ti - 1)/(tv + ti + 2)
+  let gain_db = db(loopgain)
+  let margin = 180 + cph(loopgain)*180/pi
+  meas ac unity_hz when gain_db=0 fall=1
+  meas ac margin_at_unity find margin at=unity_hz
+  let dc_gain = real(loopgain[0])
+  let margin_deg = margin_at_unity
+  if dc_gain < 0
+    let margin_deg = -180
+  end
+  echo "loop $k dc_gain_db = $&gain_db[0] unity_mhz = $&unity_hz margin_deg = $&margin_deg"
+  if margin_deg < worst
+    let worst = margin_deg
+  end
+end
+echo "phase_margin_deg = $&worst"
+.endc
+.end

@@ -1,0 +1,84 @@
+* Third-order Gm-C lowpass
+.include hamsub_gm.spice
+.include hamsub_cmfb.spice
+
+.subckt hamsub_filter bbp bbn outp outn vrefp vrefn vcm bias_code2 bias_code1 bias_code0 vdd vss
+
+* common-mode divider
+XR1 vrefp vcm vss rppd w=1u l=19.2u b=0 $ 5 kohm
+XR2 vcm vrefn vss rppd w=1u l=19.2u b=0 $ 5 kohm
+XC1 vcm vss cap_cmim w=40u l=40u $ 2.4 pF, 6 ns with the divider
+
+* constant-gm core
+XMP1 nb1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long to hold fc against supply
+XMP2 pg pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long to hold fc against supply
+XMN1 nb1 nb1 vss vss sg13_lv_nmos w=20u l=2u ng=2 $ reference device, gm = 1/R
+XMN2 pg nb1 nr vss sg13_lv_nmos w=80u l=2u ng=8 $ four times XMN1
+XR3 nr vss vss rppd w=2u l=18u b=0 $ 2.3 kohm sets gm and so fc
+
+* start-up
+XMS1 pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the core out of its zero state
+XMS2 st vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ weak pull-up, below 1 uA
+XMS3 st nb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ disables start-up once nb1 rises
+
+* code inverters
+XMI2p code2b bias_code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
+XMI2n code2b bias_code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
+XMI1p code1b bias_code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
+XMI1n code1b bias_code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
+XMI0p code0b bias_code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
+XMI0n code0b bias_code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
+
+* code-scaled mirror legs
+XML4 vbn pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ fixed 4/8 leg
+XML3 leg2 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ switched 4/8 leg
+XML2 leg1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ switched 2/8 leg
+XML1 leg0 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1 $ switched 1/8 leg
+XMW2 vbn code2b leg2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 40 uA
+XMW1 vbn code1b leg1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 20 uA
+XMW0 vbn code0b leg0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 10 uA
+
+* tail and load bias
+XMB1 vbn vbn vss vss sg13_lv_nmos w=20u l=1.2u ng=2 $ one eighth of a unit tail
+XMB2 vbp vbn vss vss sg13_lv_nmos w=16.5u l=1.2u ng=2 $ 0.83 of XMB1, trimmed so vcmfb sits mid-range
+XMB3 vbp vbp vdd vdd sg13_lv_pmos w=46.9u l=1.5u ng=4 $ one eighth of a main load
+XC2 vbn vss cap_cmim w=20u l=20u $ holds vbn against tail kickback
+XC3 vbp vdd cap_cmim w=20u l=20u $ holds vbp against load kickback
+
+* lossy input integrator, gain 2
+Xg1 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
+Xg2 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
+Xg3 n1n n1p n1p n1n vbn vbp fb1 vdd vss hamsub_gm
+Xcm1 n1p n1n vcm fb1 vbn vdd vss hamsub_cmfb
+XC4 n1p vss cap_cmim w=38.6u l=38.6u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
+XC5 n1n vss cap_cmim w=38.6u l=38.6u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
+
+* biquad, damped first node
+Xg4 n1p n1n n2p n2n vbn vbp fb2 vdd vss hamsub_gm
+Xg5 n2n n2p n2p n2n vbn vbp fb2 vdd vss hamsub_gm
+Xg6 outn outp n2p n2n vbn vbp fb2 vdd vss hamsub_gm
+Xcm2 n2p n2n vcm fb2 vbn vdd vss hamsub_cmfb
+XC6 n2p vss cap_cmim w=42.3u l=42.3u $ 2.7 pF, 1.6 times node 3 restores Q = 1
+XC7 n2n vss cap_cmim w=42.3u l=42.3u $ 2.7 pF, 1.6 times node 3 restores Q = 1
+
+* biquad, lossless output node
+Xg7 n2p n2n outp outn vbn vbp fb3 vdd vss hamsub_gm
+Xcm3 outp outn vcm fb3 vbn vdd vss hamsub_cmfb
+XMC1 outp fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
+XMC2 outn fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
+XC8 outp vss cap_cmim w=21.6u l=21.6u $ 0.7 pF, the flash input supplies the rest
+XC9 outn vss cap_cmim w=21.6u l=21.6u $ 0.7 pF, the flash input supplies the rest
+
+* wire loads
+XCw1 bbp vss cparasitic c=20f
+XCw2 bbn vss cparasitic c=20f
+XCw3 n1p vss cparasitic c=30f
+XCw4 n1n vss cparasitic c=30f
+XCw5 n2p vss cparasitic c=30f
+XCw6 n2n vss cparasitic c=30f
+XCw7 outp vss cparasitic c=40f
+XCw8 outn vss cparasitic c=40f
+XCw9 vbn vss cparasitic c=20f
+XCw10 vbp vss cparasitic c=20f
+
+.ends

@@ -1,0 +1,79 @@
+* HAMSUB offset trim DAC
+
+.subckt hamsub_trimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 outp outn ibias vdd vss
+
+* Reference diode
+* Four units take the 10 uA, so each sink carries 2.5 uA and one code moves
+* the flash input by 2 x 2.5 uA / 2.4 mS = 2.1 mV.
+XMD1 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
+XMD2 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
+XMD3 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
+XMD4 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
+XCB ibias vss cap_cmim w=10u l=10u $ 150 fF with the diode's 1/gm filters switching kick-back
+XCw1 ibias vss cparasitic c=10f
+
+* Steered sinks
+* The on switch is a cascode rather than a closed switch, because its gate is
+* too low for triode at 0.8 V, so each tail sits near vdd - 0.55 V at ss_cold.
+
+* Bit 4, 16 units
+XMS4_1 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_2 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_3 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_4 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_5 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_6 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_7 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_8 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_9 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_10 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_11 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_12 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_13 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_14 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_15 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS4_16 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMN4 outn trim4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.16 V above the sinks' vdsat at ss_cold
+XMP4 outp trimb4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.16 V above the sinks' vdsat at ss_cold
+XCwt4 tail4 vss cparasitic c=10f
+
+* Bit 3, 8 units
+XMS3_1 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_2 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_3 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_4 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_5 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_6 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_7 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS3_8 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMN3 outn trim3 tail3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same current density as the MSB switch
+XMP3 outp trimb3 tail3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same current density as the MSB switch
+XCwt3 tail3 vss cparasitic c=6f
+
+* Bit 2, 4 units
+XMS2_1 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS2_2 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS2_3 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS2_4 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMN2 outn trim2 tail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XMP2 outp trimb2 tail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XCwt2 tail2 vss cparasitic c=4f
+
+* Bit 1, 2 units
+XMS1_1 tail1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMS1_2 tail1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMN1 outn trim1 tail1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XMP1 outp trimb1 tail1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XCwt1 tail1 vss cparasitic c=3f
+
+* Bit 0, 1 unit
+XMS0_1 tail0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
+XMN0 outn trim0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XMP0 outp trimb0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XCwt0 tail0 vss cparasitic c=2f
+
+* Output wiring
+XCw2 outp vss cparasitic c=10f
+XCw3 outn vss cparasitic c=10f
+
+.ends

@@ -1,0 +1,93 @@
+// HAMSUB offset calibration
+
+module hamsub_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp_mid,
+    output logic [4:0] trim,
+    output logic       cal_short,
+    output logic       cal_done,
+    output logic       cal_sat
+);
+
+    localparam logic [2:0] START   = 3'd0;
+    localparam logic [2:0] SETTLE  = 3'd1;
+    localparam logic [2:0] VOTE    = 3'd2;
+    localparam logic [2:0] RELEASE = 3'd3;
+    localparam logic [2:0] DONE    = 3'd4;
+
+    logic [2:0] state;
+    logic [4:0] timer;
+    logic [2:0] bit_index;
+    logic [3:0] highs;
+    logic [3:0] votes;
+
+    // Count the last decision in with the rest
+    assign votes = highs + {3'd0, comp_mid};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= START;
+            timer     <= 5'd0;
+            bit_index <= 3'd4;
+            highs     <= 4'd0;
+            trim      <= 5'b10000;
+            cal_short <= 1'b1;
+            cal_done  <= 1'b0;
+            cal_sat   <= 1'b0;
+        end else begin
+            case (state)
+                // Let the shorted path settle
+                START: begin
+                    timer <= timer + 5'd1;
+                    if (timer == 5'd31) begin
+                        timer <= 5'd0;
+                        state <= SETTLE;
+                    end
+                end
+
+                // Wait for the trim step to reach the flash
+                SETTLE: begin
+                    timer <= timer + 5'd1;
+                    if (timer == 5'd7) begin
+                        timer <= 5'd0;
+                        highs <= 4'd0;
+                        state <= VOTE;
+                    end
+                end
+
+                // Take eight decisions, keep the bit on a tie
+                VOTE: begin
+                    timer <= timer + 5'd1;
+                    highs <= votes;
+                    if (timer == 5'd7) begin
+                        timer <= 5'd0;
+                        if (votes >= 4'd5)
+                            trim[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            cal_short <= 1'b0;
+                            state     <= RELEASE;
+                        end else begin
+                            trim[bit_index - 3'd1] <= 1'b1;
+                            bit_index <= bit_index - 3'd1;
+                            state     <= SETTLE;
+                        end
+                    end
+                end
+
+                // Give the path time to recover from the short
+                RELEASE: begin
+                    timer <= timer + 5'd1;
+                    if (timer == 5'd7) begin
+                        cal_done <= 1'b1;
+                        cal_sat  <= (trim == 5'b00000) || (trim == 5'b11111);
+                        state    <= DONE;
+                    end
+                end
+
+                default: state <= DONE;
+            endcase
+        end
+    end
+
+endmodule
