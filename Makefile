@@ -24,7 +24,7 @@ tt: setup cosim
 # Start-up calibration at typical, trim and offset plot
 cal: setup cosim
 	$(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0
-	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal.txt $(PLOTS)/cal.png
+	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
 # What CI runs
 test: setup cosim pytest signoff pending

@@ -6,10 +6,11 @@ HAMSUB start-up calibration and residual offset
 .include ../cells/hamsub_flash.spice
 .include hamsub_cal_logic.inc
 
-* Reset is released at 2 ns, so clock edge n after release is at 1.025 + 2n ns
-* and calibration ends at edge 120 (241 ns). The input is zero until 252 ns and
+* Reset is released at 2 ns, after the logic has taken its reset state at the
+* first clock edge. Clock edge n after release is then at 1.025 + 2n ns, and
+* calibration ends at edge 120 (241 ns). The input is zero until 252 ns and
 * then ramps the flash input through zero over 40 cycles.
-.param tstart=252n tstop=332n arf=20m
+.param tstart=252n tstop=332n arf=24m
 
 * supplies and references
 Vdd vdd 0 {vdd}

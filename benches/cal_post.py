@@ -3,11 +3,13 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
 from model.waveform import WaveformError, read_wrdata  # noqa: E402
 
-COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(cal_done)"]
+COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(cal_short)", "v(cal_done)"]
 
 # Clock edges after reset release, as the calibration logic counts them. The
 # search keeps 10000 until edge 32 and votes on bit 0 over edges 105 to 112,
@@ -42,6 +44,13 @@ def main():
 
     def edge(number):
         return edges[number - 1]
+
+    # check the short around the search
+    short = wave["v(cal_short)"]
+    if min(np.interp([edge(UNTRIMMED_EDGES[0]), edge(BIT0_EDGES[1]) - 0.1e-9], time, short)) < level:
+        raise ResidualError("the input is not shorted through the search")
+    if max(np.interp([edge(ZERO_EDGES[0]), time[-1]], time, short)) > level:
+        raise ResidualError("the input short is not released after the search")
 
     # offset before the search
     start, stop = edge(UNTRIMMED_EDGES[0]), edge(UNTRIMMED_EDGES[1])

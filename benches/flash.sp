@@ -1,4 +1,4 @@
-* HAMSUB flash threshold ramp
+HAMSUB flash threshold ramp
 .include ../cells/hamsub_flash.spice
 
 * supply, references and bias
@@ -23,13 +23,15 @@ Csn inn 0 3p
 
 Xflash inp inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias vdd 0 hamsub_flash
 
+* Relax reltol for this bench only. It halves the CPU time, and the thresholds
+* move by less than 0.1 mV against reltol=1e-4 because the 2 mV ramp step sets them.
+.options reltol=1e-3
+
 .control
 save v(inp) v(inn) v(vdd) i(Vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-tran 100p 384n 0 50p
-let supply_power = -i(Vdd)*v(vdd)
-meas tran flash_power avg supply_power from=10n to=380n
-let flash_power_mw = flash_power*1000
-print flash_power_mw
+tran 100p 384n 0 100p
+let supply_power_mw = -1000*i(Vdd)*v(vdd)
+meas tran flash_power_mw avg supply_power_mw from=10n to=380n
 
 * sample on a 100 ps grid for the post script
 linearize v(inp) v(inn) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

@@ -5,6 +5,8 @@ Acal_in [rst_n clk comp_mid] [cal_rst_n_d cal_clk_d cal_comp_d] hamsub_cal_adc
 .model hamsub_cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * Run the state machine
+* The outputs are low at the operating point and take their reset values only
+* at the first input event (the first clock edge), so hold rst_n low past it.
 Acal [cal_rst_n_d cal_clk_d cal_comp_d]
 + [cal_sat_d cal_done_d cal_short_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d]
 + hamsub_cal_state

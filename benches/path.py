@@ -116,7 +116,7 @@ Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
 Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd outp outn ibias_trim vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 {sources(FIRST_AMPLITUDE)}
-.tran 20p 140n 0 50p
+.tran 20p 110n 0 50p
 .control
 save v(outp) v(outn)
 run
@@ -164,7 +164,8 @@ wrdata convert.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4
 .endc
 .end
 """
-    run(header("HAMSUB path", folder, [circuit]) + circuit, folder, "convert")
+    top = (ROOT / "cells/hamsub.spice").read_text()
+    run(header("HAMSUB path", folder, [circuit, top]) + circuit, folder, "convert")
     return read_wrdata(folder / "convert.txt", ["time", "v(clk)", "v(d3)", "v(cal_done)", "v(xdut.outp)", "i(vvdd)"])
 
 

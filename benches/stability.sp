@@ -36,20 +36,20 @@ Xg1 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
 Xg2 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
 Xg3 n1n n1p n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
 Xcm1 n1p n1n vcm fba1 vbn vdd vss hamsub_cmfb
-XC4 n1p vss cap_cmim w=38.6u l=38.6u
-XC5 n1n vss cap_cmim w=38.6u l=38.6u
+XC4 n1p vss cap_cmim w=38u l=38u
+XC5 n1n vss cap_cmim w=38u l=38u
 Xg4 n1p n1n n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
 Xg5 n2n n2p n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
 Xg6 outn outp n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
 Xcm2 n2p n2n vcm fba2 vbn vdd vss hamsub_cmfb
-XC6 n2p vss cap_cmim w=42.3u l=42.3u
-XC7 n2n vss cap_cmim w=42.3u l=42.3u
+XC6 n2p vss cap_cmim w=41.7u l=41.7u
+XC7 n2n vss cap_cmim w=41.7u l=41.7u
 Xg7 n2p n2n outp outn vbn vbp fbb3 vdd vss hamsub_gm
 Xcm3 outp outn vcm fba3 vbn vdd vss hamsub_cmfb
 XMC1 outp fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
 XMC2 outn fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-XC8 outp vss cap_cmim w=21.6u l=21.6u
-XC9 outn vss cap_cmim w=21.6u l=21.6u
+XC8 outp vss cap_cmim w=20.8u l=20.8u
+XC9 outn vss cap_cmim w=20.8u l=20.8u
 XCw3 n1p vss cparasitic c=30f
 XCw4 n1n vss cparasitic c=30f
 XCw5 n2p vss cparasitic c=30f
@@ -119,11 +119,13 @@ foreach k 1 2 3
   meas ac unity_hz when gain_db=0 fall=1
   meas ac margin_at_unity find margin at=unity_hz
   let dc_gain = real(loopgain[0])
+  let dc_db = gain_db[0]
+  let unity_mhz = unity_hz/1e6
   let margin_deg = margin_at_unity
   if dc_gain < 0
     let margin_deg = -180
   end
-  echo "loop $k dc_gain_db = $&gain_db[0] unity_mhz = $&unity_hz margin_deg = $&margin_deg"
+  echo "loop $k: dc gain $&dc_db dB, unity gain at $&unity_mhz MHz, margin $&margin_deg deg"
   if margin_deg < worst
     let worst = margin_deg
   end

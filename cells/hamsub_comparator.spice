@@ -2,9 +2,9 @@
 .subckt hamsub_comparator inp inn refp refn clk q ibias vdd vss
 
 * tails and load bias
-XMtailin tailin ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8 $ 100 uA at 0.1 V overdrive, 5x the bias diode
+XMtailin tailin ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8 $ 5x the bias diode, about 90 uA at low overdrive
 XMtailref tailref ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8 $ same current as the input tail
-XMleg pbias ibias vss vss sg13_lv_nmos w=3.4u l=0.5u $ 10 uA leg for the load bias
+XMleg pbias ibias vss vss sg13_lv_nmos w=3.4u l=0.5u $ half the bias diode for the load bias
 XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=2.4u l=2.5u $ fixed loads carry about 70 percent of the pair current
 XMloadp outp pbias vdd vdd sg13_lv_pmos w=20u l=2.5u ng=2 $ 50 um2 keeps load mismatch near 0.6 mV
 XMloadn outn pbias vdd vdd sg13_lv_pmos w=20u l=2.5u ng=2 $ 50 um2 keeps load mismatch near 0.6 mV
@@ -41,14 +41,16 @@ XMresetmp midn clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge
 XMresetmn midp clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge
 
 * nand sr latch
+* The StrongARM outputs drive the grounded-source transistor of each stack. At the top of
+* the stack their load would follow the stored state and add 2.5 mV of hysteresis.
 XMsetp q decn vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
 XMsetq q qb vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
 XMsetn1 q qb setmid vss sg13_lv_nmos w=1u l=0.13u $ stacked pull-down
-XMsetn2 setmid decn vss vss sg13_lv_nmos w=1u l=0.13u $ grounded source keeps the latch load state-independent
+XMsetn2 setmid decn vss vss sg13_lv_nmos w=1u l=0.13u $ minimum
 XMclrp qb decp vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
 XMclrq qb q vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
 XMclrn1 qb q clrmid vss sg13_lv_nmos w=1u l=0.13u $ stacked pull-down
-XMclrn2 clrmid decp vss vss sg13_lv_nmos w=1u l=0.13u $ grounded source keeps the latch load state-independent
+XMclrn2 clrmid decp vss vss sg13_lv_nmos w=1u l=0.13u $ minimum
 
 * wire loads
 XCwoutp outp vss cparasitic c=5f

@@ -10,16 +10,16 @@ XR2 vcm vrefn vss rppd w=1u l=19.2u b=0 $ 5 kohm
 XC1 vcm vss cap_cmim w=40u l=40u $ 2.4 pF, 6 ns with the divider
 
 * constant-gm core
-XMP1 nb1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long to hold fc against supply
-XMP2 pg pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long to hold fc against supply
+XMP1 nb1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
+XMP2 pg pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
 XMN1 nb1 nb1 vss vss sg13_lv_nmos w=20u l=2u ng=2 $ reference device, gm = 1/R
 XMN2 pg nb1 nr vss sg13_lv_nmos w=80u l=2u ng=8 $ four times XMN1
 XR3 nr vss vss rppd w=2u l=18u b=0 $ 2.3 kohm sets gm and so fc
 
 * start-up
-XMS1 pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the core out of its zero state
-XMS2 st vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ weak pull-up, below 1 uA
-XMS3 st nb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ disables start-up once nb1 rises
+XMS1 pg st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls the core out of its zero state
+XMS2 st vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ weak pull-up, a few uA
+XMS3 st nb1 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ disables start-up once nb1 rises
 
 * code inverters
 XMI2p code2b bias_code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
@@ -30,44 +30,59 @@ XMI0p code0b bias_code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
 XMI0n code0b bias_code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
 
 * code-scaled mirror legs
-XML4 vbn pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ fixed 4/8 leg
-XML3 leg2 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ switched 4/8 leg
-XML2 leg1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ switched 2/8 leg
-XML1 leg0 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1 $ switched 1/8 leg
-XMW2 vbn code2b leg2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 40 uA
-XMW1 vbn code1b leg1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 20 uA
-XMW0 vbn code0b leg0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ small drop at 10 uA
+XML4 vbn pg vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ fixed 4/8 leg
+XML3 leg2 pg vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ switched 4/8 leg
+XML2 leg1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ switched 2/8 leg
+XML1 leg0 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ switched 1/8 leg
+XMW2 vbn code2b leg2 vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ small drop at 80 uA
+XMW1 vbn code1b leg1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ small drop at 40 uA
+XMW0 vbn code0b leg0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ small drop at 20 uA
 
 * tail and load bias
-XMB1 vbn vbn vss vss sg13_lv_nmos w=20u l=1.2u ng=2 $ one eighth of a unit tail
-XMB2 vbp vbn vss vss sg13_lv_nmos w=16.5u l=1.2u ng=2 $ 0.83 of XMB1, trimmed so vcmfb sits mid-range
-XMB3 vbp vbp vdd vdd sg13_lv_pmos w=46.9u l=1.5u ng=4 $ one eighth of a main load
-XC2 vbn vss cap_cmim w=20u l=20u $ holds vbn against tail kickback
-XC3 vbp vdd cap_cmim w=20u l=20u $ holds vbp against load kickback
+* The tails and loads put about 25 pF on vbn and 70 pF on vbp, so these
+* branches run at a quarter and a half of a unit current to settle in time.
+XMB1 vbn vbn vss vss sg13_lv_nmos w=40u l=1.2u ng=4 $ a quarter of a unit tail
+XMB2 vbp vbn vss vss sg13_lv_nmos w=65u l=1.2u ng=8 $ 1.63 times XMB1, trimmed so vcmfb sits mid-range
+XMB3 vbp vbp vdd vdd sg13_lv_pmos w=187.5u l=1.5u ng=16 $ half a main load
+
+* bias line kick
+* Pull vbn up until it passes about 0.25 V and vbp down until it is about
+* 0.4 V below vdd, because the mirror currents alone would take over 100 ns
+* to slew the 25 pF and 70 pF of tail and load gates.
+XMK1 kickn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 $ trips near 0.25 V, below every corner's vbn
+XMK2 kickn vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ weak pull-up, a few uA
+XMK3 kickp kickn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
+XMK4 kickp kickn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
+XMK5 vbn kickp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ about 1 mA into vbn while kicking
+XMK6 loadsense vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ trips near 0.4 V source-gate, below every corner's vbp
+XMK7 loadsense vdd vss vss sg13_lv_nmos w=0.3u l=10u ng=1 $ weak pull-down, a few uA
+XMK8 kickload loadsense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
+XMK9 kickload loadsense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
+XMK10 vbp kickload vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ about 2 mA out of vbp while kicking
 
 * lossy input integrator, gain 2
 Xg1 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
 Xg2 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
 Xg3 n1n n1p n1p n1n vbn vbp fb1 vdd vss hamsub_gm
 Xcm1 n1p n1n vcm fb1 vbn vdd vss hamsub_cmfb
-XC4 n1p vss cap_cmim w=38.6u l=38.6u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
-XC5 n1n vss cap_cmim w=38.6u l=38.6u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
+XC4 n1p vss cap_cmim w=38u l=38u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
+XC5 n1n vss cap_cmim w=38u l=38u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
 
 * biquad, damped first node
 Xg4 n1p n1n n2p n2n vbn vbp fb2 vdd vss hamsub_gm
 Xg5 n2n n2p n2p n2n vbn vbp fb2 vdd vss hamsub_gm
 Xg6 outn outp n2p n2n vbn vbp fb2 vdd vss hamsub_gm
 Xcm2 n2p n2n vcm fb2 vbn vdd vss hamsub_cmfb
-XC6 n2p vss cap_cmim w=42.3u l=42.3u $ 2.7 pF, 1.6 times node 3 restores Q = 1
-XC7 n2n vss cap_cmim w=42.3u l=42.3u $ 2.7 pF, 1.6 times node 3 restores Q = 1
+XC6 n2p vss cap_cmim w=41.7u l=41.7u $ 2.6 pF, 1.6 times node 3 restores Q = 1
+XC7 n2n vss cap_cmim w=41.7u l=41.7u $ 2.6 pF, 1.6 times node 3 restores Q = 1
 
 * biquad, lossless output node
 Xg7 n2p n2n outp outn vbn vbp fb3 vdd vss hamsub_gm
 Xcm3 outp outn vcm fb3 vbn vdd vss hamsub_cmfb
 XMC1 outp fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
 XMC2 outn fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
-XC8 outp vss cap_cmim w=21.6u l=21.6u $ 0.7 pF, the flash input supplies the rest
-XC9 outn vss cap_cmim w=21.6u l=21.6u $ 0.7 pF, the flash input supplies the rest
+XC8 outp vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
+XC9 outn vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
 
 * wire loads
 XCw1 bbp vss cparasitic c=20f

@@ -7,9 +7,9 @@ XM2 outp inn sn vss sg13_lv_nmos w=64u l=1u ng=8 $ 64 um2 for 0.7 mV pair sigma,
 
 * Gate one triode device from each input, both across the sources. The pair's
 * conductance then rises on one side as it falls on the other, which holds
-* gm within 0.5 percent over 160 mV differential.
-XM3 sp inp sn vss sg13_lv_nmos w=12u l=0.5u ng=2 $ sets gm near 2.7 mS
-XM4 sp inn sn vss sg13_lv_nmos w=12u l=0.5u ng=2 $ sets gm near 2.7 mS
+* gm within 1 percent over 80 mV differential.
+XM3 sp inp sn vss sg13_lv_nmos w=12u l=0.5u ng=2 $ sets gm near 2.5 mS
+XM4 sp inn sn vss sg13_lv_nmos w=12u l=0.5u ng=2 $ sets gm near 2.5 mS
 
 * tails
 XM5 sp vbn vss vss sg13_lv_nmos w=160u l=1.2u ng=16 $ 190 um2 for 0.4 percent match

@@ -2,8 +2,8 @@
 .subckt hamsub_mixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd vss
 
 * termination
-XR1 rfp vcm vss rppd w=4u l=0.6u b=0 $ 50 ohm
-XR2 rfn vcm vss rppd w=4u l=0.6u b=0 $ 50 ohm
+XR1 rfp vcm vss rppd w=4u l=0.5u b=0 $ 50 ohm
+XR2 rfn vcm vss rppd w=4u l=0.5u b=0 $ 50 ohm
 
 * series gates, open during calibration
 XMS1n rfp cal_shortb rp vss sg13_lv_nmos w=40u l=0.13u ng=8 $ about 30 ohm with its PMOS

@@ -3,12 +3,14 @@
 .subckt hamsub_trimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 outp outn ibias vdd vss
 
 * Reference diode
-* Four units take the 10 uA, so each sink carries 2.5 uA and one code moves
-* the flash input by 2 x 2.5 uA / 2.4 mS = 2.1 mV.
-XMD1 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
-XMD2 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
-XMD3 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
-XMD4 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 4:1 ratio
+* Five units take the 10 uA, so each sink carries 2 uA. One code moves a unit
+* from outp to outn, which steps the flash input by 2 x 2 uA / gm, about 2 mV
+* with the filter's output gm of 1.8 to 2.3 mS.
+XMD1 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
+XMD2 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
+XMD3 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
+XMD4 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
+XMD5 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
 XCB ibias vss cap_cmim w=10u l=10u $ 150 fF with the diode's 1/gm filters switching kick-back
 XCw1 ibias vss cparasitic c=10f
 
@@ -33,8 +35,8 @@ XMS4_13 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1
 XMS4_14 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS4_15 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS4_16 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
-XMN4 outn trim4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.16 V above the sinks' vdsat at ss_cold
-XMP4 outp trimb4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.16 V above the sinks' vdsat at ss_cold
+XMN4 outn trim4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.19 V above the sinks' vdsat at ss_cold
+XMP4 outp trimb4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.19 V above the sinks' vdsat at ss_cold
 XCwt4 tail4 vss cparasitic c=10f
 
 * Bit 3, 8 units

@@ -215,6 +215,7 @@ def calibration_record(path, offset, threshold, unit=1.05e-3):
         "v(rst_n)": np.where(time > 2e-9, VDD, 0.0),
         "vd": flash_input,
         "v(comp_mid)": latch(time, flash_input, threshold),
+        "v(cal_short)": np.where(time > edge[112] + 0.2e-9, 0.0, VDD),
         "v(cal_done)": np.where(time > edge[120] + 0.2e-9, VDD, 0.0),
     }
     for bit in range(4, -1, -1):
