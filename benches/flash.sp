@@ -23,9 +23,9 @@ Csn inn 0 3p
 
 Xflash inp inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias vdd 0 hamsub_flash
 
-* Relax reltol for this bench only. It halves the CPU time, and the thresholds
-* move by less than 0.1 mV against reltol=1e-4 because the 2 mV ramp step sets them.
-.options reltol=1e-3
+* Integrate with gear. Trapezoidal steps stopped one mismatch sample at 65 ns with
+* "timestep too small" on vrefp, where fifteen latches kick the ladder at once.
+.options method=gear
 
 .control
 save v(inp) v(inn) v(vdd) i(Vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
