@@ -16,7 +16,7 @@ from model.waveform import read_wrdata  # noqa: E402
 TRIM = [f"v(trim{bit})" for bit in (4, 3, 2, 1, 0)]
 
 
-def main(source, target):
+def main(source, target, title="start-up calibration at typical"):
     wave = read_wrdata(source, ["v(clk)", "vd", "v(cal_done)", *TRIM])
     time = wave["time"] * 1e9
     level = wave["v(clk)"].max() / 2
@@ -39,7 +39,7 @@ def main(source, target):
     for axes in (upper, lower):
         if done.size:
             axes.axvline(time[done[0]], color="grey", linestyle="--", linewidth=0.8)
-    upper.set_title("start-up calibration at typical")
+    upper.set_title(title)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
@@ -47,6 +47,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_cal.py WAVEFORMS PNG")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_cal.py WAVEFORMS PNG [TITLE]")
     main(*sys.argv[1:])

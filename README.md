@@ -20,15 +20,34 @@ products, and a 4-bit flash converts the result at 500 MS/s. At power-up a binar
 
 ## Results
 
-Figures from the runs named in the last column, all on the schematic (no block is drawn yet). "sim tt" is
-`signoff sim signoff/hamsub.toml BENCH --corner tt`; "sim corners" adds `--corner ss_cold,ff_hot`. The
-calibration and flash figures with samples draw fixed-seed mismatch.
+Every figure comes from the schematic, because no block is drawn yet. "CI" is `bash .ci/run` on a clean clone of
+commit 53ddf40. "CI, flash with gear" is the same on commit 645d1b1, after the flash deck moved to gear
+integration (the earlier run lost one of its samples). Rows with samples draw fixed-seed mismatch. Power is a
+row at tt only, so the corner figures are in parentheses. The runs are deterministic, so `signoff sim` gives
+the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.48 | | | CI |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.90 | -2.69 | -2.79 | CI |
+| sndr (path.sndr_db) | at least 21 dB | 23.48 | 19.11, missed | 23.32 | CI |
+| thd (thd.thd_dbc) | at most -30 dBc | -43.3 | -50.0 | -42.6 | CI |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 121.8, 124.4, 122.1 | 94.1, 97.9, 97.3 | 154.2, 155.2, 151.9 | CI |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.0 | 33.7 | 22.23 | CI |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.74 | | | CI, flash with gear |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.87 | 1.70 | 0.34 | CI |
+| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | CI |
+| power (path.power_mw) | at most 28 mW, tt | 15.3 | (9.7) | (24.0) | CI |
+| model (path.model_error_db) | at most 1.5 dB | not built | | | |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 78.3 | 83.8 | 75.6 | CI |
+| startup (startup.settle_ns) | at most 200 ns | 143.3 | 165.3 | 188.1 | CI |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
+| sndr_stretch | at least 23 dB | 23.48 | 19.11 | 23.32 | CI |
+| comp_offset_stretch | at most 3 mV | 2.74 | | | CI, flash with gear |
 
-Open rows and parts are listed in `signoff/pending`, which CI prints.
+Open rows and parts are listed in `signoff/pending`, which CI prints. The output spectrum at tt and a calibration
+record are in `doc/plots/`. Each design failure met so far has a note in `doc/failures/` with its cause and fix,
+and `doc/design_review.rst` keeps the review of the plan.
 
 ## Using it
 
@@ -82,7 +101,19 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 
 CPU time of one run of each bench at tt on this machine (ngspice, one thread):
 
-BENCH_TIMES
+| Bench | CPU at tt | Runs in CI |
+|---|---|---|
+| path (levelling run and whole path, 549 ns) | 37.5 min | 3 corners |
+| cal (calibration and residual ramp, 334 ns) | about 10 min a sample | 5 samples at 3 corners |
+| flash (ramp across all fifteen thresholds, 384 ns) | about 4 min a sample | 12 samples at tt |
+| thd (two 100 ns runs, levelled) | 6.0 min | 3 corners |
+| filter (.ac at three temperatures) | 14 s | 3 corners |
+| stability | 54 s | 3 corners |
+| startup | 40 s | 3 corners |
+
+The path time is from `signoff sim` at tt, thd from the same at tt, cal from a two-sample run at ss_cold and
+ff_hot, and the rest from runs made while the blocks were designed (filter, stability and startup then ran at
+gear and reltol=1e-4).
 
 Every bench runs with trapezoidal integration at reltol=1e-3, which made the whole path 3.2 times faster than gear
 at 1e-4 and moved its filter output by at most 0.4 mV on a 128 mV tone. Any XSPICE device (the cosimulated logic
