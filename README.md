@@ -120,4 +120,6 @@ at 1e-4 and moved its filter output by at most 0.4 mV on a 128 mV tone. Any XSPI
 and its bridges) makes ngspice cut the truncation error tolerance from 7 to 1 for the whole circuit, so the path
 and calibration benches take about 60 percent more time points than the same circuit without the logic.
 
-CI_TIME
+`bash .ci/run` on a clean clone of commit 645d1b1 took 67 minutes of wall time on 8 cores, 66.5 of them in the
+spec check, and ended SIGNOFF OPEN. For its first 33 minutes it shared the machine with another full CI run, so a
+run alone should take less. The three path runs and the fifteen calibration samples set its length.
