@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from . import waveform
+
 
 class ResidualError(ValueError):
     pass
@@ -27,10 +29,7 @@ def _check(time, *signals):
 def rising_edges(time, signal, level):
     """Times at which signal crosses level upward, interpolated."""
     time, (signal,) = _check(time, signal)
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    before, after = signal[index], signal[index + 1]
-    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+    return waveform.rising_edges(time, signal, level)
 
 
 def window_mean(time, signal, start, stop):

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .waveform import rising_edges
+
 FULL_SCALE_CODES = 8.0
 
 
@@ -19,14 +21,7 @@ def sample_codes(time, bits, clock, vdd, delay, count, start):
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
         raise SpectrumError("time must be a rising vector")
     half = vdd / 2
-    above = clock > half
-    rising = np.nonzero(~above[:-1] & above[1:])[0]
-    edges = []
-    for index in rising:
-        t0, t1, v0, v1 = time[index], time[index + 1], clock[index], clock[index + 1]
-        edge = t0 + (half - v0) * (t1 - t0) / (v1 - v0)
-        if edge >= start:
-            edges.append(edge)
+    edges = [edge for edge in rising_edges(time, clock, half) if edge >= start]
     if len(edges) < count:
         raise SpectrumError(f"only {len(edges)} rising clock edges after {start:g} s, {count} wanted")
     moments = np.array(edges[:count]) + delay

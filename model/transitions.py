@@ -4,40 +4,22 @@ import math
 
 import numpy as np
 
+from .waveform import WaveformError, read_wrdata
+
 
 class TransitionError(ValueError):
     """Raised when a ramp record cannot give a clean threshold."""
 
 
 def read_columns(path, columns):
-    """Read a whitespace table with one header line and exactly `columns` numeric columns."""
+    """Read a wrdata table with a header line and exactly `columns` numeric columns."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TransitionError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise TransitionError(f"{path} holds no data")
-
-    # skip the vector names
-    rows = lines[1:] if not _is_number(lines[0][0]) else lines
-    if any(len(row) != columns for row in rows):
+        table = read_wrdata(path)
+    except WaveformError as error:
+        raise TransitionError(str(error)) from error
+    if len(table) != columns:
         raise TransitionError(f"{path} does not have {columns} columns on every row")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise TransitionError(f"{path} holds a value that is not a number") from error
-    if not np.all(np.isfinite(table)):
-        raise TransitionError(f"{path} holds a value that is not finite")
-    return table
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    return np.column_stack(list(table.values()))
 
 
 def sample(time, values, instants):

@@ -18,11 +18,11 @@ def read_wrdata(path, names=None):
             header = stream.readline().split()
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from None
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
     if not header or not rows:
         raise WaveformError(f"{path}: no data")
     if any(len(row) != len(header) for row in rows):
-        raise WaveformError(f"{path}: ragged rows")
+        raise WaveformError(f"{path} does not have {len(header)} columns on every row")
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
@@ -34,3 +34,13 @@ def read_wrdata(path, names=None):
         if name.lower() not in columns:
             raise WaveformError(f"{path}: no column {name} (has {', '.join(header)})")
     return columns
+
+
+def rising_edges(time, signal, level):
+    """Times at which a signal crosses level upward, interpolated between points."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
