@@ -46,7 +46,7 @@ the same figures.
 | comp_offset_stretch | at most 3 mV | 2.74 | | | CI, flash with gear |
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. The output spectrum at tt and a calibration
-record are in `doc/plots/`. Each design failure met so far has a note in `doc/failures/` with its cause and fix,
+record are in `doc/plots/`. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still open,
 and `doc/design_review.rst` keeps the review of the plan.
 
 ## Using it
