@@ -1,0 +1,22 @@
+# Design failure notes
+
+Each note gives a failure met while HAMSUB was designed, its cause and its fix, or says that the fix is still open.
+Every figure in these notes comes from a schematic simulation. Unless a note names another run, the figure was
+taken at tt while its block was designed, from the block's own bench (`signoff sim signoff/hamsub.toml BENCH
+--corner tt`) or from a short deck of that block alone that was not kept. The solver setting was gear at
+reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
+
+| Note | Block | Fix |
+|---|---|---|
+| filter-degeneration.md | transconductor | made |
+| filter-node-loss.md | filter | made |
+| filter-bias-start.md | filter bias | made |
+| filter-vcm-coupling.md | filter vcm and benches | made |
+| flash-preamp-common-mode.md | comparator | made |
+| flash-sr-latch-hysteresis.md | comparator | made |
+| flash-preamp-bandwidth.md | comparator | open |
+| flash-trap-timestep.md | flash bench | made |
+| trimdac-step.md | trim DAC | made |
+| cal-coupling-caps.md | cal bench | made |
+| cal-run-time.md | cal bench | made, with its accuracy cost |
+| path-mid-scale-sparkle.md | comparator and encoder at ss_cold | open |
