@@ -1,31 +1,37 @@
 * HAMSUB comparator
 .subckt hamsub_comparator inp inn refp refn clk q ibias vdd vss
 
-* tails and load bias
-XMtailin tailin ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8 $ 5x the bias diode, about 90 uA at low overdrive
-XMtailref tailref ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8 $ same current as the input tail
-XMleg pbias ibias vss vss sg13_lv_nmos w=3.4u l=0.5u $ half the bias diode for the load bias
-XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=2.4u l=2.5u $ fixed loads carry about 70 percent of the pair current
-XMloadp outp pbias vdd vdd sg13_lv_pmos w=20u l=2.5u ng=2 $ 50 um2 keeps load mismatch near 0.6 mV
-XMloadn outn pbias vdd vdd sg13_lv_pmos w=20u l=2.5u ng=2 $ 50 um2 keeps load mismatch near 0.6 mV
+* tails
+XMtailin tailin ibias vss vss sg13_lv_nmos w=70u l=0.5u ng=8 $ 10x the bias diode, about 210 uA
+XMtailref tailref ibias vss vss sg13_lv_nmos w=70u l=0.5u ng=8 $ same current as the input tail
 
-* common-mode loads
-XMcmp outp loadcm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ near threshold, holds the output near vdd - Vtp
-XMcmn outn loadcm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ near threshold, holds the output near vdd - Vtp
-XRloadp outp loadcm vss rppd w=0.5u l=87u b=0 $ 45 kohm sets the differential gain
-XRloadn outn loadcm vss rppd w=0.5u l=87u b=0 $ 45 kohm sets the differential gain
+* loads
+XMloadp outp pbias vdd vdd sg13_lv_pmos w=48u l=1.2u ng=8 $ 58 um2, 0.75 mV at the input
+XMloadn outn pbias vdd vdd sg13_lv_pmos w=48u l=1.2u ng=8 $ 58 um2, 0.75 mV at the input
+XRloadp outp loadcm vss rppd w=0.5u l=45u b=0 $ 23 kohm, gain 5.5 with the pairs' output resistance
+XRloadn outn loadcm vss rppd w=0.5u l=45u b=0 $ 23 kohm, gain 5.5 with the pairs' output resistance
+
+* common-mode feedback to the loads
+* The loop holds the outputs between 0.69 and 0.76 V over the corners, below the mean of refp
+* and refn. PMOS loads on the resistor midpoint would sit at vdd - Vtp instead, 0.51 V at
+* ss_cold, where the StrongARM can't decide within the clock's high phase.
+XMcmtail cmsource ibias vss vss sg13_lv_nmos w=6.8u l=0.5u $ 20 uA, one bias diode
+XMcmsense vdd loadcm cmsource vss sg13_lv_nmos w=8u l=1u $ twice the two reference devices, so the outputs settle below 0.8 V
+XMcmrefp pbias refp cmsource vss sg13_lv_nmos w=2u l=1u
+XMcmrefn pbias refn cmsource vss sg13_lv_nmos w=2u l=1u
+XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=1.37u l=1.2u $ 1:35 to the loads, about 50 degrees of loop margin
 
 * input pair
-XMinp outn inp sourceinp vss sg13_lv_nmos w=12u l=0.84u ng=2 $ 10 um2 for 1.74 mV pair sigma
-XMinn outp inn sourceinn vss sg13_lv_nmos w=12u l=0.84u ng=2 $ 10 um2 for 1.74 mV pair sigma
-XRdegip sourceinp tailin vss rppd w=2u l=5.2u b=0 $ 700 ohm for +-240 mV linear range
-XRdegin sourceinn tailin vss rppd w=2u l=5.2u b=0 $ 700 ohm for +-240 mV linear range
+XMinp outn inp sourceinp vss sg13_lv_nmos w=9.6u l=1.04u ng=2 $ 10 um2 for 1.74 mV pair sigma
+XMinn outp inn sourceinn vss sg13_lv_nmos w=9.6u l=1.04u ng=2 $ 10 um2 for 1.74 mV pair sigma
+XRdegip sourceinp tailin vss rppd w=4u l=4.4u b=0 $ 300 ohm, gain at +-164 mV within 10 percent of mid-scale
+XRdegin sourceinn tailin vss rppd w=4u l=4.4u b=0 $ 300 ohm, gain at +-164 mV within 10 percent of mid-scale
 
 * reference pair
-XMrefp outp refp sourcerefp vss sg13_lv_nmos w=23.5u l=1.78u ng=4 $ 42 um2, length trimmed to match the input pair gm
-XMrefn outn refn sourcerefn vss sg13_lv_nmos w=23.5u l=1.78u ng=4 $ 42 um2, length trimmed to match the input pair gm
-XRdegrp sourcerefp tailref vss rppd w=2u l=5.2u b=0 $ matches the input pair degeneration
-XRdegrn sourcerefn tailref vss rppd w=2u l=5.2u b=0 $ matches the input pair degeneration
+XMrefp outp refp sourcerefp vss sg13_lv_nmos w=19.2u l=2.2u ng=4 $ 42 um2, length trimmed for zero threshold error at comparator 15
+XMrefn outn refn sourcerefn vss sg13_lv_nmos w=19.2u l=2.2u ng=4 $ 42 um2, length trimmed for zero threshold error at comparator 15
+XRdegrp sourcerefp tailref vss rppd w=4u l=4.4u b=0 $ matches the input pair degeneration
+XRdegrn sourcerefn tailref vss rppd w=4u l=4.4u b=0 $ matches the input pair degeneration
 
 * strongarm latch
 XMclk foot clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ sized for 0.5 ns decisions at ss_cold
@@ -52,8 +58,4 @@ XMclrq qb q vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
 XMclrn1 qb q clrmid vss sg13_lv_nmos w=1u l=0.13u $ stacked pull-down
 XMclrn2 clrmid decp vss vss sg13_lv_nmos w=1u l=0.13u $ minimum
 
-* wire loads
-XCwoutp outp vss cparasitic c=5f
-XCwoutn outn vss cparasitic c=5f
-XCwq q vss cparasitic c=3f
 .ends
