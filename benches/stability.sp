@@ -28,37 +28,12 @@ Vcode2 code2 0 {vdd}
 Vcode1 code1 0 0
 Vcode0 code0 0 0
 
-* Rebuild the three filter nodes from the real units and loops, biased from
-* the filter's own vbn and vbp, because a loop can only be opened outside the
-* block. The connections and capacitors must follow hamsub_filter.
-.subckt filter_copy bbp bbn outp outn vcm vbn vbp fba1 fbb1 fba2 fbb2 fba3 fbb3 vdd vss
-Xg1 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
-Xg2 bbp bbn n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
-Xg3 n1n n1p n1p n1n vbn vbp fbb1 vdd vss hamsub_gm
-Xcm1 n1p n1n vcm fba1 vbn vdd vss hamsub_cmfb
-XC4 n1p vss cap_cmim w=38u l=38u
-XC5 n1n vss cap_cmim w=38u l=38u
-Xg4 n1p n1n n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
-Xg5 n2n n2p n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
-Xg6 outn outp n2p n2n vbn vbp fbb2 vdd vss hamsub_gm
-Xcm2 n2p n2n vcm fba2 vbn vdd vss hamsub_cmfb
-XC6 n2p vss cap_cmim w=41.7u l=41.7u
-XC7 n2n vss cap_cmim w=41.7u l=41.7u
-Xg7 n2p n2n outp outn vbn vbp fbb3 vdd vss hamsub_gm
-Xcm3 outp outn vcm fba3 vbn vdd vss hamsub_cmfb
-XMC1 outp fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-XMC2 outn fbb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-XC8 outp vss cap_cmim w=20.8u l=20.8u
-XC9 outn vss cap_cmim w=20.8u l=20.8u
-XCw3 n1p vss cparasitic c=30f
-XCw4 n1n vss cparasitic c=30f
-XCw5 n2p vss cparasitic c=30f
-XCw6 n2n vss cparasitic c=30f
-XCw7 outp vss cparasitic c=40f
-XCw8 outn vss cparasitic c=40f
-.ends
-
-Xcopy bbp bbn cop con vcm xfilter.vbn xfilter.vbp fba1 fbb1 fba2 fbb2 fba3 fbb3 vdd 0 filter_copy
+* Open the loops on a second integrator core, biased from the filter's own vbn
+* and vbp, because a loop can only be broken outside the block.
+Xcore bbp bbn c1p c1n c2p c2n cop con fbb1 fbb2 fbb3 xfilter.vbn xfilter.vbp vdd 0 hamsub_filter_core
+Xcm1 c1p c1n vcm fba1 xfilter.vbn vdd 0 hamsub_cmfb
+Xcm2 c2p c2n vcm fba2 xfilter.vbn vdd 0 hamsub_cmfb
+Xcm3 cop con vcm fba3 xfilter.vbn vdd 0 hamsub_cmfb
 
 * loop breaks, loop side b, common-mode amplifier side a
 Vz1 fbb1 fba1 dc 0 ac 0

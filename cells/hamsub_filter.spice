@@ -1,6 +1,7 @@
 * Third-order Gm-C lowpass
 .include hamsub_gm.spice
 .include hamsub_cmfb.spice
+.include hamsub_filter_core.spice
 
 .subckt hamsub_filter bbp bbn outp outn vrefp vrefn vcm bias_code2 bias_code1 bias_code0 vdd vss
 
@@ -14,7 +15,7 @@ XMP1 nb1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
 XMP2 pg pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
 XMN1 nb1 nb1 vss vss sg13_lv_nmos w=20u l=2u ng=2 $ reference device, gm = 1/R
 XMN2 pg nb1 nr vss sg13_lv_nmos w=80u l=2u ng=8 $ four times XMN1
-XR3 nr vss vss rppd w=2u l=18u b=0 $ 2.3 kohm sets gm and so fc
+XR3 nr vss vss rppd w=2u l=16.4u b=0 $ 2.1 kohm sets gm and so fc, centred with the extracted array as load
 
 * start-up
 XMS1 pg st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls the core out of its zero state
@@ -60,39 +61,17 @@ XMK8 kickload loadsense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter
 XMK9 kickload loadsense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter
 XMK10 vbp kickload vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ about 2 mA out of vbp while kicking
 
-* lossy input integrator, gain 2
-Xg1 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
-Xg2 bbp bbn n1p n1n vbn vbp fb1 vdd vss hamsub_gm
-Xg3 n1n n1p n1p n1n vbn vbp fb1 vdd vss hamsub_gm
+* integrator core
+Xcore bbp bbn n1p n1n n2p n2n outp outn fb1 fb2 fb3 vbn vbp vdd vss hamsub_filter_core
+
+* common-mode loops, one a node
 Xcm1 n1p n1n vcm fb1 vbn vdd vss hamsub_cmfb
-XC4 n1p vss cap_cmim w=38u l=38u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
-XC5 n1n vss cap_cmim w=38u l=38u $ 2.2 pF, 1.43 times node 3 to match the biquad pole
-
-* biquad, damped first node
-Xg4 n1p n1n n2p n2n vbn vbp fb2 vdd vss hamsub_gm
-Xg5 n2n n2p n2p n2n vbn vbp fb2 vdd vss hamsub_gm
-Xg6 outn outp n2p n2n vbn vbp fb2 vdd vss hamsub_gm
 Xcm2 n2p n2n vcm fb2 vbn vdd vss hamsub_cmfb
-XC6 n2p vss cap_cmim w=41.7u l=41.7u $ 2.6 pF, 1.6 times node 3 restores Q = 1
-XC7 n2n vss cap_cmim w=41.7u l=41.7u $ 2.6 pF, 1.6 times node 3 restores Q = 1
-
-* biquad, lossless output node
-Xg7 n2p n2n outp outn vbn vbp fb3 vdd vss hamsub_gm
 Xcm3 outp outn vcm fb3 vbn vdd vss hamsub_cmfb
-XMC1 outp fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
-XMC2 outn fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
-XC8 outp vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
-XC9 outn vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
 
 * wire loads
 XCw1 bbp vss cparasitic c=20f
 XCw2 bbn vss cparasitic c=20f
-XCw3 n1p vss cparasitic c=30f
-XCw4 n1n vss cparasitic c=30f
-XCw5 n2p vss cparasitic c=30f
-XCw6 n2n vss cparasitic c=30f
-XCw7 outp vss cparasitic c=40f
-XCw8 outn vss cparasitic c=40f
 XCw9 vbn vss cparasitic c=20f
 XCw10 vbp vss cparasitic c=20f
 
