@@ -2,11 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossed.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/hamsub.sim
 PLOTS := build/plots
+PDK_ROOT ?= /opt/pdk
+LAYOUT := build/layout/hamsub_flash.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup tt cal test pytest signoff pending clean
+.PHONY: all setup tt cal flash-gds flash-layout test pytest signoff pending clean
 
 all: tt
 
@@ -17,23 +20,37 @@ setup:
 include rtl/cosim.mk
 
 # Whole path at typical, spectrum plot
-tt: setup cosim
+tt: setup cosim flash-gds
 	$(SIGNOFF) sim signoff/hamsub.toml path --corner tt
 	$(PYTHON) tools/plot_spectrum.py $(SIM).path/spec/path/tt/codes.txt $(PLOTS)/tt_spectrum.png
 
 # Start-up calibration at typical, trim and offset plot
-cal: setup cosim
+cal: setup cosim flash-gds
 	$(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0
 	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
+# Comparator array and ladder, drawn from the kit's PCells
+flash-gds:
+	$(KLAYOUT) -r layout/hamsub_flash.py -rd out=$(LAYOUT)
+
+# Drawn array checked and extracted, with a picture
+flash-layout: flash-gds
+	$(SIGNOFF) run signoff/hamsub_flash.toml --only drc,lvs,pex
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(LAYOUT) -rd png=$(PLOTS)/flash_array.png
+
 # What CI runs
-test: setup cosim pytest signoff pending
+test: setup cosim flash-gds pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: flash-gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# Short benches at the crossed corners and the whole path slow and hot, outside CI
+.PHONY: crossed
+crossed: setup cosim
+	$(SIGNOFF) run signoff/crossed.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -18,6 +18,10 @@ PERIOD = 2e-9
 INPUT_DELAY = 0.05e-9
 DECISION_DELAY = 1.8e-9
 
+# Skip the first cycles, because the latches' first decisions kick the input back by about
+# 2 mV before the ramp has moved that far, so the record would not rise monotonically.
+SETTLE_CYCLES = 2
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -30,7 +34,7 @@ def main():
 
     # sample every clock cycle
     cycles = int((time[-1] - FIRST_EDGE - DECISION_DELAY) // PERIOD) + 1
-    edges = FIRST_EDGE + PERIOD * np.arange(cycles)
+    edges = FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES, cycles)
     ramp_at_edge = sample(time, ramp, edges + INPUT_DELAY)
     vdd = float(np.median(supply))
     print(f"{cycles} cycles, ramp {ramp_at_edge[0] * 1e3:.1f} to {ramp_at_edge[-1] * 1e3:.1f} mV, vdd {vdd:.3f} V")

@@ -33,10 +33,4 @@ Xcomp13 inp inn tap13 tap3 clkbuf t13 ibias vdd vss hamsub_comparator
 Xcomp14 inp inn tap14 tap2 clkbuf t14 ibias vdd vss hamsub_comparator
 Xcomp15 inp inn tap15 tap1 clkbuf t15 ibias vdd vss hamsub_comparator
 
-* wire loads
-XCwinp inp vss cparasitic c=30f
-XCwinn inn vss cparasitic c=30f
-XCwclkb clkb vss cparasitic c=5f
-XCwclkbuf clkbuf vss cparasitic c=60f
-XCwibias ibias vss cparasitic c=30f
 .ends

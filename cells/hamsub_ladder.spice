@@ -35,20 +35,4 @@ XRhigh15 half15 tap15 vss rppd w=10u l=1.66u b=0 $ 50 ohm, wide for matching
 XRlow16 tap15 half16 vss rppd w=10u l=1.66u b=0 $ 50 ohm, wide for matching
 XRhigh16 half16 vrefp vss rppd w=10u l=1.66u b=0 $ 50 ohm, wide for matching
 
-* wire loads
-XCwtap1 tap1 vss cparasitic c=5f
-XCwtap2 tap2 vss cparasitic c=5f
-XCwtap3 tap3 vss cparasitic c=5f
-XCwtap4 tap4 vss cparasitic c=5f
-XCwtap5 tap5 vss cparasitic c=5f
-XCwtap6 tap6 vss cparasitic c=5f
-XCwtap7 tap7 vss cparasitic c=5f
-XCwtap8 tap8 vss cparasitic c=5f
-XCwtap9 tap9 vss cparasitic c=5f
-XCwtap10 tap10 vss cparasitic c=5f
-XCwtap11 tap11 vss cparasitic c=5f
-XCwtap12 tap12 vss cparasitic c=5f
-XCwtap13 tap13 vss cparasitic c=5f
-XCwtap14 tap14 vss cparasitic c=5f
-XCwtap15 tap15 vss cparasitic c=5f
 .ends

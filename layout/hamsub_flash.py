@@ -1,0 +1,538 @@
+# HAMSUB flash array layout
+
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")
+OUT = globals().get("out") or os.path.join(ROOT, "build/layout/hamsub_flash.gds")
+
+# layers of the kit
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+
+# rules in nm
+VIA_SIZE = 190
+STRAP = 200
+TRACK_PITCH = 600
+BAR = 290
+DEVICE_GAP = 700
+GATE_COLUMN = 460
+TAP_HEIGHT = 500
+
+# ports of the comparator that leave at each side
+LEFT_PORTS = ("inp", "inn", "refp", "refn")
+RIGHT_PORTS = ("clk", "q", "ibias", "vdd", "vss")
+
+# load resistors folded in three, so that the preamp outputs stay short
+FOLDED = {"XRloadp": 3, "XRloadn": 3}
+
+
+def microns(text):
+    """SPICE size with a u or n suffix, in nm."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([un]?)", text)
+    if not match:
+        raise ValueError(f"size {text!r}")
+    scale = {"u": 1000, "n": 1, "": 1e9}[match[2]]
+    return int(round(float(match[1]) * scale))
+
+
+def snap(value, grid):
+    """Round up to the grid, in nm."""
+    return -(-value // grid) * grid
+
+
+def read_subckt(path, name):
+    """Devices of one subcircuit: name, kind, nets and sizes."""
+    text = open(path).read().replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise ValueError(f"{name} not found in {path}")
+    ports = body[1].split()
+    devices = []
+    for line in body[2].splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*") or not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source, body_net = nodes
+            devices.append({"name": words[0], "kind": model[-4:], "d": drain, "g": gate, "s": source, "b": body_net,
+                            "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params.get("ng", 1))})
+        elif model == "rppd":
+            devices.append({"name": words[0], "kind": "rppd", "a": nodes[0], "c": nodes[1],
+                            "w": microns(params["w"]), "l": microns(params["l"])})
+        elif model != "cparasitic":
+            devices.append({"name": words[0], "kind": "instance", "nodes": nodes, "model": model})
+    return ports, devices
+
+
+class Canvas:
+    """Shapes of one cell, drawn through a placement transform."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.trans = pya.Trans()
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*layer)
+        shape = pya.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        self.cell.shapes(index).insert(shape.transformed(self.trans))
+
+    def via(self, level, x, y):
+        half = VIA_SIZE // 2
+        self.box(VIA[level], x - half, y - half, x + half, y + half)
+
+    def pad(self, level, x, y, width=390, height=390):
+        self.box(METAL[level], x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def label(self, level, text, x, y):
+        index = self.layout.layer(*LABEL[level])
+        self.cell.shapes(index).insert(pya.Text(text, pya.Trans(x, y)).transformed(self.trans))
+        self.box(PIN[level], x - 100, y - 100, x + 100, y + 100)
+
+
+class Library:
+    """Kit PCell variants, made once each."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.variants = {}
+
+    def get(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} {params} not made")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def boxes(self, cell, layer):
+        index = self.layout.layer(*layer)
+        return sorted((shape.box for shape in cell.shapes(index).each() if shape.is_box()), key=lambda box: (box.left, box.bottom))
+
+
+class Terminal:
+    """A net reached from a device by a vertical strap into the channel."""
+
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
+
+
+def mos_extent(device, fingers):
+    """Width that draw_mos takes, from the PCell's finger pitch."""
+    return fingers * (device["l"] + 380) + 300 + GATE_COLUMN + 195
+
+
+def draw_mos(canvas, library, device, fingers=None, width=None):
+    """One transistor with its source and drain bars and gate bar; returns its straps and extent."""
+    fingers = fingers or device["ng"]
+    width = width or device["w"]
+    kind = device["kind"]
+    cell = library.get(kind, w=f"{width / 1000:.3f}u", l=f"{device['l'] / 1000:.3f}u", ng=str(fingers))
+    canvas.cell.insert(pya.CellInstArray(cell.cell_index(), canvas.trans))
+    active = max(library.boxes(cell, ACTIV), key=lambda box: box.width() * box.height())
+    finger = active.height()
+    if finger < 890:
+        raise ValueError(f"{device['name']}: finger of {finger} nm is too narrow for two bars")
+    stripes = sorted({box.center().x for box in library.boxes(cell, METAL[1])})
+    if len(stripes) != fingers + 1:
+        raise ValueError(f"{device['name']}: {len(stripes)} contact stripes for {fingers} fingers")
+
+    # source and drain bars on metal 2
+    terminals = []
+    for parity, net, level in ((0, device["s"], 195), (1, device["d"], finger - 195)):
+        columns = stripes[parity::2]
+        for x in columns:
+            canvas.box(METAL[1], x - 125, level - 145, x + 125, level + 145)
+            canvas.via(1, x, level)
+        left, right = columns[0] - 145, columns[-1] + 145
+        if right - left < 500:
+            left, right = (left + right) // 2 - 250, (left + right) // 2 + 250
+        canvas.box(METAL[2], left, level - BAR // 2, right, level + BAR // 2)
+        canvas.via(2, columns[0], level)
+        terminals.append(Terminal(net, columns[0], level))
+
+    # gate bar on poly, contacted beside the active
+    gate_x = active.right + GATE_COLUMN
+    gate_y = finger + 280
+    poly = library.boxes(cell, GATPOLY)
+    canvas.box(GATPOLY, poly[0].left, finger + 100, gate_x + 180, finger + 460)
+    canvas.box(CONT, gate_x - 80, gate_y - 80, gate_x + 80, gate_y + 80)
+    canvas.pad(1, gate_x, gate_y, 310, 310)
+    canvas.via(1, gate_x, gate_y)
+    canvas.pad(2, gate_x, gate_y)
+    canvas.via(2, gate_x, gate_y)
+    terminals.append(Terminal(device["g"], gate_x, gate_y))
+    return terminals, gate_x + 195, finger + 475
+
+
+def draw_rppd(canvas, library, device):
+    """One poly resistor laid along the row; returns its straps and extent."""
+    cell = library.get("rppd", w=f"{device['w'] / 1000:.3f}u", l=f"{device['l'] / 1000:.3f}u", b="0")
+    width, length = device["w"], device["l"]
+    place = pya.Trans(pya.Trans.R270, 610, width)
+    canvas.cell.insert(pya.CellInstArray(cell.cell_index(), canvas.trans * place))
+    terminals = []
+    for net, x in ((device["a"], 610 - 280), (device["c"], 610 + length + 280)):
+        canvas.via(1, x, width // 2)
+        canvas.pad(2, x, width // 2)
+        canvas.via(2, x, width // 2)
+        terminals.append(Terminal(net, x, width // 2))
+    return terminals, length + 1220, width + 180
+
+
+def draw_rppd_folded(canvas, library, device, segments):
+    """A long resistor as equal segments stacked in series, joined at alternate ends."""
+    width, length = device["w"], device["l"] // segments
+    if length * segments != device["l"]:
+        raise ValueError(f"{device['name']}: {device['l']} nm does not fold in {segments}")
+    cell = library.get("rppd", w=f"{width / 1000:.3f}u", l=f"{length / 1000:.3f}u", b="0")
+    pitch = width + 840
+    ends = (610 - 280, 610 + length + 280)
+    for index in range(segments):
+        place = pya.Trans(pya.Trans.R270, 610, width + index * pitch)
+        canvas.cell.insert(pya.CellInstArray(cell.cell_index(), canvas.trans * place))
+        if index:
+            x = ends[index % 2]
+            canvas.box(METAL[1], x - 150, 20 + (index - 1) * pitch, x + 150, width - 20 + index * pitch)
+    terminals = []
+    for net, x, y in ((device["a"], ends[0], width // 2), (device["c"], ends[segments % 2], width // 2 + (segments - 1) * pitch)):
+        canvas.via(1, x, y)
+        canvas.pad(2, x, y)
+        canvas.via(2, x, y)
+        terminals.append(Terminal(net, x, y))
+    return terminals, length + 1220, width + 180 + (segments - 1) * pitch
+
+
+def dummy_of(device, supply):
+    """One finger of a device's size with every terminal on the supply."""
+    return {"name": f"dummy {device['name']}", "kind": device["kind"], "d": supply, "g": supply, "s": supply, "b": supply,
+            "w": device["w"] // device["ng"], "l": device["l"], "ng": 1}
+
+
+def row_entry(devices, entry, supply):
+    """Device, fingers and width for one entry of a row order: NAME, NAME/PART or dummy:NAME."""
+    if entry.startswith("dummy:"):
+        device = dummy_of(devices[entry[6:]], supply)
+        return device, 1, device["w"]
+    name, _, part = entry.partition("/")
+    device = devices[name]
+    if not part:
+        return device, device.get("ng", 1), device["w"]
+    parts = int(part.split("of")[1]) if "of" in part else 2
+    if device["ng"] % parts:
+        raise ValueError(f"{name}: {device['ng']} fingers do not split in {parts}")
+    return device, device["ng"] // parts, device["w"] // parts
+
+
+def tap_strip(canvas, left, right, bottom, implant):
+    """Substrate or well tap along a row, contacted every 0.36 um."""
+    canvas.box(ACTIV, left, bottom, right, bottom + TAP_HEIGHT)
+    if implant:
+        canvas.box(PSD, left - 30, bottom - 30, right + 30, bottom + TAP_HEIGHT + 30)
+    for x in range(left + 100, right - 260, 360):
+        canvas.box(CONT, x, bottom + 170, x + 160, bottom + 330)
+    canvas.box(METAL[1], left + 30, bottom + 90, right - 30, bottom + 410)
+
+
+def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), right_ports=(), wide=("vdd", "vss"),
+              pairs=(), shield="vss", axis=None):
+    """A cell of NMOS below, a routing channel, and PMOS above in one well.
+
+    Each pair of nets gets adjacent tracks of equal span, so that both carry the same wire.
+    The first pair takes the middle of the channel with the shield between its tracks and
+    wider spaces, because coupling between the two counts twice in their pole. With axis
+    (first, last, centre), the pmos entries first to last are centred on the nmos entry
+    centre, so that a mirrored latch has mirrored wires.
+    """
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    start = 1500
+
+    # nmos row and its resistors
+    straps_n, x, top_n, centre = [], start, 0, {}
+    for entry in order_n:
+        device, fingers, width = row_entry(devices, entry, "vss")
+        canvas.trans = pya.Trans(x, 0)
+        if device["kind"] == "rppd" and device["name"] in FOLDED:
+            terminals, extent, height = draw_rppd_folded(canvas, library, device, FOLDED[device["name"]])
+        elif device["kind"] == "rppd":
+            terminals, extent, height = draw_rppd(canvas, library, device)
+        else:
+            terminals, extent, height = draw_mos(canvas, library, device, fingers, width)
+        straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
+        centre[entry] = x + extent // 2
+        x += extent + DEVICE_GAP
+        top_n = max(top_n, height)
+    end_n = x
+
+    # channel tracks, one a net
+    nets = {t.net for t in straps_n} | set(left_ports) | set(right_ports)
+    for entry in order_p:
+        device, _, _ = row_entry(devices, entry, "vdd")
+        nets |= {device["d"], device["g"], device["s"]}
+    nets |= {"vdd", "vss"}
+    paired = [net for pair in pairs for net in pair]
+    others = sorted(nets - set(paired) - ({shield} if pairs else set()))
+    middle = len(others) // 2
+    order = others[:middle]
+    for index, pair in enumerate(pairs):
+        order += [pair[0], shield, pair[1]] if index == 0 else list(pair)
+    order += others[middle:]
+    tracks, y = {}, top_n + 800
+    for net in order:
+        height = 1000 if net in wide else STRAP
+        space = 1600 if pairs and net in pairs[0] else 400
+        y += space - 400
+        tracks[net] = (y + height // 2, height)
+        y += height + space
+    channel_top = y + 400
+
+    # pmos row, mirrored so that its gates face the channel
+    height_p = 0
+    for entry in order_p:
+        device, fingers, width = row_entry(devices, entry, "vdd")
+        height_p = max(height_p, width // fingers + 475)
+    top_p = channel_top + height_p
+    straps_p, x = [], start
+    for position, entry in enumerate(order_p):
+        device, fingers, width = row_entry(devices, entry, "vdd")
+        if axis and entry == axis[0]:
+            group = order_p[position:order_p.index(axis[1]) + 1]
+            span = sum(mos_extent(*row_entry(devices, member, "vdd")[:2]) + DEVICE_GAP for member in group) - DEVICE_GAP
+            x = max(x, snap(centre[axis[2]] - span // 2, 10))
+        canvas.trans = pya.Trans(pya.Trans.M0, x, top_p)
+        terminals, extent, _ = draw_mos(canvas, library, device, fingers, width)
+        straps_p += [Terminal(t.net, t.x + x, top_p - t.y) for t in terminals]
+        x += extent + DEVICE_GAP
+    end_p = x
+    canvas.trans = pya.Trans()
+
+    # taps along each row, tied into the channel at the row's end
+    tap_strip(canvas, start - 600, end_n, -1100, True)
+    tap_strip(canvas, start - 600, end_p, top_p + 600, False)
+    canvas.box(NWELL, start - 1000, channel_top - 200, end_p + 400, top_p + 1100 + 400)
+    for straps, net, x, y in ((straps_n, "vss", end_n - 400, -850), (straps_p, "vdd", end_p - 400, top_p + 850)):
+        straps.append(Terminal(net, x, y))
+        canvas.via(1, x, y)
+        canvas.pad(2, x, y)
+        canvas.via(2, x, y)
+
+    # straps from below on metal 3, from above on metal 5
+    reach = {}
+    for terminal in straps_n:
+        track_y, _ = tracks[terminal.net]
+        canvas.box(METAL[3], terminal.x - 100, terminal.y - 145, terminal.x + 100, track_y + 145)
+        canvas.via(3, terminal.x, track_y)
+        reach.setdefault(terminal.net, []).append(terminal.x)
+    for terminal in straps_p:
+        track_y, _ = tracks[terminal.net]
+        canvas.pad(3, terminal.x, terminal.y)
+        canvas.via(3, terminal.x, terminal.y)
+        canvas.pad(4, terminal.x, terminal.y)
+        canvas.via(4, terminal.x, terminal.y)
+        canvas.box(METAL[5], terminal.x - 100, terminal.y + 145, terminal.x + 100, track_y - 145)
+        canvas.via(4, terminal.x, track_y)
+        reach.setdefault(terminal.net, []).append(terminal.x)
+
+    # tracks on metal 4, out to the cell edge for ports, pairs over equal spans
+    width = max(end_n, end_p) + 500
+    spans = {}
+    for net in tracks:
+        xs = reach.get(net, [])
+        left = 0 if net in left_ports else min(xs, default=width) - 150
+        right = width if net in right_ports else max(xs, default=0) + 150
+        spans[net] = (left, max(right, left + 800))
+    for first, second in pairs:
+        both = spans[first] + spans[second]
+        spans[first] = spans[second] = (min(both), max(both))
+    for net, (track_y, height) in tracks.items():
+        canvas.box(METAL[4], spans[net][0], track_y - height // 2, spans[net][1], track_y + height // 2)
+    return cell, width, top_p + 1500, {net: track_y for net, (track_y, _) in tracks.items()}
+
+
+# comparator rows: input and reference pairs interdigitated ABBA between dummies,
+# StrongARM and SR latch mirrored about their own axis
+COMPARATOR_NMOS = [
+    "dummy:XMinp", "XMinp/1", "XMinn/1", "XMinn/2", "XMinp/2", "dummy:XMinp",
+    "XRloadp", "XRloadn",
+    "dummy:XMrefp", "XMrefp/1", "XMrefn/1", "XMrefn/2", "XMrefp/2", "dummy:XMrefp",
+    "XMsetn2", "XMsetn1", "XMcrossnp", "XMlatchp", "XMclk", "XMlatchn", "XMcrossnn", "XMclrn1", "XMclrn2",
+    "XRdegip", "XRdegin", "XRdegrp", "XRdegrn", "XMtailin", "XMtailref",
+    "XMcmrefp", "XMcmtail", "XMcmsense", "XMcmrefn",
+]
+COMPARATOR_PMOS = [
+    "XMpdiode", "XMloadp", "XMloadn",
+    "XMsetp", "XMsetq", "XMresetmp", "XMresetdp", "XMcrosspp", "XMcrosspn", "XMresetdn", "XMresetmn", "XMclrq", "XMclrp",
+]
+COMPARATOR_PAIRS = [("outp", "outn"), ("midn", "midp"), ("decn", "decp"), ("sourceinp", "sourceinn"),
+                    ("sourcerefp", "sourcerefn"), ("setmid", "clrmid")]
+COMPARATOR_AXIS = ("XMsetp", "XMclrp", "XMclk")
+SERVICE_NMOS = ["XMbias", "XMclkn1", "XMclkn2"]
+SERVICE_PMOS = ["XMclkp1", "XMclkp2"]
+
+LADDER_GAP = 4000
+REF_TRACK_PITCH = 800
+RIGHT_TRACK_SPACE = 1000
+RIGHT_NETS = ("vss", "vdd", "ibias", "clkbuf")
+INPUT_NETS = ("inp", "inn")
+
+
+def check_covers(devices, order, kinds):
+    """Every device of those kinds placed, whole or in all its parts."""
+    placed = {entry.split("/")[0] for entry in order if not entry.startswith("dummy:")}
+    wanted = {name for name, device in devices.items() if device["kind"] in kinds}
+    if placed != wanted:
+        raise ValueError(f"row order misses {sorted(wanted - placed)} or names {sorted(placed - wanted)}")
+
+
+def draw_ladder(layout, library, canvas, devices, tap_y, pitch, x0):
+    """The straight ladder: 32 halves at half the comparator pitch, taps beside their comparators."""
+    halves = [devices[f"XR{side}{index}"] for index in range(1, 17) for side in ("low", "high")]
+    width, length = halves[0]["w"], halves[0]["l"]
+    if any(half["w"] != width or half["l"] != length for half in halves):
+        raise ValueError("ladder halves differ in size")
+    cell = library.get("rppd", w=f"{width / 1000:.3f}u", l=f"{length / 1000:.3f}u", b="0")
+    centre = [tap_y[1] - 3 * pitch // 4 + k * pitch // 2 for k in range(-1, 33)]
+    for y in centre:
+        canvas.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x0, y - length // 2)))
+
+    # links between halves on metal 1, taps out on metal 4
+    for k in range(len(centre) - 1):
+        canvas.box(METAL[1], x0 + 20, centre[k] + length // 2 + 130, x0 + width - 20, centre[k + 1] - length // 2 - 130)
+    for index in range(1, 16):
+        y = tap_y[index]
+        x = x0 + width - 400
+        for level in (1, 2, 3):
+            canvas.via(level, x, y)
+            canvas.pad(level + 1, x, y)
+
+    # dummy halves shorted to the reference beside them
+    for k in (0, len(centre) - 1):
+        low, high = centre[k] - length // 2 - 280, centre[k] + length // 2 + 280
+        for y in (low, high):
+            canvas.via(1, x0 + 400, y)
+        canvas.box(METAL[2], x0 + 200, low - 200, x0 + 600, high + 200)
+    return x0 + width, centre[1] - length // 2 - 280, centre[-2] + length // 2 + 280
+
+
+def build_array(layout, library):
+    """Fifteen comparators in one column beside the ladder, with bias and clock buffer at mid-height."""
+    flash_ports, flash = read_subckt(os.path.join(CELLS, "hamsub_flash.spice"), "hamsub_flash")
+    _, comparator = read_subckt(os.path.join(CELLS, "hamsub_comparator.spice"), "hamsub_comparator")
+    _, ladder = read_subckt(os.path.join(CELLS, "hamsub_ladder.spice"), "hamsub_ladder")
+    comparator = {device["name"]: device for device in comparator}
+    ladder = {device["name"]: device for device in ladder}
+    service = {device["name"]: device for device in flash if device["kind"] != "instance"}
+    check_covers(comparator, COMPARATOR_NMOS, ("nmos", "rppd"))
+    check_covers(comparator, COMPARATOR_PMOS, ("pmos",))
+    check_covers(service, SERVICE_NMOS, ("nmos",))
+    check_covers(service, SERVICE_PMOS, ("pmos",))
+
+    unit, unit_width, unit_height, unit_tracks = build_row(layout, library, "hamsub_comparator", comparator,
+                                                           COMPARATOR_NMOS, COMPARATOR_PMOS, LEFT_PORTS, RIGHT_PORTS,
+                                                           pairs=COMPARATOR_PAIRS, axis=COMPARATOR_AXIS)
+    buffer, _, buffer_height, buffer_tracks = build_row(layout, library, "hamsub_flash_service", service,
+                                                        SERVICE_NMOS, SERVICE_PMOS, ("clk", "clkbuf", "ibias", "vdd", "vss"))
+    top = layout.create_cell("hamsub_flash")
+    canvas = Canvas(layout, top)
+    pitch = snap(unit_height + 1100 + 2000, 40)
+
+    # column of comparators, comparator i beside tap i
+    ladder_x = 0
+    ref_x = ladder_x + ladder["XRlow1"]["w"] + LADDER_GAP
+    input_x = {net: ref_x + 16 * REF_TRACK_PITCH + 1000 + k * REF_TRACK_PITCH for k, net in enumerate(INPUT_NETS)}
+    unit_x = input_x[INPUT_NETS[-1]] + 2000
+    unit_y = {index: (index - 1) * pitch for index in range(1, 16)}
+    for index in range(1, 16):
+        top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(unit_x, unit_y[index])))
+    tap_y = {index: unit_y[index] + unit_tracks["refp"] for index in range(1, 16)}
+    _, vrefn_y, vrefp_y = draw_ladder(layout, library, canvas, ladder, tap_y, pitch, ladder_x)
+
+    # references: tap i straight across to comparator i, tap 16 - i up or down to it
+    width = ladder["XRlow1"]["w"]
+    for index in range(1, 16):
+        canvas.box(METAL[4], width - 600, tap_y[index] - 100, unit_x + 100, tap_y[index] + 100)
+        x = ref_x + index * REF_TRACK_PITCH
+        own_y = unit_y[index] + unit_tracks["refn"]
+        other_y = tap_y[16 - index]
+        canvas.box(METAL[5], x - 100, min(own_y, other_y) - 145, x + 100, max(own_y, other_y) + 145)
+        canvas.via(4, x, own_y)
+        canvas.via(4, x, other_y)
+        canvas.box(METAL[4], x - 150, own_y - 100, unit_x + 100, own_y + 100)
+
+    # inputs as a pair on metal 5 to the left of the column
+    low, high = unit_y[1] - 2000, unit_y[15] + unit_height + 2000
+    for net, x in input_x.items():
+        canvas.box(METAL[5], x - 100, low, x + 100, high)
+        for index in range(1, 16):
+            y = unit_y[index] + unit_tracks[net]
+            canvas.box(METAL[4], x - 150, y - 100, unit_x + 100, y + 100)
+            canvas.via(4, x, y)
+
+    # column nets on metal 5 to the right
+    right_x = unit_x + unit_width + 2000
+    column_x, column_half = {}, {}
+    for net in RIGHT_NETS:
+        column_half[net] = 1500 if net in ("vdd", "vss") else 150
+        column_x[net] = right_x + column_half[net]
+        right_x += 2 * column_half[net] + RIGHT_TRACK_SPACE
+    for net, x in column_x.items():
+        canvas.box(METAL[5], x - column_half[net], low, x + column_half[net], high)
+    for index in range(1, 16):
+        for net in RIGHT_NETS:
+            net_in_unit = "clk" if net == "clkbuf" else net
+            y = unit_y[index] + unit_tracks[net_in_unit]
+            canvas.box(METAL[4], unit_x + unit_width - 100, y - 100, column_x[net] + 300, y + 100)
+            canvas.via(4, column_x[net], y)
+
+    # bias diode and clock buffer at mid-height, beyond the column nets
+    buffer_x = column_x[RIGHT_NETS[-1]] + 4000
+    # Keep the buffer's lines level with comparator 8's pmos row, because its own
+    # channel lines pass over every column net there.
+    buffer_y = unit_y[8] + snap(max(unit_tracks.values()) + 1400 - min(buffer_tracks.values()), 10)
+    top.insert(pya.CellInstArray(buffer.cell_index(), pya.Trans(buffer_x, buffer_y)))
+    for net in ("clkbuf", "ibias", "vdd", "vss"):
+        y = buffer_y + buffer_tracks[net]
+        canvas.box(METAL[4], column_x[net] - 300, y - 100, buffer_x + 100, y + 100)
+        canvas.via(4, column_x[net], y)
+
+    # port labels
+    for index in range(1, 16):
+        canvas.label(4, f"t{index}", unit_x + unit_width - 300, unit_y[index] + unit_tracks["q"])
+    for net in ("ibias", "vdd", "vss"):
+        canvas.label(5, net, column_x[net], high - 500)
+    for net in INPUT_NETS:
+        canvas.label(5, net, input_x[net], high - 500)
+    canvas.label(4, "clk", buffer_x + 300, buffer_y + buffer_tracks["clk"])
+    canvas.label(1, "vrefn", width // 2, vrefn_y)
+    canvas.label(1, "vrefp", width // 2, vrefp_y)
+    missing = set(flash_ports) - {f"t{index}" for index in range(1, 16)} - {"inp", "inn", "ibias", "vdd", "vss", "clk", "vrefn", "vrefp"}
+    if missing:
+        raise ValueError(f"ports not labelled: {sorted(missing)}")
+    return top
+
+
+def main():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    library = Library(layout)
+    top = build_array(layout, library)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    top_only = pya.SaveLayoutOptions()
+    layout.write(OUT, top_only)
+    print(f"hamsub_flash: wrote {OUT}, {top.bbox().width() / 1000:.1f} um by {top.bbox().height() / 1000:.1f} um")
+
+
+main()

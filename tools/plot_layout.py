@@ -1,0 +1,23 @@
+# HAMSUB layout picture
+
+import os
+
+import pya
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+WIDTH = int(globals().get("width", 450))
+HEIGHT = int(globals().get("height", 1000))
+
+# draw every layer of the whole hierarchy on white
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(LAYERS)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+
+os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
+view.save_image(png, WIDTH, HEIGHT)
+print(f"plot_layout: wrote {png}")
