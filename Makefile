@@ -49,7 +49,7 @@ signoff: flash-gds
 
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
-crossed: setup cosim
+crossed: setup cosim flash-gds
 	$(SIGNOFF) run signoff/crossed.toml
 
 pending:

@@ -1,7 +1,8 @@
 # Design failure notes
 
 Each note gives a failure met while HAMSUB was designed, its cause and its fix, or says that the fix is still open.
-Every figure in these notes comes from a schematic simulation. Unless a note names another run, the figure was
+Every figure in these notes comes from a schematic simulation, except where a note says that the comparator
+array was extracted. Unless a note names another run, the figure was
 taken at tt while its block was designed, from the block's own bench (`signoff sim signoff/hamsub.toml BENCH
 --corner tt`) or from a short deck of that block alone that was not kept. The solver setting was gear at
 reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
@@ -12,11 +13,18 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | filter-node-loss.md | filter | made |
 | filter-bias-start.md | filter bias | made |
 | filter-vcm-coupling.md | filter vcm and benches | made |
+| filter-fc-margin.md | filter bias | made by re-centring, replica loop open |
+| filter-low-supply-common-mode.md | filter common mode at 1.08 V | open |
 | flash-preamp-common-mode.md | comparator | made |
 | flash-sr-latch-hysteresis.md | comparator | made |
-| flash-preamp-bandwidth.md | comparator | open |
+| flash-preamp-bandwidth.md | comparator | made |
+| flash-preamp-latch-common-mode.md | comparator | made |
+| path-tt-timestep.md | path bench at tt with the adopted preamp | open |
 | flash-trap-timestep.md | flash bench | made |
 | trimdac-step.md | trim DAC | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
-| path-mid-scale-sparkle.md | comparator and encoder at ss_cold | open |
+| encoder-bubbles.md | encoder | made |
+| path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
+| path-xtrtol-timestep.md | path bench | not adopted, cause open |
+| flash-array-wiring.md | drawn comparator array | made |

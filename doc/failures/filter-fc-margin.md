@@ -22,8 +22,13 @@ exactly, and the row's window is only 1.67:1.
 ## Fix
 
 The nominal current is re-centred so that the low end of fc and the rejection
-at the high end have about equal margin with the array estimate included
-(XR3 17.4 um long, 2.2 kohm). The figures are in the crossed-corner guide.
+at the high end both keep margin. With the array estimate XR3 became 17.4 um
+long. The drawn array then loaded the output node more than estimated, and fc
+at ss_cold and -20 C fell to 91.2 MHz (`signoff sim signoff/hamsub.toml filter
+--corner tt,ss_cold,ff_hot`, filter schematic, flash extracted), so XR3 is now
+16.4 um (2.1 kohm). The same command then gives fc from 95.0 to 141.6 MHz and
+at least 22.81 dB of rejection, 1.4 percent and 0.81 dB inside the rows. The
+figures are in the crossed-corner guide.
 
 A replica transconductor held at gm R = 1 against an rppd resistor, which sets
 the tail bias through a small loop, was built and measured but not kept. It
