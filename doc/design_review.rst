@@ -91,3 +91,73 @@ A second reading of the plan raised one case against the benches.
      - residual_mv is the magnitude of the difference, and the cal bench fails when it finds no 7-to-8
        transition.
      - tests/test_residual.py, with a large offset of each sign
+
+Review of the first cut
+-----------------------
+
+After the first cut was simulated at every corner, the whole path was read again as netlists and benches and
+the plan was revised for the corner and layout work. These findings came from that reading and from hand
+arithmetic, and each changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - sndr at ss_cold is 19.1 dB: one code in 128 reads 4 where the fit gives 7.6, a mix of 0111 and 1000
+       from a late mid-scale decision that the binary one-hot encoder spreads over all four flip-flops.
+     - high
+     - The late decision came from the preamp's 0.5 V output level and 120 MHz pole at ss_cold, both changed
+       in the new preamp. The encoder converts to Gray code before its first flip-flops, so a late comparator
+       moves one bit, and then to binary in a second rank.
+     - row sndr at every corner; encoder bench (row encoder_bubble); the codes before and after in
+       ``doc/failures/path-mid-scale-sparkle.md``
+   * - 12
+     - Gray equations alone drop the bubble correction: t1 to t7 and t9 high with t8 low reads 6.
+     - medium
+     - A majority of three neighbours, from nand2 and o21ai cells, ahead of the Gray terms.
+     - encoder bench over every code and every single bubble at tt (row encoder_bubble, at most 1 LSB)
+   * - 13
+     - The preamp's 120 MHz pole costs the 58.6 MHz tone 0.96 dB, leaving the function row 0.04 dB inside its
+       limit, and the drawn array only adds capacitance.
+     - high
+     - Preamp pole above 170 MHz at every corner on the extracted array.
+     - array preamp bench on the extracted array (row preamp_pole at every corner); row function
+   * - 14
+     - End gain times bandwidth grows only with current at 1.08 V, so a 220 MHz pole with end gain 4 at every
+       corner does not fit in 9 mW.
+     - high
+     - End gain at least 4 at tt and 3 elsewhere, pole above 170 MHz, flash up to 10 mW at tt.
+     - rows preamp_gain_end_tt, preamp_gain_end, preamp_gain_mid_tt, comp_offset, comp_offset_stretch and power
+   * - 15
+     - fc spreads 1.65:1 against the 1.67:1 window, and the array's input capacitance lands on the output node.
+     - medium
+     - Re-centre the nominal code with the extracted array as load; a replica transconductor loop where that
+       is not enough.
+     - rows fc and rejection at every corner on the extracted array; the crossed corners in
+       ``doc/crossed_corners.md``
+   * - 16
+     - A constant-gm resistor switched from the clock has no DC path, so the .ac benches would see an unbiased
+       filter.
+     - high
+     - The fallback is the replica loop, which is defined at DC.
+     - rows fc, rejection and cmfb_stability, whose .ac benches need a biased filter
+   * - 17
+     - The stability bench rebuilt the filter's three nodes by hand, so a changed filter could be judged on a
+       stale copy.
+     - medium
+     - The integrator core is one subcircuit that hamsub_filter and the stability bench both instantiate, with
+       the loops closed in the filter and broken in the bench.
+     - row cmfb_stability
+   * - 18
+     - CPU: extraction, the model's block runs and XSPICE's trtol of 1 push CI towards 90 minutes.
+     - medium
+     - The array's own configuration carries one short row without mismatch. xtrtol was tried on the path and
+       cal benches and not adopted, because runs with it stopped on a too-small timestep. Every bench uses KLU,
+       which the extracted array needs.
+     - CPU time of each bench and CI's wall time in the README

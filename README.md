@@ -6,6 +6,10 @@ moves the 250 to 500 MHz band to baseband. A third-order Butterworth Gm-C lowpas
 products, and a 4-bit flash converts the result at 500 MS/s. At power-up a binary search in SystemVerilog sets a
 5-bit trim DAC at the flash input, which cancels the path offset and the mid-scale comparator offset.
 
+The flash's fifteen comparators and its rppd ladder are drawn as one array by `layout/hamsub_flash.py` from the
+kit's KLayout cells, and every bench simulates that array as extracted. The other blocks are schematics with
+estimated wire loads.
+
 ```
  rfp/rfn   +--------------------+ bbp/bbn +------------------+ outp/outn +------------------+ t15..t1 +------------+
  -------->| hamsub_mixer       |-------->| hamsub_filter    |---------->| hamsub_flash     |-------->| hamsub_    |--> d3..d0
@@ -49,6 +53,24 @@ Open rows and parts are listed in `signoff/pending`, which CI prints. The output
 record are in `doc/plots/`. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still open,
 and `doc/design_review.rst` keeps the review of the plan.
 
+## Drawn array
+
+`layout/hamsub_flash.py` draws hamsub_flash from the kit's nmos, pmos and rppd PCells. It reads the device
+sizes from the schematic files in cells/, so a resized device needs no change to the script, while a new or
+removed device must be placed in its row lists. Each comparator is one cell of three bands: an nmos row with
+the tails, pairs, degeneration and load resistors and the StrongARM, a routing channel with one metal 4 track
+a net, and a pmos row in one n-well. Device terminals reach their tracks on metal 3 from below and metal 5 from
+above. The input and reference pairs are split in halves and placed ABBA between dummy fingers, and the latch is
+mirrored about its clock device, with its pmos half on the same axis. Each differential pair of nets takes two
+adjacent tracks of equal span, with vss between outp and outn.
+
+The fifteen comparators sit in one column at one pitch beside a straight ladder of 32 rppd halves and two dummy
+halves, so comparator i lies level with tap i, and taps i and 16 - i lie symmetric about the ladder's middle.
+Tap i runs straight across to comparator i's refp, and tap 16 - i reaches its refn on its own metal 5 line. inp
+and inn run as a pair on metal 5 between the ladder and the column, and vss, vdd, ibias and the buffered clock
+run on metal 5 on the far side, with the bias diode and clock buffer at mid-height. Every port is labelled on
+metal in the top cell. The array measures 221 um by 741 um.
+
 ## Using it
 
 Two commands set up and run everything on a fresh machine:
@@ -61,8 +83,15 @@ Two commands set up and run everything on a fresh machine:
 `make cal` runs the start-up calibration at typical and plots the trim code and the flash-input offset against
 time (`build/plots/cal.png`).
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE,
-Verilator, GNU make and Python 3.11. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+`make flash-layout` draws the comparator array and its ladder into `build/layout/hamsub_flash.gds`, runs the
+kit's DRC, LVS and extraction on it through `signoff run signoff/hamsub_flash.toml --only drc,lvs,pex`, and writes
+a picture of it (`build/plots/flash_array.png`). `make flash-gds` only draws it; every `signoff` command that
+simulates the flash needs that file first, and `make tt`, `make cal` and `make test` make it.
+
+`make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, outside CI.
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and KLU,
+Verilator, KLayout 0.30 with the IHP kit's PCell library under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
@@ -78,7 +107,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | bias_code2..0 | in | filter bias code, 100 nominal |
 | trim4..0, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
-| d3..d0 | out | offset-binary code, one clock after the decision |
+| d3..d0 | out | offset-binary code, two clocks after the decision (Gray code in the first rank) |
 | comp_mid | out | comparator 8 (mid-scale), to hamsub_cal |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -89,13 +118,15 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: hamsub_mixer, hamsub_filter (with hamsub_gm and hamsub_cmfb), hamsub_trimdac, hamsub_flash (with hamsub_ladder and hamsub_comparator), hamsub_encoder, and the top hamsub |
+| cells/ | one block a file: hamsub_mixer, hamsub_filter (with hamsub_filter_core, hamsub_gm and hamsub_cmfb), hamsub_trimdac, hamsub_flash (with hamsub_ladder and hamsub_comparator), hamsub_encoder, and the top hamsub |
+| layout/ | hamsub_flash.py, the KLayout script that draws the comparator array and its ladder |
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
 | benches/ | the ngspice decks and the path bench |
 | model/ | Python measurements: spectrum, thresholds, residual offset |
-| tests/ | pytest tests of the measurements |
-| signoff/ | configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, notes on design failures |
+| tests/ | pytest tests of the measurements; faults/, the planted test bugs |
+| signoff/ | configurations (hamsub.toml for the path, hamsub_flash.toml for the drawn array, crossed.toml for the crossed corners outside CI), the copy of the locked limits, the pending list |
+| tools/ | plots of the spectrum, the calibration and the layout |
+| doc/ | design review, crossed corners, notes on design failures, plots |
 
 ## Run time
 
