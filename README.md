@@ -24,34 +24,59 @@ estimated wire loads.
 
 ## Results
 
-Every figure comes from the schematic, because no block is drawn yet. "CI" is `bash .ci/run` on a clean clone of
-commit 53ddf40. "CI, flash with gear" is the same on commit 645d1b1, after the flash deck moved to gear
-integration (the earlier run lost one of its samples). Rows with samples draw fixed-seed mismatch. Power is a
-row at tt only, so the corner figures are in parentheses. The runs are deterministic, so `signoff sim` gives
-the same figures.
+The comparator array and its ladder are simulated as extracted from the drawn layout (capacitance only) in every
+bench that holds the flash. The mixer, filter, trim DAC and encoder are schematics with estimated wire loads, and
+the rows that judge only them (fc, rejection, thd, cmfb_stability, startup) say schematic. Rows with samples draw
+fixed-seed mismatch. Power is a row at tt only, so the corner figures are in parentheses. The runs are
+deterministic, so `signoff sim` gives the same figures.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.48 | | | CI |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.90 | -2.69 | -2.79 | CI |
-| sndr (path.sndr_db) | at least 21 dB | 23.48 | 19.11, missed | 23.32 | CI |
-| thd (thd.thd_dbc) | at most -30 dBc | -43.3 | -50.0 | -42.6 | CI |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 121.8, 124.4, 122.1 | 94.1, 97.9, 97.3 | 154.2, 155.2, 151.9 | CI |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.0 | 33.7 | 22.23 | CI |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.74 | | | CI, flash with gear |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.87 | 1.70 | 0.34 | CI |
-| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | CI |
-| power (path.power_mw) | at most 28 mW, tt | 15.3 | (9.7) | (24.0) | CI |
-| model (path.model_error_db) | at most 1.5 dB | not built | | | |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 78.3 | 83.8 | 75.6 | CI |
-| startup (startup.settle_ns) | at most 200 ns | 143.3 | 165.3 | 188.1 | CI |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
-| sndr_stretch | at least 23 dB | 23.48 | 19.11 | 23.32 | CI |
-| comp_offset_stretch | at most 3 mV | 2.74 | | | CI, flash with gear |
+| Run | What was run |
+|---|---|
+| W | `signoff run signoff/hamsub.toml` in the work tree on the content of commit 1d9a5ea. It was stopped after its path, thd, filter and flash runs and the five calibration samples at tt, so it printed no table |
+| S | `signoff sim signoff/hamsub.toml stability startup --corner tt,ss_cold,ff_hot` on the same content |
+| A | `signoff run signoff/hamsub_flash.toml` on commit 912df17: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
+| P | `signoff sim signoff/hamsub.toml preamp --corner tt,ss_cold,ff_hot` on commit 1d9a5ea's content |
+| N | `signoff sim signoff/hamsub.toml encoder --corner tt` (and ss_cold, ff_hot) on the encoder of commit a075816 |
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. The output spectrum at tt and a calibration
-record are in `doc/plots/`. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still open,
-and `doc/design_review.rst` keeps the review of the plan.
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.14 | | | extracted array | W |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.10 | -2.69 | -2.09 | extracted array | W |
+| sndr (path.sndr_db) | at least 21 dB | 23.14 | 17.28, missed | 23.34 | extracted array | W |
+| thd (thd.thd_dbc) | at most -30 dBc | -43.2 | -41.2 | -45.1 | schematic, array as load | W |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 118.0, 119.3, 114.8 | 95.6, 98.0, 95.0 | 141.6, 141.1, 135.7 | schematic, array as load | W |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 27.85 | 33.25 | 22.81 | schematic, array as load | W |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.44 | | | extracted array | W |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | not run | not run | extracted array | W |
+| cal_cycles (cal.cal_cycles) | at most 256 | 120 | not run | not run | extracted array | W |
+| power (path.power_mw) | at most 28 mW, tt | 22.3 | (15.2) | (32.7) | extracted array | W |
+| model (path.model_error_db) | at most 1.5 dB | not built | | | | |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 77.5 | 83.5 | 76.9 | schematic | S |
+| startup (startup.settle_ns) | at most 200 ns | 148.1 | 149.9 | 185.1 | schematic | S |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | | |
+| sndr_stretch | at least 23 dB | 23.14 | 17.28 | 23.34 | extracted array | W |
+| comp_offset_stretch | at most 3 mV | 3.44, missed | | | extracted array | W |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 208.7 | 211.7 | 209.8 | extracted array | P |
+| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | (5.60) | (5.23) | extracted array | P |
+| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array | P |
+| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array | P |
+| encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | (1) | (1) | schematic | N |
+| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns | never settles, missed | 149.9 | never settles, missed | schematic | S |
+| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 208.7, 5.14 | 211.7, 5.16 | 209.8, 4.93 | extracted array | A |
+
+The preamp loses 0.33 dB of the 58.6 MHz tone at each corner (run P). The flash draws 9.2 to 9.8 mW at tt over
+the twelve samples of run W. The tone level leaves 0.84 dB to the function row's lower limit at tt, 0.85 dB at
+ff_hot and 0.25 dB at ss_cold.
+
+Open rows and parts are listed in `signoff/pending`, which CI prints. sndr at ss_cold is open, with the codes
+held between 2 and 13 (see `doc/failures/path-ss-cold-end-codes.md`), and so is start-up at 1.08 V at tt and
+ff_hot. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
+open, `doc/crossed_corners.md` gives the crossed corners, and `doc/design_review.rst` keeps the reviews of the plan.
 
 ## Drawn array
 
@@ -130,27 +155,27 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 
 ## Run time
 
-CPU time of one run of each bench at tt on this machine (ngspice, one thread):
+Time of one run of each bench at tt with the extracted array (ngspice, one thread, KLU). CPU figures were read
+from the running ngspice processes, and wall figures are from file times in run W, which shared the 8 cores with
+up to twelve other simulations, so they overstate the CPU time.
 
-| Bench | CPU at tt | Runs in CI |
+| Bench | Time at tt | Runs in CI |
 |---|---|---|
-| path (levelling run and whole path, 549 ns) | 37.5 min | 3 corners |
-| cal (calibration and residual ramp, 334 ns) | about 10 min a sample | 5 samples at 3 corners |
-| flash (ramp across all fifteen thresholds, 384 ns) | about 4 min a sample | 12 samples at tt |
-| thd (two 100 ns runs, levelled) | 6.0 min | 3 corners |
-| filter (.ac at three temperatures) | 14 s | 3 corners |
-| stability | 54 s | 3 corners |
-| startup | 40 s | 3 corners |
+| path (levelling run and whole path, 549 ns) | about 66 CPU min (58 at ss_cold and ff_hot) | 3 corners |
+| cal (calibration and residual ramp, 334 ns) | 23.5 min wall a sample | 5 samples at 3 corners |
+| flash (ramp across all fifteen thresholds, 384 ns) | about 11 CPU min a sample | 12 samples at tt |
+| thd (two 100 ns runs, levelled) | 15.7 min wall | 3 corners |
+| encoder (212 words, one a clock) | about 9 min (run N) | tt |
+| preamp (three .op and .ac on the array) | under 1 min | 3 corners, and in hamsub_flash.toml |
+| filter (.ac at three temperatures), stability, startup | about 1 min each | 3 corners |
 
-The path time is from `signoff sim` at tt, thd from the same at tt, cal from a two-sample run at ss_cold and
-ff_hot, and the rest from runs made while the blocks were designed (filter, stability and startup then ran at
-gear and reltol=1e-4).
+The extracted array roughly doubles the time of every bench that holds the flash: it has about 1,300 devices
+(Magic gives each finger its own) and 5,200 coupling capacitors, against about 700 devices in the schematic. The
+sparse solver needed more than 30 minutes for the flash bench alone, so every bench runs with KLU. The path and
+cal benches keep ngspice's XSPICE setting of trtol 1, because runs with `set xtrtol=7` stopped on a too-small
+timestep (`doc/failures/path-xtrtol-timestep.md`).
 
-Every bench runs with trapezoidal integration at reltol=1e-3, which made the whole path 3.2 times faster than gear
-at 1e-4 and moved its filter output by at most 0.4 mV on a 128 mV tone. Any XSPICE device (the cosimulated logic
-and its bridges) makes ngspice cut the truncation error tolerance from 7 to 1 for the whole circuit, so the path
-and calibration benches take about 60 percent more time points than the same circuit without the logic.
-
-`bash .ci/run` on a clean clone of commit 645d1b1 took 67 minutes of wall time on 8 cores, 66.5 of them in the
-spec check, and ended SIGNOFF OPEN. For its first 33 minutes it shared the machine with another full CI run, so a
-run alone should take less. The three path runs and the fifteen calibration samples set its length.
+`signoff run signoff/hamsub_flash.toml` took 2.6 min of wall time (run A). From run W, `signoff/hamsub.toml` needs
+about 670 CPU minutes, so CI needs about 90 to 100 minutes on 8 cores, beyond the 75 minutes aimed for.
+`bash .ci/run` on a clean clone of commit 1d9a5ea was started at the end of run W, and had not finished when this
+README was last written.

@@ -19,7 +19,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | flash-sr-latch-hysteresis.md | comparator | made |
 | flash-preamp-bandwidth.md | comparator | made |
 | flash-preamp-latch-common-mode.md | comparator | made |
-| path-tt-timestep.md | path bench at tt with the adopted preamp | open |
+| path-tt-timestep.md | path bench at tt with the adopted preamp | made, without xtrtol |
 | flash-trap-timestep.md | flash bench | made |
 | trimdac-step.md | trim DAC | made |
 | cal-coupling-caps.md | cal bench | made |
@@ -28,3 +28,4 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
 | path-xtrtol-timestep.md | path bench | not adopted, cause open |
 | flash-array-wiring.md | drawn comparator array | made |
+| path-ss-cold-end-codes.md | path at ss_cold with the drawn array | open |

@@ -17,5 +17,8 @@ was not recorded.
 
 ## Fix
 
-Open. The path bench at tt should be rerun first with the adopted cell and the committed path bench, and then with
-xtrtol=7, to tell the two changes apart.
+The path bench keeps ngspice's XSPICE setting of trtol 1 (no xtrtol), and every bench now runs with KLU because
+the comparator array is simulated as extracted. With that, the path bench at tt ran to its end on the adopted
+preamp, the Gray encoder and the extracted array: 23.14 dB SNDR, -2.10 dBFS, 22.3 mW (`signoff run
+signoff/hamsub.toml` in the work tree on the content of commit 1d9a5ea). The same circuit was not run with xtrtol,
+so the stop is only attributed to it, not proven.
