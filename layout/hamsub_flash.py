@@ -2,7 +2,6 @@
 
 import os
 import re
-import sys
 
 import pya
 
@@ -20,7 +19,6 @@ LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 # rules in nm
 VIA_SIZE = 190
 STRAP = 200
-TRACK_PITCH = 600
 BAR = 290
 DEVICE_GAP = 700
 GATE_COLUMN = 460
