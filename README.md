@@ -73,9 +73,9 @@ The preamp loses 0.33 dB of the 58.6 MHz tone at each corner (run P). The flash 
 the twelve samples of run W. The tone level leaves 0.84 dB to the function row's lower limit at tt, 0.85 dB at
 ff_hot and 0.25 dB at ss_cold.
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. sndr at ss_cold is open, with the codes
-held between 2 and 13 (see `doc/failures/path-ss-cold-end-codes.md`), and so is start-up at 1.08 V at tt and
-ff_hot. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
+Open rows and parts are listed in `signoff/pending`, which CI prints. sndr at ss_cold is open: the codes stay
+between 2 and 13, because decisions near a threshold take more than 1.8 ns at ss_cold in the drawn array (see
+`doc/failures/path-ss-cold-end-codes.md`). Start-up at 1.08 V at tt and ff_hot is open too. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
 open, `doc/crossed_corners.md` gives the crossed corners, and `doc/design_review.rst` keeps the reviews of the plan.
 
 ## Drawn array

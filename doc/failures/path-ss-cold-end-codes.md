@@ -12,22 +12,25 @@ errors of up to 1.9 LSB near the peaks and troughs, which costs about 6 dB.
 
 ## Cause
 
-Not found yet. What is known:
+The decisions near a threshold come too late at ss_cold in the drawn array. The flash bench on the extracted
+array at ss_cold with nominal devices (`signoff sim` of a copy of `signoff/hamsub_flash.toml` that carries the
+flash bench, not kept) stopped in its post script, because 1.8 ns after the edge the output of the comparator at
+its own threshold still sat between the rails. That happened at comparators 1, 2, 6, 7, 8, 9, 13 and 14, each in
+the cycle where the ramp crossed its threshold, so a decision with an overdrive of about 1 mV takes more than
+1.8 ns there, against 0.45 ns for the schematic comparator. In the path the tone is slowest at its peaks, where
+comparators 14 and 2 see only 0 to 7 mV of overdrive after the preamp's 0.32 dB of tone loss, so their decisions
+miss the next clock edge and the codes stop at 13 and 2. At tt and ff_hot the latch is fast enough.
 
-- Statically the end comparators hold their thresholds inside the array at ss_cold. With the input at +-164 mV
-  and the clock low, comparators 15 and 1 sit 6.7 mV (preamp output) from their decision, 1.3 mV at the input
-  (a copy of the array preamp deck with the preamp outputs printed, not kept). Comparators 2 and 14 were not
-  measured at their own thresholds.
-- The preamp keeps a 212 MHz pole and 0.32 dB of tone loss at ss_cold (run P), so the peaks reach the latch at
-  about 140.5 and -147.4 mV, only 0 and 7 mV past the thresholds of comparators 14 and 2.
-- The schematic path at ss_cold with the same preamp and encoder gave 22.97 dB before the array was drawn.
-
-The nominal extracted array at tt shows a systematic shift of about -1.4 mV with a slope along the column
-(comparators 1 to 8 near -2.5 mV, 9 to 15 near -0.5 mV, flash bench, `doc/failures/flash-array-wiring.md`). A
-dynamic offset of that kind that grows at ss_cold, or a decision that comes too late at the peak, would hold the
-end comparators where the path shows them. The flash bench on the extracted array at ss_cold, nominal devices, is
-the next run to make, followed by the path at ss_cold with t1 to t15 saved.
+The most likely cause is the wiring that the drawing adds to the latch: 32 fF on each decision node (decp,
+decn), 15 fF on each mid node and 25 fF on the SR latch's qb, because each of these nets has its own
+track across the channel and straps from both rows. Statically the end comparators hold their thresholds at
+ss_cold (comparators 1 and 15 within 1.3 mV, a copy of the array preamp deck with the preamp outputs printed, not
+kept), so the preamp is not the cause. The schematic path at ss_cold with the same preamp and encoder gave
+22.97 dB.
 
 ## Fix
 
-Open. The row sndr stands on `signoff/pending` with this figure.
+Open. The latch and SR latch should be drawn as one compact group whose decision and mid nodes stay on short
+metal 1 and 2 inside the nmos and pmos rows instead of channel tracks, and the decision time at ss_cold should be
+checked on the extracted array before the path is run again. The row sndr stands on `signoff/pending` with this
+figure.
