@@ -37,6 +37,7 @@ deterministic, so `signoff sim` gives the same figures.
 | A | `signoff run signoff/hamsub_flash.toml` on commit 912df17: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
 | P | `signoff sim signoff/hamsub.toml preamp --corner tt,ss_cold,ff_hot` on commit 1d9a5ea's content |
 | N | `signoff sim signoff/hamsub.toml encoder --corner tt` (and ss_cold, ff_hot) on the encoder of commit a075816 |
+| C | `signoff sim signoff/hamsub.toml cal --corner ss_cold --samples 2` on commit 9615645 (samples 1 and 2 of the five that the row draws) |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -47,8 +48,8 @@ deterministic, so `signoff sim` gives the same figures.
 | fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 118.0, 119.3, 114.8 | 95.6, 98.0, 95.0 | 141.6, 141.1, 135.7 | schematic, array as load | W |
 | rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 27.85 | 33.25 | 22.81 | schematic, array as load | W |
 | comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.44 | | | extracted array | W |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | not run | not run | extracted array | W |
-| cal_cycles (cal.cal_cycles) | at most 256 | 120 | not run | not run | extracted array | W |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | 5.03 of 2 samples, missed | not run | extracted array | W, C |
+| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | not run | extracted array | W, C |
 | power (path.power_mw) | at most 28 mW, tt | 22.3 | (15.2) | (32.7) | extracted array | W |
 | model (path.model_error_db) | at most 1.5 dB | not built | | | | |
 | cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 77.5 | 83.5 | 76.9 | schematic | S |
@@ -75,7 +76,9 @@ ff_hot and 0.25 dB at ss_cold.
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. sndr at ss_cold is open: the codes stay
 between 2 and 13, because decisions near a threshold take more than 1.8 ns at ss_cold in the drawn array (see
-`doc/failures/path-ss-cold-end-codes.md`). Start-up at 1.08 V at tt and ff_hot is open too. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
+`doc/failures/path-ss-cold-end-codes.md`). The residual offset at ss_cold
+(5.03 mV in one of the two samples run) most likely has the same cause. Start-up at 1.08 V at tt and ff_hot is
+open too. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
 open, `doc/crossed_corners.md` gives the crossed corners, and `doc/design_review.rst` keeps the reviews of the plan.
 
 ## Drawn array

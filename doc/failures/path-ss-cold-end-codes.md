@@ -28,9 +28,14 @@ ss_cold (comparators 1 and 15 within 1.3 mV, a copy of the array preamp deck wit
 kept), so the preamp is not the cause. The schematic path at ss_cold with the same preamp and encoder gave
 22.97 dB.
 
+The calibration at ss_cold shows the same slowness. Two of the five mismatch samples of the cal bench
+(`signoff sim signoff/hamsub.toml cal --corner ss_cold --samples 2`) left 3.81 and 5.03 mV of residual offset
+against the row's 4 mV, where the first cut, on the schematic, left at most 1.70 mV. The mid-scale comparator votes
+and marks the transition with decisions of small overdrive, which come late there.
+
 ## Fix
 
 Open. The latch and SR latch should be drawn as one compact group whose decision and mid nodes stay on short
 metal 1 and 2 inside the nmos and pmos rows instead of channel tracks, and the decision time at ss_cold should be
 checked on the extracted array before the path is run again. The row sndr stands on `signoff/pending` with this
-figure.
+figure, and residual_offset with its own.
