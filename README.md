@@ -180,5 +180,7 @@ timestep (`doc/failures/path-xtrtol-timestep.md`).
 
 `signoff run signoff/hamsub_flash.toml` took 2.6 min of wall time (run A). From run W, `signoff/hamsub.toml` needs
 about 670 CPU minutes, so CI needs about 90 to 100 minutes on 8 cores, beyond the 75 minutes aimed for.
-`bash .ci/run` on a clean clone of commit 1d9a5ea was started at the end of run W, and had not finished when this
-README was last written.
+`bash .ci/run` on a clean clone of commit 1d9a5ea, with an empty HOME, was started at the end of run W. It built
+the cosimulated logic and the layout, passed the 59 Python tests and started `signoff run signoff/hamsub.toml`,
+which had not finished when this README was last written. That commit did not yet list sndr and residual_offset
+on `signoff/pending`, so its verdict would have been SIGNOFF FAIL on those two rows.
