@@ -175,23 +175,8 @@ def draw_mos(canvas, library, device, fingers=None, width=None):
     return terminals, gate_x + 195, finger + 475
 
 
-def draw_rppd(canvas, library, device):
-    """One poly resistor laid along the row; returns its straps and extent."""
-    cell = library.get("rppd", w=f"{device['w'] / 1000:.3f}u", l=f"{device['l'] / 1000:.3f}u", b="0")
-    width, length = device["w"], device["l"]
-    place = pya.Trans(pya.Trans.R270, 610, width)
-    canvas.cell.insert(pya.CellInstArray(cell.cell_index(), canvas.trans * place))
-    terminals = []
-    for net, x in ((device["a"], 610 - 280), (device["c"], 610 + length + 280)):
-        canvas.via(1, x, width // 2)
-        canvas.pad(2, x, width // 2)
-        canvas.via(2, x, width // 2)
-        terminals.append(Terminal(net, x, width // 2))
-    return terminals, length + 1220, width + 180
-
-
-def draw_rppd_folded(canvas, library, device, segments):
-    """A long resistor as equal segments stacked in series, joined at alternate ends."""
+def draw_rppd(canvas, library, device, segments=1):
+    """A poly resistor laid along the row, folded into equal segments stacked in series and joined at alternate ends."""
     width, length = device["w"], device["l"] // segments
     if length * segments != device["l"]:
         raise ValueError(f"{device['name']}: {device['l']} nm does not fold in {segments}")
@@ -220,18 +205,17 @@ def dummy_of(device, supply):
 
 
 def row_entry(devices, entry, supply):
-    """Device, fingers and width for one entry of a row order: NAME, NAME/PART or dummy:NAME."""
+    """Device, fingers and width for one entry of a row order: NAME, NAME/1 or NAME/2 (a half), or dummy:NAME."""
     if entry.startswith("dummy:"):
         device = dummy_of(devices[entry[6:]], supply)
         return device, 1, device["w"]
-    name, _, part = entry.partition("/")
+    name, _, half = entry.partition("/")
     device = devices[name]
-    if not part:
+    if not half:
         return device, device.get("ng", 1), device["w"]
-    parts = int(part.split("of")[1]) if "of" in part else 2
-    if device["ng"] % parts:
-        raise ValueError(f"{name}: {device['ng']} fingers do not split in {parts}")
-    return device, device["ng"] // parts, device["w"] // parts
+    if device["ng"] % 2:
+        raise ValueError(f"{name}: {device['ng']} fingers do not split in halves")
+    return device, device["ng"] // 2, device["w"] // 2
 
 
 def tap_strip(canvas, left, right, bottom, implant):
@@ -263,10 +247,8 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     for entry in order_n:
         device, fingers, width = row_entry(devices, entry, "vss")
         canvas.trans = pya.Trans(x, 0)
-        if device["kind"] == "rppd" and device["name"] in FOLDED:
-            terminals, extent, height = draw_rppd_folded(canvas, library, device, FOLDED[device["name"]])
-        elif device["kind"] == "rppd":
-            terminals, extent, height = draw_rppd(canvas, library, device)
+        if device["kind"] == "rppd":
+            terminals, extent, height = draw_rppd(canvas, library, device, FOLDED.get(device["name"], 1))
         else:
             terminals, extent, height = draw_mos(canvas, library, device, fingers, width)
         straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
