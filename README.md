@@ -37,7 +37,7 @@ deterministic, so `signoff sim` gives the same figures.
 | A | `signoff run signoff/hamsub_flash.toml` on commit 912df17: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
 | P | `signoff sim signoff/hamsub.toml preamp --corner tt,ss_cold,ff_hot` on commit 1d9a5ea's content |
 | N | `signoff sim signoff/hamsub.toml encoder --corner tt` (and ss_cold, ff_hot) on the encoder of commit a075816 |
-| C | `signoff sim signoff/hamsub.toml cal --corner ss_cold --samples 2` on commit 9615645 (samples 1 and 2 of the five that the row draws) |
+| C | `signoff sim signoff/hamsub.toml cal --corner ss_cold --samples 2` on commit 9615645, and the same at ff_hot on commit b6883b8 (samples 1 and 2 of the five that the row draws) |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ deterministic, so `signoff sim` gives the same figures.
 | fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 118.0, 119.3, 114.8 | 95.6, 98.0, 95.0 | 141.6, 141.1, 135.7 | schematic, array as load | W |
 | rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 27.85 | 33.25 | 22.81 | schematic, array as load | W |
 | comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.44 | | | extracted array | W |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | 5.03 of 2 samples, missed | not run | extracted array | W, C |
-| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | not run | extracted array | W, C |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | 5.03 of 2 samples, missed | 2.61 of 2 samples | extracted array | W, C |
+| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | extracted array | W, C |
 | power (path.power_mw) | at most 28 mW, tt | 22.3 | (15.2) | (32.7) | extracted array | W |
 | model (path.model_error_db) | at most 1.5 dB | not built | | | | |
 | cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 77.5 | 83.5 | 76.9 | schematic | S |
@@ -182,5 +182,6 @@ timestep (`doc/failures/path-xtrtol-timestep.md`).
 about 670 CPU minutes, so CI needs about 90 to 100 minutes on 8 cores, beyond the 75 minutes aimed for.
 `bash .ci/run` on a clean clone of commit 1d9a5ea, with an empty HOME, was started at the end of run W. It built
 the cosimulated logic and the layout, passed the 59 Python tests and started `signoff run signoff/hamsub.toml`,
-which had not finished when this README was last written. That commit did not yet list sndr and residual_offset
+whose three path runs gave the figures of run W to every printed digit. It had not finished when this README was
+last written. That commit did not yet list sndr and residual_offset
 on `signoff/pending`, so its verdict would have been SIGNOFF FAIL on those two rows.
