@@ -12,7 +12,7 @@ XM5 ta vbn vss vss sg13_lv_nmos w=20u l=1.2u ng=2 $ one eighth of a unit tail
 XM6 tb vbn vss vss sg13_lv_nmos w=20u l=1.2u ng=2 $ one eighth of a unit tail
 
 * diode loads
-XM7 vcmfb vcmfb vdd vdd sg13_lv_pmos w=16.5u l=0.5u ng=2 $ common-mode loads mirror it 1.2 times
-XM8 sense sense vdd vdd sg13_lv_pmos w=16.5u l=0.5u ng=2 $ matches XM7 for equal drain voltages
+XM7 vcmfb vcmfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 $ common-mode loads mirror it twice
+XM8 sense sense vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 $ matches XM7 for equal drain voltages
 
 .ends

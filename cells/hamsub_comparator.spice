@@ -49,13 +49,13 @@ XMresetmn midp clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge
 * nand sr latch
 * The StrongARM outputs drive the grounded-source transistor of each stack. At the top of
 * the stack their load would follow the stored state and add 2.5 mV of hysteresis.
-XMsetp q decn vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
-XMsetq q qb vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
-XMsetn1 q qb setmid vss sg13_lv_nmos w=1u l=0.13u $ stacked pull-down
-XMsetn2 setmid decn vss vss sg13_lv_nmos w=1u l=0.13u $ minimum
-XMclrp qb decp vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
-XMclrq qb q vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rise at ss_cold
-XMclrn1 qb q clrmid vss sg13_lv_nmos w=1u l=0.13u $ stacked pull-down
-XMclrn2 clrmid decp vss vss sg13_lv_nmos w=1u l=0.13u $ minimum
+XMsetp q decn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the output track and the encoder within 0.2 ns at ss_cold
+XMsetq q qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the output track and the encoder within 0.2 ns at ss_cold
+XMsetn1 q qb setmid vss sg13_lv_nmos w=2u l=0.13u $ stacked pull-down, as strong as the pull-up
+XMsetn2 setmid decn vss vss sg13_lv_nmos w=2u l=0.13u $ stacked pull-down, as strong as the pull-up
+XMclrp qb decp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirrors the output side
+XMclrq qb q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirrors the output side
+XMclrn1 qb q clrmid vss sg13_lv_nmos w=2u l=0.13u $ mirrors the output side
+XMclrn2 clrmid decp vss vss sg13_lv_nmos w=2u l=0.13u $ mirrors the output side
 
 .ends

@@ -15,7 +15,7 @@ XMP1 nb1 pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
 XMP2 pg pg vdd vdd sg13_lv_pmos w=32u l=2u ng=4 $ long for mirror accuracy
 XMN1 nb1 nb1 vss vss sg13_lv_nmos w=20u l=2u ng=2 $ reference device, gm = 1/R
 XMN2 pg nb1 nr vss sg13_lv_nmos w=80u l=2u ng=8 $ four times XMN1
-XR3 nr vss vss rppd w=2u l=16.4u b=0 $ 2.1 kohm sets gm and so fc, centred with the extracted array as load
+XR3 nr vss vss rppd w=2u l=15.0u b=0 $ 1.9 kohm sets gm and so fc, centred with the extracted array as load
 
 * start-up
 XMS1 pg st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls the core out of its zero state
@@ -40,16 +40,16 @@ XMW1 vbn code1b leg1 vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ small drop at 40 uA
 XMW0 vbn code0b leg0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ small drop at 20 uA
 
 * tail and load bias
-* The tails and loads put about 25 pF on vbn and 70 pF on vbp, so these
+* The tails and loads put about 25 pF on vbn and 100 pF on vbp, so these
 * branches run at a quarter and a half of a unit current to settle in time.
 XMB1 vbn vbn vss vss sg13_lv_nmos w=40u l=1.2u ng=4 $ a quarter of a unit tail
-XMB2 vbp vbn vss vss sg13_lv_nmos w=65u l=1.2u ng=8 $ 1.63 times XMB1, trimmed so vcmfb sits mid-range
-XMB3 vbp vbp vdd vdd sg13_lv_pmos w=187.5u l=1.5u ng=16 $ half a main load
+XMB2 vbp vbn vss vss sg13_lv_nmos w=63u l=1.2u ng=8 $ 1.58 times XMB1, trimmed to hold the nodes near vcm
+XMB3 vbp vbp vdd vdd sg13_lv_pmos w=298u l=1.5u ng=25 $ main loads mirror it 1.76 times
 
 * bias line kick
 * Pull vbn up until it passes about 0.25 V and vbp down until it is about
 * 0.4 V below vdd, because the mirror currents alone would take over 100 ns
-* to slew the 25 pF and 70 pF of tail and load gates.
+* to slew the 25 pF and 100 pF of tail and load gates.
 XMK1 kickn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 $ trips near 0.25 V, below every corner's vbn
 XMK2 kickn vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ weak pull-up, a few uA
 XMK3 kickp kickn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter

@@ -18,8 +18,8 @@ XC7 n2n vss cap_cmim w=41.7u l=41.7u $ 2.6 pF, 1.6 times node 3 restores Q = 1
 
 * biquad, lossless output node
 Xg7 n2p n2n outp outn vbn vbp fb3 vdd vss hamsub_gm
-XMC1 outp fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
-XMC2 outn fb3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ carries the trim DAC mid-scale current
+XMC1 outp fb3 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 $ carries the trim DAC mid-scale current
+XMC2 outn fb3 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 $ carries the trim DAC mid-scale current
 XC8 outp vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
 XC9 outn vss cap_cmim w=20.8u l=20.8u $ 0.65 pF, the flash input supplies the rest
 

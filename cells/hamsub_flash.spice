@@ -8,10 +8,10 @@
 XMbias ibias ibias vss vss sg13_lv_nmos w=6.8u l=0.5u $ 20 uA at the tail overdrive, 1/5 of a tail
 
 * clock buffer
-XMclkp1 clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ light load on the clock pin
-XMclkn1 clkb clk vss vss sg13_lv_nmos w=2u l=0.13u $ light load on the clock pin
-XMclkp2 clkbuf clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ drives 15 latch tails in under 50 ps
-XMclkn2 clkbuf clkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ drives 15 latch tails in under 50 ps
+XMclkp1 clkb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fan-out 5 into the output stage, 25 fF on the clock pin
+XMclkn1 clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fan-out 5 into the output stage, 25 fF on the clock pin
+XMclkp2 clkbuf clkb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 $ 0.45 pF of drawn spine and 0.25 pF of gates, 0.1 ns rise at ss_cold
+XMclkn2 clkbuf clkb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ 0.45 pF of drawn spine and 0.25 pF of gates, 0.1 ns fall at ss_cold
 
 * ladder
 Xladder vrefp vrefn tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 vss hamsub_ladder

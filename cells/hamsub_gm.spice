@@ -16,11 +16,11 @@ XM5 sp vbn vss vss sg13_lv_nmos w=160u l=1.2u ng=16 $ 190 um2 for 0.4 percent ma
 XM6 sn vbn vss vss sg13_lv_nmos w=160u l=1.2u ng=16 $ 190 um2 for 0.4 percent match
 
 * main loads
-XM7 outn vbp vdd vdd sg13_lv_pmos w=375u l=1.5u ng=25 $ 85 percent of the tail, long for output resistance
-XM8 outp vbp vdd vdd sg13_lv_pmos w=375u l=1.5u ng=25 $ 85 percent of the tail, long for output resistance
+XM7 outn vbp vdd vdd sg13_lv_pmos w=525u l=1.5u ng=35 $ 75 percent of the tail, wide to stay saturated at 1.08 V
+XM8 outp vbp vdd vdd sg13_lv_pmos w=525u l=1.5u ng=35 $ 75 percent of the tail, wide to stay saturated at 1.08 V
 
 * common-mode loads
-XM9 outn vcmfb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ 15 percent of the tail, short for a fast vcmfb node
-XM10 outp vcmfb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ 15 percent of the tail, short for a fast vcmfb node
+XM9 outn vcmfb vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 $ 25 percent of the tail, short for a fast vcmfb node
+XM10 outp vcmfb vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 $ 25 percent of the tail, short for a fast vcmfb node
 
 .ends

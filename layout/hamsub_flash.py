@@ -21,6 +21,8 @@ VIA_SIZE = 190
 STRAP = 200
 BAR = 290
 DEVICE_GAP = 700
+AXIS_GAP = 1500
+TWIST_STEP = 300
 GATE_COLUMN = 460
 TAP_HEIGHT = 500
 
@@ -229,29 +231,46 @@ def tap_strip(canvas, left, right, bottom, implant):
 
 
 def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), right_ports=(), wide=("vdd", "vss"),
-              pairs=(), shield="vss", axis=None):
+              pairs=(), shield="vss", axis=None, order=None, mirrored=(), spaced=(), twisted=()):
     """A cell of NMOS below, a routing channel, and PMOS above in one well.
 
     Each pair of nets gets adjacent tracks of equal span, so that both carry the same wire.
     The first pair takes the middle of the channel with the shield between its tracks and
-    wider spaces, because coupling between the two counts twice in their pole. With axis
-    (first, last, centre), the pmos entries first to last are centred on the nmos entry
-    centre, so that a mirrored latch has mirrored wires.
+    wider spaces, because coupling between the two counts twice in their pole. With order,
+    the tracks run in that order from the nmos row up, and the first pair still gets the
+    wide spaces; without it, the other nets are sorted around the pairs. With axis
+    (first, last, centres), the pmos entries first to last are centred on the middle of
+    the nmos entries in centres, so that a mirrored latch has mirrored wires. Entries in mirrored are drawn
+    flipped left to right, so that the two halves of the latch see the same wiring. An
+    order entry "a|b" puts two nets that each stay on one side of the axis on one track,
+    mirrored. A twisted pair swaps tracks at the axis, so that each net spends half its
+    length at either height.
     """
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     start = 1500
 
     # nmos row and its resistors
-    straps_n, x, top_n, centre = [], start, 0, {}
+    straps_n, x, top_n, centre, axis_x = [], start, 0, {}, None
     for entry in order_n:
         device, fingers, width = row_entry(devices, entry, "vss")
+        if axis and entry == axis[2][-1]:
+            x += AXIS_GAP
+            axis_x = x - (AXIS_GAP + DEVICE_GAP) // 2
         canvas.trans = pya.Trans(x, 0)
         if device["kind"] == "rppd":
             terminals, extent, height = draw_rppd(canvas, library, device, FOLDED.get(device["name"], 1))
+            straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
+        elif entry in mirrored:
+            extent = mos_extent(device, fingers)
+            canvas.trans = pya.Trans(pya.Trans.M90, x + extent, 0)
+            terminals, drawn, height = draw_mos(canvas, library, device, fingers, width)
+            if drawn != extent:
+                raise ValueError(f"{entry}: drawn {drawn} nm wide against {extent} nm")
+            straps_n += [Terminal(t.net, x + extent - t.x, t.y) for t in terminals]
         else:
             terminals, extent, height = draw_mos(canvas, library, device, fingers, width)
-        straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
+            straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
         centre[entry] = x + extent // 2
         x += extent + DEVICE_GAP
         top_n = max(top_n, height)
@@ -263,19 +282,25 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
         device, _, _ = row_entry(devices, entry, "vdd")
         nets |= {device["d"], device["g"], device["s"]}
     nets |= {"vdd", "vss"}
-    paired = [net for pair in pairs for net in pair]
-    others = sorted(nets - set(paired) - ({shield} if pairs else set()))
-    middle = len(others) // 2
-    order = others[:middle]
-    for index, pair in enumerate(pairs):
-        order += [pair[0], shield, pair[1]] if index == 0 else list(pair)
-    order += others[middle:]
+    if order is None:
+        paired = [net for pair in pairs for net in pair]
+        others = sorted(nets - set(paired) - ({shield} if pairs else set()))
+        middle = len(others) // 2
+        order = others[:middle]
+        for index, pair in enumerate(pairs):
+            order += [pair[0], shield, pair[1]] if index == 0 else list(pair)
+        order += others[middle:]
+    listed = [net for entry in order for net in entry.split("|")]
+    if sorted(listed) != sorted(nets):
+        raise ValueError(f"{name}: track order misses {sorted(nets - set(listed))} or names {sorted(set(listed) - nets)}")
     tracks, y = {}, top_n + 800
-    for net in order:
+    for entry in order:
+        net = entry.split("|")[0]
         height = 1000 if net in wide else STRAP
-        space = 1600 if pairs and net in pairs[0] else 400
+        space = 1600 if net in spaced or (pairs and not spaced and net in pairs[0]) else 400
         y += space - 400
-        tracks[net] = (y + height // 2, height)
+        for member in entry.split("|"):
+            tracks[member] = (y + height // 2, height)
         y += height + space
     channel_top = y + 400
 
@@ -285,16 +310,27 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
         device, fingers, width = row_entry(devices, entry, "vdd")
         height_p = max(height_p, width // fingers + 475)
     top_p = channel_top + height_p
-    straps_p, x = [], start
+    straps_p, x, group = [], start, []
     for position, entry in enumerate(order_p):
         device, fingers, width = row_entry(devices, entry, "vdd")
+        if group and entry == group[len(group) // 2]:
+            x += AXIS_GAP
         if axis and entry == axis[0]:
             group = order_p[position:order_p.index(axis[1]) + 1]
             span = sum(mos_extent(*row_entry(devices, member, "vdd")[:2]) + DEVICE_GAP for member in group) - DEVICE_GAP
-            x = max(x, snap(centre[axis[2]] - span // 2, 10))
-        canvas.trans = pya.Trans(pya.Trans.M0, x, top_p)
-        terminals, extent, _ = draw_mos(canvas, library, device, fingers, width)
-        straps_p += [Terminal(t.net, t.x + x, top_p - t.y) for t in terminals]
+            span += AXIS_GAP
+            if axis_x - span // 2 < x:
+                raise ValueError(f"{name}: no room to centre {axis[0]} to {axis[1]} on the axis")
+            x = axis_x - span // 2
+        if entry in mirrored:
+            extent = mos_extent(device, fingers)
+            canvas.trans = pya.Trans(pya.Trans.R180, x + extent, top_p)
+            terminals, _, _ = draw_mos(canvas, library, device, fingers, width)
+            straps_p += [Terminal(t.net, x + extent - t.x, top_p - t.y) for t in terminals]
+        else:
+            canvas.trans = pya.Trans(pya.Trans.M0, x, top_p)
+            terminals, extent, _ = draw_mos(canvas, library, device, fingers, width)
+            straps_p += [Terminal(t.net, t.x + x, top_p - t.y) for t in terminals]
         x += extent + DEVICE_GAP
     end_p = x
     canvas.trans = pya.Trans()
@@ -310,14 +346,19 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
         canvas.via(2, x, y)
 
     # straps from below on metal 3, from above on metal 5
+    partner = {first: second for first, second in twisted} | {second: first for first, second in twisted}
+
+    def track_at(net, x):
+        return tracks[partner[net] if net in partner and x > axis_x else net][0], None
+
     reach = {}
     for terminal in straps_n:
-        track_y, _ = tracks[terminal.net]
+        track_y, _ = track_at(terminal.net, terminal.x)
         canvas.box(METAL[3], terminal.x - 100, terminal.y - 145, terminal.x + 100, track_y + 145)
         canvas.via(3, terminal.x, track_y)
         reach.setdefault(terminal.net, []).append(terminal.x)
     for terminal in straps_p:
-        track_y, _ = tracks[terminal.net]
+        track_y, _ = track_at(terminal.net, terminal.x)
         canvas.pad(3, terminal.x, terminal.y)
         canvas.via(3, terminal.x, terminal.y)
         canvas.pad(4, terminal.x, terminal.y)
@@ -336,9 +377,45 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
         spans[net] = (left, max(right, left + 800))
     for first, second in pairs:
         both = spans[first] + spans[second]
-        spans[first] = spans[second] = (min(both), max(both))
+        if tracks[first] == tracks[second]:
+            # one track, one net each side of the axis, mirrored
+            if max(reach[first]) > axis_x or min(reach[second]) < axis_x:
+                raise ValueError(f"{name}: {first} and {second} share a track but cross the axis")
+            left = min(spans[first][0], 2 * axis_x - spans[second][1])
+            right = max(spans[first][1], 2 * axis_x - spans[second][0])
+            if right >= axis_x - 200:
+                raise ValueError(f"{name}: {first} and {second} meet at the axis")
+            spans[first], spans[second] = (left, right), (2 * axis_x - right, 2 * axis_x - left)
+        else:
+            left = min(min(both), 2 * axis_x - max(both)) if first in partner else min(both)
+            right = 2 * axis_x - left if first in partner else max(both)
+            spans[first] = spans[second] = (left, right)
     for net, (track_y, height) in tracks.items():
+        if net in partner:
+            continue
         canvas.box(METAL[4], spans[net][0], track_y - height // 2, spans[net][1], track_y + height // 2)
+
+    # twisted pairs: each half on its own track, crossing on metal 3 and metal 5 at the axis
+    for upper, lower in twisted:
+        upper_y, lower_y = tracks[upper][0], tracks[lower][0]
+        left, right = spans[upper]
+        near, far = axis_x - TWIST_STEP, axis_x + TWIST_STEP
+        for track_y in (upper_y, lower_y):
+            canvas.box(METAL[4], left, track_y - STRAP // 2, near + 150, track_y + STRAP // 2)
+            canvas.box(METAL[4], far - 150, track_y - STRAP // 2, right, track_y + STRAP // 2)
+        low, high = sorted((upper_y, lower_y))
+
+        # upper net steps across on metal 3
+        canvas.via(3, near, upper_y)
+        canvas.box(METAL[3], near - 100, low - 150, near + 100, high + 150)
+        canvas.box(METAL[3], near - 150, lower_y - 100, far + 150, lower_y + 100)
+        canvas.via(3, far, lower_y)
+
+        # lower net steps across on metal 5
+        canvas.via(4, near, lower_y)
+        canvas.box(METAL[5], near - 150, lower_y - 100, far + 150, lower_y + 100)
+        canvas.box(METAL[5], far - 100, low - 150, far + 100, high + 150)
+        canvas.via(4, far, upper_y)
     return cell, width, top_p + 1500, {net: track_y for net, (track_y, _) in tracks.items()}
 
 
@@ -348,7 +425,7 @@ COMPARATOR_NMOS = [
     "dummy:XMinp", "XMinp/1", "XMinn/1", "XMinn/2", "XMinp/2", "dummy:XMinp",
     "XRloadp", "XRloadn",
     "dummy:XMrefp", "XMrefp/1", "XMrefn/1", "XMrefn/2", "XMrefp/2", "dummy:XMrefp",
-    "XMsetn2", "XMsetn1", "XMcrossnp", "XMlatchp", "XMclk", "XMlatchn", "XMcrossnn", "XMclrn1", "XMclrn2",
+    "XMsetn2", "XMsetn1", "XMcrossnp", "XMlatchp", "XMclk/1", "XMclk/2", "XMlatchn", "XMcrossnn", "XMclrn1", "XMclrn2",
     "XRdegip", "XRdegin", "XRdegrp", "XRdegrn", "XMtailin", "XMtailref",
     "XMcmrefp", "XMcmtail", "XMcmsense", "XMcmrefn",
 ]
@@ -356,9 +433,25 @@ COMPARATOR_PMOS = [
     "XMpdiode", "XMloadp", "XMloadn",
     "XMsetp", "XMsetq", "XMresetmp", "XMresetdp", "XMcrosspp", "XMcrosspn", "XMresetdn", "XMresetmn", "XMclrq", "XMclrp",
 ]
-COMPARATOR_PAIRS = [("outp", "outn"), ("midn", "midp"), ("decn", "decp"), ("sourceinp", "sourceinn"),
+COMPARATOR_PAIRS = [("decn", "decp"), ("midn", "midp"), ("outp", "outn"), ("sourceinp", "sourceinn"),
                     ("sourcerefp", "sourcerefn"), ("setmid", "clrmid")]
-COMPARATOR_AXIS = ("XMsetp", "XMclrp", "XMclk")
+COMPARATOR_AXIS = ("XMsetp", "XMclrp", ("XMclk/1", "XMclk/2"))
+COMPARATOR_MIRRORED = ("XMclk/2", "XMlatchn", "XMcrossnn", "XMclrn1", "XMclrn2",
+                       "XMcrosspn", "XMresetdn", "XMresetmn", "XMclrq", "XMclrp")
+# Channel tracks from the nmos row up. The latch's nets lie around the vss shield so
+# that both halves carry equal wire: mid and set/clear nets stay on their own side of
+# the axis and share a track with their mirror image, and the decision nodes swap
+# tracks at the axis. Any difference between the halves is a systematic offset, about
+# 3 mV a femtofarad on the decision nodes. The preamp outputs sit apart, around the vdd
+# shield among the quiet nets, because a latch node coupled to its own side's preamp
+# output kicks a memory of the last decision into the next one.
+COMPARATOR_TRACKS = [
+    "tailin", "tailref", "sourceinp", "sourceinn", "sourcerefp", "sourcerefn", "cmsource", "loadcm", "pbias",
+    "inp", "inn", "refp", "refn", "outp", "vdd", "outn", "ibias", "clk", "foot",
+    "qb", "setmid|clrmid", "midn|midp", "decp", "vss", "decn", "q",
+]
+COMPARATOR_TWISTED = (("decn", "decp"),)
+COMPARATOR_SPACED = ("outp", "outn", "decp", "decn")
 SERVICE_NMOS = ["XMbias", "XMclkn1", "XMclkn2"]
 SERVICE_PMOS = ["XMclkp1", "XMclkp2"]
 
@@ -422,7 +515,9 @@ def build_array(layout, library):
 
     unit, unit_width, unit_height, unit_tracks = build_row(layout, library, "hamsub_comparator", comparator,
                                                            COMPARATOR_NMOS, COMPARATOR_PMOS, LEFT_PORTS, RIGHT_PORTS,
-                                                           pairs=COMPARATOR_PAIRS, axis=COMPARATOR_AXIS)
+                                                           pairs=COMPARATOR_PAIRS, axis=COMPARATOR_AXIS,
+                                                           order=COMPARATOR_TRACKS, mirrored=COMPARATOR_MIRRORED,
+                                                           spaced=COMPARATOR_SPACED, twisted=COMPARATOR_TWISTED)
     buffer, _, buffer_height, buffer_tracks = build_row(layout, library, "hamsub_flash_service", service,
                                                         SERVICE_NMOS, SERVICE_PMOS, ("clk", "clkbuf", "ibias", "vdd", "vss"))
     top = layout.create_cell("hamsub_flash")
@@ -465,7 +560,7 @@ def build_array(layout, library):
     right_x = unit_x + unit_width + 2000
     column_x, column_half = {}, {}
     for net in RIGHT_NETS:
-        column_half[net] = 1500 if net in ("vdd", "vss") else 150
+        column_half[net] = {"vdd": 1500, "vss": 1500, "clkbuf": 500}.get(net, 150)
         column_x[net] = right_x + column_half[net]
         right_x += 2 * column_half[net] + RIGHT_TRACK_SPACE
     for net, x in column_x.items():

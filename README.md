@@ -88,16 +88,22 @@ sizes from the schematic files in cells/, so a resized device needs no change to
 removed device must be placed in its row lists. Each comparator is one cell of three bands: an nmos row with
 the tails, pairs, degeneration and load resistors and the StrongARM, a routing channel with one metal 4 track
 a net, and a pmos row in one n-well. Device terminals reach their tracks on metal 3 from below and metal 5 from
-above. The input and reference pairs are split in halves and placed ABBA between dummy fingers, and the latch is
-mirrored about its clock device, with its pmos half on the same axis. Each differential pair of nets takes two
-adjacent tracks of equal span, with vss between outp and outn.
+above. The input and reference pairs are split in halves and placed ABBA between dummy fingers.
+
+The latch and its SR latch are an exact mirror image about the axis between the two halves of the clock
+transistor. Devices right of the axis are placed flipped, the pmos half is centred on the same axis, the mid
+nodes and the set and clear nodes each share one track with their mirror image, and the two decision nodes swap
+tracks at the axis, crossing on metal 3 and metal 5. Every femtofarad of difference between the decision nodes
+moves the threshold by about 3 mV (`doc/failures/flash-latch-balance.md`). The latch nets lie around a vss
+shield, and the preamp outputs lie apart from them around a vdd shield among the quiet bias and reference nets,
+so that no latch node couples to its own side's preamp output.
 
 The fifteen comparators sit in one column at one pitch beside a straight ladder of 32 rppd halves and two dummy
 halves, so comparator i lies level with tap i, and taps i and 16 - i lie symmetric about the ladder's middle.
 Tap i runs straight across to comparator i's refp, and tap 16 - i reaches its refn on its own metal 5 line. inp
 and inn run as a pair on metal 5 between the ladder and the column, and vss, vdd, ibias and the buffered clock
 run on metal 5 on the far side, with the bias diode and clock buffer at mid-height. Every port is labelled on
-metal in the top cell. The array measures 221 um by 741 um.
+metal in the top cell. The array measures 231 um by 800 um.
 
 ## Using it
 

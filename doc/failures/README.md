@@ -14,7 +14,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | filter-bias-start.md | filter bias | made |
 | filter-vcm-coupling.md | filter vcm and benches | made |
 | filter-fc-margin.md | filter bias | made by re-centring, replica loop open |
-| filter-low-supply-common-mode.md | filter common mode at 1.08 V | open |
+| filter-low-supply-common-mode.md | filter common mode at 1.08 V | made |
 | flash-preamp-common-mode.md | comparator | made |
 | flash-sr-latch-hysteresis.md | comparator | made |
 | flash-preamp-bandwidth.md | comparator | made |
@@ -28,4 +28,6 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
 | path-xtrtol-timestep.md | path bench | not adopted, cause open |
 | flash-array-wiring.md | drawn comparator array | made |
-| path-ss-cold-end-codes.md | path at ss_cold with the drawn array | open |
+| path-ss-cold-end-codes.md | path at ss_cold with the drawn array | made |
+| flash-stretched-evaluation.md | flash clock buffer | not adopted |
+| flash-latch-balance.md | drawn comparator latch | made |

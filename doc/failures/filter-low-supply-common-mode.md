@@ -35,9 +35,58 @@ so the stability testbench found no unity-gain point and failed.
 
 ## Fix
 
-Not made yet. Either the loads in hamsub_gm get more width for this current at
-0.28 V, or the tail current stops rising with temperature at the fast corner.
-Extra common-mode devices on nodes 1 and 2, each balanced by a tail-biased sink,
-were tried and moved the nodes by less than 1 mV, because the sinks take back
-at the operating point what the added devices give. The row startup_low_supply (start-up at tt and ff_hot with vdd = 1.08 V)
-keeps this case in CI and stands on the pending list.
+The common-mode loads now carry a quarter of the tail instead of 15 percent.
+The loop's gain rises with that share, because the sense pairs run near weak
+inversion and their transconductance follows their current. The changes are
+listed below.
+
+| Device | Before | After |
+|---|---|---|
+| hamsub_gm XM7, XM8 (main loads, l = 1.5 um) | 375 um | 525 um |
+| hamsub_gm XM9, XM10 (common-mode loads, l = 0.5 um) | 20 um | 96 um |
+| hamsub_cmfb XM7, XM8 (diode loads, l = 0.5 um) | 16.5 um | 48 um |
+| hamsub_filter_core XMC1, XMC2 (l = 0.5 um) | 8 um | 24 um |
+| hamsub_filter XMB3 (l = 1.5 um) | 187.5 um | 298 um |
+| hamsub_filter XMB2 (l = 1.2 um) | 65 um | 63 um |
+| hamsub_filter XR3 (w = 2 um) | 16.4 um | 15.0 um |
+
+The common-mode loads mirror the diode loads of hamsub_cmfb twice, and XMC1
+and XMC2 keep their share of the trim DAC current. The main loads are wider
+than the 75 percent share alone needs. At 330 um they sat at the edge of
+triode at ss_cold and 85 C with 0.28 V across them, and their output
+conductance lowered the filter's DC gain and widened the fc spread across
+corners. The wider loads run at a lower saturation voltage and stay
+saturated there. XMB3 keeps the mirror ratio of 1.76. The wider loads also
+raised the nodes above vcm at ff_hot and 1.32 V, towards the start-up
+testbench's 0.1 V guard on the summed error, so XMB2 was trimmed down to
+bring them back. XR3 then re-centres fc.
+
+The cost is start-up time and phase margin. The wider loads add about 40 percent
+to the gate area on vbp, so start-up at ff_hot and 1.08 V takes 189.1 ns
+of the 200 ns allowed. The higher loop gain lowers the phase margin from
+76.9 to 56.3 deg.
+
+## Results
+
+The locked corners come from `signoff sim signoff/hamsub.toml filter stability
+startup --corner tt,ss_cold,ff_hot`, which runs the row startup_low_supply
+too, and the crossings from `signoff sim signoff/crossed.toml filter stability
+startup --corner ff_hot_low_bcs,ss_cold_low_bcs`. All figures are from the
+schematic with the drawn comparator array. fc and rejection are the extremes
+over the three locked corners at -20, 27 and 85 C.
+
+| Figure | Before | After |
+|---|---|---|
+| f3db_mhz, lowest (ss_cold, 85 C) | 95.04 | 96.22 |
+| f3db_mhz, highest (ff_hot, -20 C) | 141.62 | 143.25 |
+| rej375_db, lowest (ff_hot, -20 C) | 22.81 | 22.91 |
+| phase_margin_deg, lowest of the locked corners (ff_hot) | 76.9 | 56.3 |
+| settle_ns, tt | 148.1 | 136.1 |
+| settle_ns, ss_cold | 149.9 | 62.3 |
+| settle_ns, ff_hot | 185.1 | 173.3 |
+| settle_ns, tt at 1.08 V | refused | 148.3 |
+| settle_ns, ff_hot at 1.08 V | refused | 189.1 |
+| settle_ns, ff_hot_low_bcs | refused | 189.1 |
+| settle_ns, ss_cold_low_bcs | refused | 90.3 |
+| phase_margin_deg, ff_hot_low_bcs | no unity-gain point | 72.3 |
+| phase_margin_deg, ss_cold_low_bcs | 84.8 | 60.3 |
