@@ -234,17 +234,17 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
               pairs=(), shield="vss", axis=None, order=None, mirrored=(), spaced=(), twisted=()):
     """A cell of NMOS below, a routing channel, and PMOS above in one well.
 
-    Each pair of nets gets adjacent tracks of equal span, so that both carry the same wire.
-    The first pair takes the middle of the channel with the shield between its tracks and
-    wider spaces, because coupling between the two counts twice in their pole. With order,
-    the tracks run in that order from the nmos row up, and the first pair still gets the
-    wide spaces; without it, the other nets are sorted around the pairs. With axis
-    (first, last, centres), the pmos entries first to last are centred on the middle of
-    the nmos entries in centres, so that a mirrored latch has mirrored wires. Entries in mirrored are drawn
-    flipped left to right, so that the two halves of the latch see the same wiring. An
-    order entry "a|b" puts two nets that each stay on one side of the axis on one track,
-    mirrored. A twisted pair swaps tracks at the axis, so that each net spends half its
-    length at either height.
+    Each pair of nets gets tracks of equal span, so that both carry the same wire. Without
+    order, the nets are sorted around the pairs and the first pair takes the middle of the
+    channel with the shield between its tracks and wider spaces, because coupling between
+    the two counts twice in their pole. With order, the tracks run in that order from the
+    nmos row up, and the nets in spaced get the wider spaces. An entry "a|b" puts two nets
+    that each stay on their own side of the axis on one track, mirrored, and a twisted
+    pair swaps tracks at the axis.
+
+    With axis (first, last, centres), the pmos entries first to last are centred on the
+    axis between the nmos entries in centres, and the entries in mirrored are drawn
+    flipped left to right, so that the two halves of a latch see the same wiring.
     """
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
@@ -349,16 +349,16 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     partner = {first: second for first, second in twisted} | {second: first for first, second in twisted}
 
     def track_at(net, x):
-        return tracks[partner[net] if net in partner and x > axis_x else net][0], None
+        return tracks[partner[net] if net in partner and x > axis_x else net][0]
 
     reach = {}
     for terminal in straps_n:
-        track_y, _ = track_at(terminal.net, terminal.x)
+        track_y = track_at(terminal.net, terminal.x)
         canvas.box(METAL[3], terminal.x - 100, terminal.y - 145, terminal.x + 100, track_y + 145)
         canvas.via(3, terminal.x, track_y)
         reach.setdefault(terminal.net, []).append(terminal.x)
     for terminal in straps_p:
-        track_y, _ = track_at(terminal.net, terminal.x)
+        track_y = track_at(terminal.net, terminal.x)
         canvas.pad(3, terminal.x, terminal.y)
         canvas.via(3, terminal.x, terminal.y)
         canvas.pad(4, terminal.x, terminal.y)

@@ -32,54 +32,50 @@ deterministic, so `signoff sim` gives the same figures.
 
 | Run | What was run |
 |---|---|
-| W | `signoff run signoff/hamsub.toml` in the work tree on the content of commit 1d9a5ea. It was stopped after its path, thd, filter and flash runs and the five calibration samples at tt, so it printed no table |
-| S | `signoff sim signoff/hamsub.toml stability startup --corner tt,ss_cold,ff_hot` on the same content |
-| A | `signoff run signoff/hamsub_flash.toml` on commit 912df17: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
-| P | `signoff sim signoff/hamsub.toml preamp --corner tt,ss_cold,ff_hot` on commit 1d9a5ea's content |
-| N | `signoff sim signoff/hamsub.toml encoder --corner tt` (and ss_cold, ff_hot) on the encoder of commit a075816 |
-| C | `signoff sim signoff/hamsub.toml cal --corner ss_cold --samples 2` on commit 9615645, and the same at ff_hot on commit b6883b8 (samples 1 and 2 of the five that the row draws) |
+| V | `signoff sim signoff/hamsub.toml BENCH --corner CORNER` in the work tree on the content of commit c70488f: path at tt, ss_cold and ff_hot; flash at tt with `--samples 12`; cal at ss_cold with `--samples 2` (samples 1 and 2 of the five that the row draws); filter, stability, startup and preamp at the three corners |
+| A | `signoff run signoff/hamsub_flash.toml` on the content of commit c70488f: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
+| CI | `bash .ci/run` on a clean clone of commit c70488f with an empty HOME, which runs `signoff run signoff/hamsub.toml` |
+| N | `signoff sim signoff/hamsub.toml encoder --corner tt` on commit a075816, whose encoder is the one in use |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.14 | | | extracted array | W |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.10 | -2.69 | -2.09 | extracted array | W |
-| sndr (path.sndr_db) | at least 21 dB | 23.14 | 17.28, missed | 23.34 | extracted array | W |
-| thd (thd.thd_dbc) | at most -30 dBc | -43.2 | -41.2 | -45.1 | schematic, array as load | W |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 118.0, 119.3, 114.8 | 95.6, 98.0, 95.0 | 141.6, 141.1, 135.7 | schematic, array as load | W |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 27.85 | 33.25 | 22.81 | schematic, array as load | W |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.44 | | | extracted array | W |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 2.09 | 5.03 of 2 samples, missed | 2.61 of 2 samples | extracted array | W, C |
-| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | extracted array | W, C |
-| power (path.power_mw) | at most 28 mW, tt | 22.3 | (15.2) | (32.7) | extracted array | W |
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.34 | | | extracted array | V |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.10 | -2.51 | -2.10 | extracted array | V |
+| sndr (path.sndr_db) | at least 21 dB | 23.34 | 22.50 | 23.36 | extracted array | V |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.4 | -41.2 | -44.5 | schematic, array as load | CI |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 117.0, 118.5, 115.7 | 95.1, 97.2, 94.9 | 140.9, 140.2, 135.6 | schematic, array as load | V |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.07 | 33.26 | 23.08 | schematic, array as load | V |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.02 | | | extracted array | V |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.73 | 2.15, samples 1 and 2 | not seen yet | extracted array | CI, V |
+| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | extracted array | V, CI |
+| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array | V |
 | model (path.model_error_db) | at most 1.5 dB | not built | | | | |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 77.5 | 83.5 | 76.9 | schematic | S |
-| startup (startup.settle_ns) | at most 200 ns | 148.1 | 149.9 | 185.1 | schematic | S |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.4 | 62.8 | 56.7 | schematic | V |
+| startup (startup.settle_ns) | at most 200 ns | 136.1 | 62.3 | 173.3 | schematic | V |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | | |
-| sndr_stretch | at least 23 dB | 23.14 | 17.28 | 23.34 | extracted array | W |
-| comp_offset_stretch | at most 3 mV | 3.44, missed | | | extracted array | W |
+| sndr_stretch | at least 23 dB | 23.34 | 22.50, missed | 23.36 | extracted array | V |
+| comp_offset_stretch | at most 3 mV | 3.02, missed | | | extracted array | V |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 208.7 | 211.7 | 209.8 | extracted array | P |
-| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | (5.60) | (5.23) | extracted array | P |
-| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array | P |
-| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array | P |
-| encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | (1) | (1) | schematic | N |
-| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns | never settles, missed | 149.9 | never settles, missed | schematic | S |
-| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 208.7, 5.14 | 211.7, 5.16 | 209.8, 4.93 | extracted array | A |
+| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 201.0 | 204.0 | 201.9 | extracted array | V |
+| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | (5.60) | (5.23) | extracted array | V |
+| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array | V |
+| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array | V |
+| encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1, measured on commit a075816 | | | schematic | N |
+| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.3 | (62.3) | 189.1 | schematic | V |
+| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 201.0, 5.14 | 204.0, 5.16 | 201.9, 4.93 | extracted array | A |
 
-The preamp loses 0.33 dB of the 58.6 MHz tone at each corner (run P). The flash draws 9.2 to 9.8 mW at tt over
-the twelve samples of run W. The tone level leaves 0.84 dB to the function row's lower limit at tt, 0.85 dB at
-ff_hot and 0.25 dB at ss_cold.
+The tone level leaves 0.84 dB to the function row's lower limit at tt and ff_hot and 0.43 dB at ss_cold, and the
+preamp loses 0.35 dB of the 58.6 MHz tone at each corner. The twelve flash samples of run V read from 2.19 to
+4.14 mV, so comp_offset meets its limit and misses the 3 mV stretch by 0.02 mV. The filter keeps 1.2 MHz to the
+low end of the fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C.
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. sndr at ss_cold is open: the codes stay
-between 2 and 13, because decisions near a threshold take more than 1.8 ns at ss_cold in the drawn array (see
-`doc/failures/path-ss-cold-end-codes.md`). The residual offset at ss_cold
-(5.03 mV in one of the two samples run) most likely has the same cause. Start-up at 1.08 V at tt and ff_hot is
-open too. Each design failure met so far has a note in `doc/failures/` with its cause and its fix, or the fix still
-open, `doc/crossed_corners.md` gives the crossed corners, and `doc/design_review.rst` keeps the reviews of the plan.
+Open rows and parts are listed in `signoff/pending`, which CI prints. Each design failure met so far has a note in
+`doc/failures/` with its cause and its fix, `doc/crossed_corners.md` gives the crossed corners, and
+`doc/design_review.rst` keeps the reviews of the plan.
 
 ## Drawn array
 
@@ -164,30 +160,31 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 
 ## Run time
 
-Time of one run of each bench at tt with the extracted array (ngspice, one thread, KLU). CPU figures were read
-from the running ngspice processes, and wall figures are from file times in run W, which shared the 8 cores with
-up to twelve other simulations, so they overstate the CPU time.
+Time of one run of each bench at tt with the extracted array (ngspice, one thread, KLU), from the file times of
+run V, which shared the 8 cores with up to seven other simulations, except where the table names an earlier
+commit.
 
 | Bench | Time at tt | Runs in CI |
 |---|---|---|
-| path (levelling run and whole path, 549 ns) | about 66 CPU min (58 at ss_cold and ff_hot) | 3 corners |
-| cal (calibration and residual ramp, 334 ns) | 23.5 min wall a sample | 5 samples at 3 corners |
-| flash (ramp across all fifteen thresholds, 384 ns) | about 11 CPU min a sample | 12 samples at tt |
-| thd (two 100 ns runs, levelled) | 15.7 min wall | 3 corners |
-| encoder (212 words, one a clock) | about 9 min (run N) | tt |
+| path (levelling run and whole path, 549 ns) | about 70 min (levelling 5 min, conversion 65 min), 67 at ss_cold, 69 at ff_hot | 3 corners |
+| cal (calibration and residual ramp, 334 ns) | about 24 min a sample at ss_cold | 5 samples at 3 corners |
+| flash (ramp across all fifteen thresholds, 384 ns) | about 14 min a sample | 12 samples at tt |
+| thd (two 100 ns runs, levelled) | about 16 min, measured on commit 1d9a5ea | 3 corners |
+| encoder (212 words, one a clock) | about 9 min, measured on commit a075816 | tt |
 | preamp (three .op and .ac on the array) | under 1 min | 3 corners, and in hamsub_flash.toml |
 | filter (.ac at three temperatures), stability, startup | about 1 min each | 3 corners |
 
-The extracted array roughly doubles the time of every bench that holds the flash: it has about 1,300 devices
-(Magic gives each finger its own) and 5,200 coupling capacitors, against about 700 devices in the schematic. The
+The extracted array roughly doubles the time of every bench that holds the flash: it has about 1,400 devices
+(Magic gives each finger its own) and 5,100 capacitors, against about 700 devices in the schematic. The
 sparse solver needed more than 30 minutes for the flash bench alone, so every bench runs with KLU. The path and
 cal benches keep ngspice's XSPICE setting of trtol 1, because runs with `set xtrtol=7` stopped on a too-small
 timestep (`doc/failures/path-xtrtol-timestep.md`).
 
-`signoff run signoff/hamsub_flash.toml` took 2.6 min of wall time (run A). From run W, `signoff/hamsub.toml` needs
-about 670 CPU minutes, so CI needs about 90 to 100 minutes on 8 cores, beyond the 75 minutes aimed for.
-`bash .ci/run` on a clean clone of commit 1d9a5ea, with an empty HOME, was started at the end of run W. It built
-the cosimulated logic and the layout, passed the 59 Python tests and started `signoff run signoff/hamsub.toml`,
-whose three path runs gave the figures of run W to every printed digit. It had not finished when this README was
-last written. That commit did not yet list sndr and residual_offset
-on `signoff/pending`, so its verdict would have been SIGNOFF FAIL on those two rows.
+`signoff run signoff/hamsub_flash.toml` takes about 2 minutes of wall time (run A). The run CI on commit c70488f
+was started at 09:41 on an otherwise idle machine. It installed its tools, built the cosimulated logic and the
+layout and passed the 59 Python tests within three minutes. Its `signoff run signoff/hamsub.toml` then gave the
+figures of run V to every printed digit wherever both ran (the twelve flash samples and the thd, filter and path
+benches), and had finished the five calibration samples at tt by 10:53.
+From the bench times above, `signoff/hamsub.toml` needs about 700 CPU minutes, so CI needs about 100 minutes on
+8 cores, beyond the 75 minutes aimed for. The three path runs (about 70 minutes each, with the calibration inside
+every run) and the fifteen calibration samples (about 24 minutes each) take most of it.

@@ -34,10 +34,25 @@ signoff sim signoff/crossed.toml filter --corner sf --out build/crossed/sf
 
 ## Results
 
-Every figure in this table is from the schematic, with the flash as schematic too (crossed.toml had no layout key
-then). The comparator's preamp was being redesigned while these runs were made, so the flash input that loads the
-filter differs between runs, and XR3 was 17.4 um long. They have not been run again with the drawn array and the
-final centring.
+The two low-supply crossings failed in the first runs (below) and were run again once the filter's loads were
+widened for 1.08 V (`doc/failures/filter-low-supply-common-mode.md`). Run H is `signoff sim signoff/crossed.toml
+filter stability startup --corner ff_hot_low_bcs,ss_cold_low_bcs` on the final filter cells with XR3 15.0 um
+long and the drawn array of commit a7e5796 as the load, all schematic except the array.
+
+| Bench | Figure | Limit | ss_cold_low_bcs | ff_hot_low_bcs | Run |
+|---|---|---|---|---|---|
+| filter | f3db_mhz | 93.75 to 156.25 MHz | 120.8 | 121.1 | H |
+| filter | rej375_db | at least 22 dB | 27.48 | 25.20 | H |
+| stability | phase_margin_deg | at least 45 deg | 60.3 | 72.3 | H |
+| startup | settle_ns | at most 200 ns | 90.3 | 189.1 | H |
+
+Both now meet every limit. The other four crossings and the thd, flash, calibration and path rows were not run
+again after the filter change and the rebalanced array.
+
+The table below is from the earlier design: every
+figure there is from the schematic, with the flash as schematic too (crossed.toml had no layout key then). The
+comparator's preamp was being redesigned while these runs were made, so the flash input that loads the filter
+differs between runs, and XR3 was 17.4 um long.
 
 | Run | Command |
 |---|---|
@@ -58,7 +73,7 @@ final centring.
 | cal | residual_mv | at most 4 mV | 1.20 | 1.02 | 1.25 | 1.27 | 1.26 | 1.26 | C |
 | cal | cal_cycles | at most 256 | 120 | 120 | 120 | 120 | 120 | 120 | C |
 
-Every value meets its limit except the two marked refused and the one marked failed.
+In that earlier design every value met its limit except the two marked refused and the one marked failed.
 
 At the slow hot corner (ss_hot_low_wcs) the whole path gave 22.74 dB of SNDR against at least 21 dB and
 -2.49 dBFS of signal against -2.94 to -0.94 dBFS (run P, 28 CPU minutes). An earlier run on the first-cut
@@ -67,9 +82,10 @@ comparator and encoder gave 21.94 dB and -2.64 dBFS.
 The filter misses at the two low-supply crossings with best-case passives. At ff_hot_low_bcs its three nodes settle
 80, 64 and 15 mV below vcm, the third common-mode loop has no DC gain left (so the stability testbench finds no
 unity-gain point), and the start-up testbench refuses the run. At ss_cold_low_bcs the nodes sit 42, 35 and 25 mV
-low, just past the start-up testbench's 0.1 V guard on their summed error. The same happens at tt with the
-supply at 1.08 V, which the row startup_low_supply in `signoff/hamsub.toml` now holds in CI. The design failure
-note on the filter's common mode at low supply gives the cause, and the fix is still open.
+low, just past the start-up testbench's 0.1 V guard on their summed error. The same happened at tt with the
+supply at 1.08 V. The loads of the transconductors were then widened and the common-mode share raised from 15 to
+25 percent (run H above), and the row startup_low_supply in `signoff/hamsub.toml` holds start-up at 1.08 V at tt
+and ff_hot in CI.
 
 ## Filter margins
 
@@ -79,7 +95,16 @@ low end of fc and the rejection at the top end both keep some margin with the ex
 output node's load. The margins below are the lowest fc over the row's temperatures against 93.75 MHz, the highest
 against 156.25 MHz, and the lowest rejection against 22 dB.
 
-Run E is `signoff sim signoff/hamsub.toml filter --corner tt,ss_cold,ff_hot`, with the filter as schematic and the
+Run V is `signoff sim signoff/hamsub.toml filter --corner tt,ss_cold,ff_hot` on the content of commit c70488f, with
+the filter as schematic, its loads widened for 1.08 V, XR3 15.0 um long and the flash as the extracted array.
+
+| Corner | fc at -20, 27, 85 C (MHz) | Rejection at -20, 27, 85 C (dB) | Low end | High end | Rejection | Run |
+|---|---|---|---|---|---|---|
+| tt | 117.0, 118.5, 115.7 | 28.34, 28.07, 28.34 | 23.4 % | 24.2 % | 6.07 dB | V |
+| ss_cold | 95.1, 97.2, 94.9 | 34.18, 33.41, 33.26 | 1.3 % | 37.8 % | 11.26 dB | V |
+| ff_hot | 140.9, 140.2, 135.6 | 23.08, 23.18, 23.79 | 44.6 % | 9.9 % | 1.08 dB | V |
+
+The earlier runs below show how the centring moved. Run E is `signoff sim signoff/hamsub.toml filter --corner tt,ss_cold,ff_hot`, with the filter as schematic and the
 flash as the extracted array, XR3 16.4 um long. The drawn array loads the output node more than the 30 fF a side
 that was first estimated, and with XR3 at 17.4 um it put fc at ss_cold and -20 C at 91.2 MHz, below the row.
 
@@ -112,7 +137,6 @@ which was not kept. At the crossings, which run at their own temperature:
 | sf | 122.9 | 28.06 | 31.1 % | 21.4 % | 6.06 dB | S |
 | fs | 122.6 | 28.09 | 30.7 % | 21.6 % | 6.09 dB | S |
 
-No crossing comes near the locked corners' extremes, so the spread is set by ss_cold and ff_hot. The crossings
-were run with XR3 at 17.4 um and the schematic flash, and have not been run again with the drawn array. With
-1.4 percent at the low end and 0.8 dB of rejection at the top, the margins are thin, and the replica loop in the
-failure note on the fc margin is the way to widen them.
+No crossing comes near the locked corners' extremes, so the spread is set by ss_cold and ff_hot. With 1.3
+percent at the low end and 1.08 dB of rejection at the top (run V), the margins are thin, and the replica loop in
+the failure note on the fc margin is the way to widen them.

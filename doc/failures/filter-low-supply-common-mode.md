@@ -72,8 +72,12 @@ The locked corners come from `signoff sim signoff/hamsub.toml filter stability
 startup --corner tt,ss_cold,ff_hot`, which runs the row startup_low_supply
 too, and the crossings from `signoff sim signoff/crossed.toml filter stability
 startup --corner ff_hot_low_bcs,ss_cold_low_bcs`. All figures are from the
-schematic with the drawn comparator array. fc and rejection are the extremes
-over the three locked corners at -20, 27 and 85 C.
+schematic with the drawn comparator array of commit a7e5796 as the filter's
+load. fc and rejection are the extremes over the three locked corners at -20,
+27 and 85 C. With the rebalanced array of commit c70488f, which loads the
+filter a little more, the same locked-corner command gives a lowest fc of
+94.92 MHz, a highest of 140.85 MHz, a lowest rejection of 23.08 dB and a lowest
+phase margin of 56.7 deg, with the start-up figures unchanged.
 
 | Figure | Before | After |
 |---|---|---|

@@ -35,7 +35,29 @@ and marks the transition with decisions of small overdrive, which come late ther
 
 ## Fix
 
-Open. The latch and SR latch should be drawn as one compact group whose decision and mid nodes stay on short
-metal 1 and 2 inside the nmos and pmos rows instead of channel tracks, and the decision time at ss_cold should be
-checked on the extracted array before the path is run again. The row sndr stands on `signoff/pending` with this
-figure, and residual_offset with its own.
+Made in three steps, each checked on the extracted array at ss_cold with comparator 8 driven through 10 ohm
+from a clean differential step (a deck of the extracted array alone, not kept).
+
+1. The clock buffer's output stage was 16u/8u, so clkbuf, which carries 0.45 pF of drawn spine and 0.25 pF of
+   gates, rose in about 0.5 ns at ss_cold and the latches started late. It is now 64u/32u behind a 12u/6u
+   first stage, and clkbuf rises in 0.1 ns.
+2. The channel no longer puts the two decision nodes on adjacent tracks (10.8 fF between them), and the q and qb
+   nodes of the SR latch no longer lie side by side. The SR latch's stacks and pull-ups were doubled.
+3. The latch is drawn as an exact mirror image, which takes out a systematic offset of up to -5 mV that the
+   reordered channel had introduced (`flash-latch-balance.md`).
+
+A decision with 200 mV of overdrive at ss_cold now takes 0.69 ns from the clock edge to the output instead of
+1.19 ns (0.47 ns on the schematic). Ramped in 0.25 mV steps, comparator 8 switches at -0.6 mV going down and
++1.4 mV going up at ss_cold, and no decision is left between the rails 1.8 ns after its edge. A stretched
+evaluation phase was tried on the way and dropped (`flash-stretched-evaluation.md`).
+
+The path at ss_cold (`signoff sim signoff/hamsub.toml path --corner ss_cold` on the content of commit c70488f,
+extracted array) now gives 22.50 dB of SNDR at -2.51 dBFS. Its codes reach 1 and 13:
+
+| Run | First codes after calibration | Range |
+|---|---|---|
+| before (run W of the README, commit 1d9a5ea) | 13 10 5 2 2 5 9 13 13 13 7 4 3 3 7 11 13 13 10 6 2 2 5 9 | 2 to 13 |
+| after (commit c70488f) | 13 9 5 2 2 4 9 13 13 11 7 3 1 3 6 11 13 13 10 5 2 2 4 9 | 1 to 13 |
+
+The residual offset at ss_cold over the same two samples as before (`signoff sim signoff/hamsub.toml cal
+--corner ss_cold --samples 2`, commit c70488f) fell from 3.81 and 5.03 mV to 1.55 and 2.15 mV.
