@@ -46,7 +46,7 @@ deterministic, so `signoff sim` gives the same figures.
 | fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 117.0, 118.5, 115.7 | 95.1, 97.2, 94.9 | 140.9, 140.2, 135.6 | schematic, array as load | V |
 | rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.07 | 33.26 | 23.08 | schematic, array as load | V |
 | comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.02 | | | extracted array | V |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.73 | 2.15, samples 1 and 2 | not seen yet | extracted array | CI, V |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.73 | 2.77 | 1.77, sample 1 of 5 | extracted array | CI |
 | cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | extracted array | V, CI |
 | power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array | V |
 | model (path.model_error_db) | at most 1.5 dB | not built | | | | |
@@ -184,7 +184,8 @@ timestep (`doc/failures/path-xtrtol-timestep.md`).
 was started at 09:41 on an otherwise idle machine. It installed its tools, built the cosimulated logic and the
 layout and passed the 59 Python tests within three minutes. Its `signoff run signoff/hamsub.toml` then gave the
 figures of run V to every printed digit wherever both ran (the twelve flash samples and the thd, filter and path
-benches), and had finished the five calibration samples at tt by 10:53.
+benches), and had finished the calibration samples at tt and ss_cold and the first at ff_hot by 11:14, when this README was
+last written. Its verdict and its run time were not seen.
 From the bench times above, `signoff/hamsub.toml` needs about 700 CPU minutes, so CI needs about 100 minutes on
 8 cores, beyond the 75 minutes aimed for. The three path runs (about 70 minutes each, with the calibration inside
 every run) and the fifteen calibration samples (about 24 minutes each) take most of it.
