@@ -183,7 +183,7 @@ timestep (`doc/failures/path-xtrtol-timestep.md`).
 `signoff run signoff/hamsub_flash.toml` takes about 2 minutes of wall time (run A). The run CI on commit c70488f
 was started at 09:41 on an otherwise idle machine. It installed its tools, built the cosimulated logic and the
 layout and passed the 59 Python tests within three minutes. Its `signoff run signoff/hamsub.toml` then gave the
-figures of run V to every printed digit wherever both ran (the twelve flash samples and the thd, filter and path
+figures of run V to every printed digit wherever both ran (the twelve flash samples and the filter and path
 benches), and had finished the calibration samples at tt and ss_cold and the first at ff_hot by 11:14, when this README was
 last written. Its verdict and its run time were not seen.
 From the bench times above, `signoff/hamsub.toml` needs about 700 CPU minutes, so CI needs about 100 minutes on
