@@ -181,7 +181,7 @@ cal benches keep ngspice's XSPICE setting of trtol 1, because runs with `set xtr
 timestep (`doc/failures/path-xtrtol-timestep.md`).
 
 `signoff run signoff/hamsub_flash.toml` takes about 2 minutes of wall time (run A). The run CI on commit c70488f
-was started at 09:41 on an otherwise idle machine. It installed its tools, built the cosimulated logic and the
+was started at 09:41 and shared the machine with two low-priority runs for its first 45 minutes. It installed its tools, built the cosimulated logic and the
 layout and passed the 59 Python tests within three minutes. Its `signoff run signoff/hamsub.toml` then gave the
 figures of run V to every printed digit wherever both ran (the twelve flash samples and the filter and path
 benches), and had finished the calibration samples at tt and ss_cold and the first at ff_hot by 11:14, when this README was
