@@ -251,7 +251,7 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     start = 1500
 
     # nmos row and its resistors
-    straps_n, x, top_n, centre, axis_x = [], start, 0, {}, None
+    straps_n, x, top_n, axis_x = [], start, 0, None
     for entry in order_n:
         device, fingers, width = row_entry(devices, entry, "vss")
         if axis and entry == axis[2][-1]:
@@ -271,7 +271,6 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
         else:
             terminals, extent, height = draw_mos(canvas, library, device, fingers, width)
             straps_n += [Terminal(t.net, t.x + x, t.y) for t in terminals]
-        centre[entry] = x + extent // 2
         x += extent + DEVICE_GAP
         top_n = max(top_n, height)
     end_n = x
