@@ -6,18 +6,18 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
-from model.waveform import WaveformError, read_wrdata  # noqa: E402
+from measure.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(cal_short)", "v(cal_done)"]
 
 # Clock edges after reset release, as the calibration logic counts them. The
-# search keeps 10000 until edge 32 and votes on bit 0 over edges 105 to 112,
-# and the input ramp starts after edge 125.
-UNTRIMMED_EDGES = (20, 32)
-BIT0_EDGES = (104, 112)
-ZERO_EDGES = (121, 125)
-RAMP_EDGE = 130
+# search keeps 10000 until edge 16 and votes on bit 0 over edges 89 to 96,
+# and the input ramp starts after edge 109.
+UNTRIMMED_EDGES = (8, 16)
+BIT0_EDGES = (88, 96)
+ZERO_EDGES = (105, 109)
+RAMP_EDGE = 113
 
 # The SR latch holds a decision from about 0.4 ns after its edge to the next one.
 READ_DELAY = 1.5e-9

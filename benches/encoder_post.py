@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.waveform import WaveformError, read_wrdata, rising_edges  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 COMPARATORS = 15
 PERIOD = 2e-9

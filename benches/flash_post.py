@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
+from measure.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
 
 COMPARATORS = 15
 LSB = (0.89375 - 0.70625) / 8

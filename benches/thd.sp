@@ -73,8 +73,10 @@ Iflash vdd fibias 20u
 let target = 0.15
 
 * Run once at the estimated level, then rescale the tone so the output
-* fundamental is 150 mV peak differential (300 mVpp) and run again.
-tran 20p 100n 0 20p
+* fundamental is 150 mV peak differential (300 mVpp) and run again. Fourier
+* reads the last 30 MHz period, which starts 37 ns after the tone, long after
+* the filter has settled.
+tran 20p 70n 0 20p
 let vout = v(outp) - v(outn)
 fourier 30meg vout
 let magnitudes = fourier11[1]
@@ -83,7 +85,7 @@ let newamp = 0.14*target/first
 echo "first run: output $&first V peak, tone rescaled to $&newamp V a side"
 alterparam amp = $&newamp
 reset
-tran 20p 100n 0 20p
+tran 20p 70n 0 20p
 let vout = v(outp) - v(outn)
 fourier 30meg vout
 let magnitudes = fourier21[1]

@@ -40,7 +40,7 @@ module hamsub_cal (
                 // Let the shorted path settle
                 START: begin
                     timer <= timer + 5'd1;
-                    if (timer == 5'd31) begin
+                    if (timer == 5'd15) begin
                         timer <= 5'd0;
                         state <= SETTLE;
                     end

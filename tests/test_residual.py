@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.residual import ResidualError, cal_cycles, residual, transition, window_mean
+from measure.residual import ResidualError, cal_cycles, residual, transition, window_mean
 
 VDD = 1.2
 LEVEL = VDD / 2
@@ -190,33 +190,33 @@ def test_post_fails_on_garbled_record(tmp_path):
 
 def calibration_record(path, offset, threshold, unit=1.05e-3):
     """Search, zero-input window and ramp as the cal bench makes them, with an ideal path."""
-    time = np.arange(0, 334e-9, STEP)
+    time = np.arange(0, 286e-9, STEP)
     edges = edges_of(time)
     edge = {number: edges[number] for number in range(1, 130)}
 
     # search as the logic runs it
     code, changes = 16, [(0.0, 16)]
     for bit in range(4, -1, -1):
-        start = 32 + 16 * (4 - bit)
+        start = 16 + 16 * (4 - bit)
         code |= 1 << bit
         changes.append((edge[start] + 0.2e-9, code))
         if offset + (2 * code - 31) * unit > threshold:
             code &= ~(1 << bit)
-    changes.append((edge[112] + 0.2e-9, code))
+    changes.append((edge[96] + 0.2e-9, code))
     codes = np.zeros(time.size, dtype=int)
     for at, value in changes:
         codes[time >= at] = value
 
     # path and comparator
-    ramp = np.clip((2 * time - 252e-9 - 332e-9) / 80e-9, -1, 1) * 16e-3
-    flash_input = offset + (2 * codes - 31) * unit + np.where(time > 252e-9, ramp, 0.0)
+    ramp = np.clip((2 * time - 220e-9 - 284e-9) / 64e-9, -1, 1) * 8e-3
+    flash_input = offset + (2 * codes - 31) * unit + np.where(time > 220e-9, ramp, 0.0)
     columns = {
         "v(clk)": clock(time),
         "v(rst_n)": np.where(time > 2e-9, VDD, 0.0),
         "vd": flash_input,
         "v(comp_mid)": latch(time, flash_input, threshold),
-        "v(cal_short)": np.where(time > edge[112] + 0.2e-9, 0.0, VDD),
-        "v(cal_done)": np.where(time > edge[120] + 0.2e-9, VDD, 0.0),
+        "v(cal_short)": np.where(time > edge[96] + 0.2e-9, 0.0, VDD),
+        "v(cal_done)": np.where(time > edge[104] + 0.2e-9, VDD, 0.0),
     }
     for bit in range(4, -1, -1):
         columns[f"v(trim{bit})"] = VDD * ((codes >> bit) & 1)
@@ -225,8 +225,8 @@ def calibration_record(path, offset, threshold, unit=1.05e-3):
     np.savetxt(path, table, header=" ".join(names), comments=" ")
 
     zero = offset + (2 * code - 31) * unit
-    searched = edges[(edges >= edge[129] - 1e-12) & (np.interp(edges, time, flash_input) > threshold)]
-    return {"cal_cycles": 120, "step_mv": 2 * unit * 1e3, "untrimmed_mv": (offset + unit) * 1e3,
+    searched = edges[(edges >= edge[112] - 1e-12) & (np.interp(edges, time, flash_input) > threshold)]
+    return {"cal_cycles": 104, "step_mv": 2 * unit * 1e3, "untrimmed_mv": (offset + unit) * 1e3,
             "residual_mv": abs(np.interp(searched[0], time, flash_input) - zero) * 1e3}
 
 
@@ -248,4 +248,5 @@ def test_post_known_answer(tmp_path, offset):
     found = figures(done.stdout)
     for name, value in answer.items():
         assert found[name] == pytest.approx(value, abs=1e-3), name
-    assert found["residual_mv"] < 2.1
+    # within one trim step (2.1 mV) and one ramp increment (0.5 mV)
+    assert found["residual_mv"] < 2.6

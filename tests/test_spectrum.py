@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.spectrum import SpectrumError, record_figures, sample_codes, sine_fit, tone_figures
+from measure.spectrum import SpectrumError, record_figures, sample_codes, sine_fit, tone_figures
 
 SIZE, BIN = 128, 15
 

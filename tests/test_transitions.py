@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
+from measure.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
 
 
 def ramp_and_bits(level):

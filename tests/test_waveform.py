@@ -2,7 +2,7 @@
 
 import pytest
 
-from model.waveform import WaveformError, read_wrdata
+from measure.waveform import WaveformError, read_wrdata
 
 
 def write(tmp_path, text):

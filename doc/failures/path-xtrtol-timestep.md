@@ -28,5 +28,20 @@ cal bench run time), and both stops came shortly after a clock edge.
 
 ## Fix
 
-xtrtol was not adopted, and the path bench keeps ngspice's XSPICE setting of trtol 1. To take it up again, run
-the path bench with and without it on the same circuit at all three corners, and keep it only if no run stops.
+Both stops came where the fifteen latches kick the ladder taps together, the event that also stopped a
+trapezoidal flash run on vrefp (see the note on the flash bench stop). Gear integration damps that ringing, so
+the path and cal decks now set `.options method=gear` together with `set xtrtol=7`.
+
+The cal deck of the drawn array at tt (nominal devices) and at ff_hot (mismatch sample 1) was run in these
+settings on the circuit of commit 128062c, six runs side by side on the 8 cores with ngspice on one thread each
+and up to two other simulations beside them. CPU is the user time of each run.
+
+| Setting | tt CPU | tt time points | tt residual_mv | ff_hot sample 1 CPU | ff_hot residual_mv |
+|---|---|---|---|---|---|
+| trapezoidal, trtol 1 (as before) | 1608 s | 20877 | 1.6773 | not run | 1.77 (CI) |
+| trapezoidal, xtrtol 7 | 1052 s | 13477 | 1.6762 | 971 s | 1.7645 |
+| gear, xtrtol 7 | 1219 s | 15251 | 1.6725 | 1241 s | 1.7598 |
+
+None of these runs stopped. Gear costs 16 percent more than trapezoidal integration with xtrtol and still saves
+24 percent against the old setting, and it is the one that has not stopped on this circuit, so it was taken.
+The path bench was then run with it at the three corners (see the README for the run).
