@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.spectrum import sample_codes, sine_fit, tone_figures  # noqa: E402
-from model.waveform import read_wrdata  # noqa: E402
+from measure.spectrum import sample_codes, sine_fit, tone_figures  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 SAMPLE_RATE = 500e6
 RECORD = 128
@@ -25,7 +25,7 @@ TARGET_AMPLITUDE = 0.150
 FIRST_AMPLITUDE = 0.25
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 9e-9
-CAL_CYCLES = 120
+CAL_CYCLES = 104
 SETTLE_CYCLES = 16
 VREFP, VREFN = 0.89375, 0.70625
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -152,8 +152,13 @@ Rrst rst_src rst_n 50
 
 * calibration logic
 {logic}
+* Gear damps the ringing of the stiff reference nodes when the fifteen latches
+* fire together, which stopped trapezoidal runs with xtrtol on a too-small step.
+.options method=gear
 .tran 20p {stop} 0 50p
 .control
+* The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.
+set xtrtol=7
 save v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.outp) v(xdut.outn) i(vvdd) i(vvrefp) i(vvrefn)
 run
@@ -191,11 +196,21 @@ def figures(wave, vdd, amplitude, folder):
             "rf_source_mvpp": 2000 * amplitude, "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim}
 
 
+def model_comparison(folder, amplitude, measured):
+    """Block runs for the error model, and its noiseless SNDR on this bench's record."""
+    import blocks
+
+    predicted = blocks.model_figures(folder, amplitude)
+    return {"model_error_db": abs(predicted["model_sndr_db"] - measured["sndr_db"]), **predicted}
+
+
 def main():
     folder, vdd = environment()
     amplitude = level(folder, vdd)
     wave = convert(folder, vdd, amplitude)
-    for name, value in figures(wave, vdd, amplitude, folder).items():
+    measured = figures(wave, vdd, amplitude, folder)
+    measured.update(model_comparison(folder, amplitude, measured))
+    for name, value in measured.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,0 +1,1 @@
+"""HAMSUB error and noise model"""

@@ -1,0 +1,5 @@
+"""Model errors"""
+
+
+class ModelError(ValueError):
+    pass
