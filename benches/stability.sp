@@ -91,16 +91,21 @@ foreach k 1 2 3
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let gain_db = db(loopgain)
   let margin = 180 + cph(loopgain)*180/pi
-  meas ac unity_hz when gain_db=0 fall=1
-  meas ac margin_at_unity find margin at=unity_hz
   let dc_gain = real(loopgain[0])
   let dc_db = gain_db[0]
-  let unity_mhz = unity_hz/1e6
-  let margin_deg = margin_at_unity
+
+  * A loop of the wrong sign latches instead of regulating, and its gain need
+  * never cross unity, so it is given -180 degrees without a search.
   if dc_gain < 0
     let margin_deg = -180
+    echo "loop $k: dc gain $&dc_db dB of the wrong sign, margin $&margin_deg deg"
+  else
+    meas ac unity_hz when gain_db=0 fall=1
+    meas ac margin_at_unity find margin at=unity_hz
+    let unity_mhz = unity_hz/1e6
+    let margin_deg = margin_at_unity
+    echo "loop $k: dc gain $&dc_db dB, unity gain at $&unity_mhz MHz, margin $&margin_deg deg"
   end
-  echo "loop $k: dc gain $&dc_db dB, unity gain at $&unity_mhz MHz, margin $&margin_deg deg"
   if margin_deg < worst
     let worst = margin_deg
   end

@@ -2,8 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand arithmetic only. Each finding below
-was answered by a change to the plan, and the last column names the run or test that now shows it. A run
-marked pending is on ``signoff/pending`` until it exists.
+was answered by a change to the plan, and the last column names the run or test that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -64,12 +63,13 @@ marked pending is on ``signoff/pending`` until it exists.
      - A 4 to 4 tie that clears the bit, with a 125 MHz LO residue, leaves up to 4.8 mV of residual.
      - medium
      - A bit is cleared only on 5 or more of 8, and the residue at the flash input is held below 1 mV.
-     - row residual_offset; the logic testbench with a periodic residue is pending
+     - row residual_offset; row logic_bench, whose testbench runs a periodic residue at a four-sample
+       period (cases lo_residue_00 to lo_residue_06) and a tie in one vote (tie_in_one_vote)
    * - 10
      - At vcm = 0.75 V the input pair has about 45 mV of headroom at ss_cold.
      - medium
      - vcm is 0.8 V, which balances the input pair against the PMOS loads at 1.08 V and -20 C.
-     - rows thd and sndr at ss_cold; the crossed-corner runs are pending
+     - rows thd and sndr at ss_cold; the crossed-corner runs of ``doc/crossed_corners.md``
 
 Second review
 -------------
