@@ -11,12 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.waveform import read_wrdata  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 TRIM = [f"v(trim{bit})" for bit in (4, 3, 2, 1, 0)]
 
 
-def main(source, target, title="start-up calibration at typical"):
+def main(source, target, title="start-up calibration at typical", size=(6, 4)):
     wave = read_wrdata(source, ["v(clk)", "vd", "v(cal_done)", *TRIM])
     time = wave["time"] * 1e9
     level = wave["v(clk)"].max() / 2
@@ -26,7 +26,7 @@ def main(source, target, title="start-up calibration at typical"):
     for name in TRIM:
         code = code * 2 + (wave[name] > level)
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=size, dpi=100)
     upper.step(time, code, where="post")
     upper.set_ylabel("trim code")
     upper.set_ylim(-1, 32)

@@ -11,13 +11,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.spectrum import FULL_SCALE_CODES, bin_power, tone_figures  # noqa: E402
+from measure.spectrum import FULL_SCALE_CODES, bin_power, tone_figures  # noqa: E402
 
 SAMPLE_RATE_MHZ = 500.0
 TONE_BIN = 15
 
 
-def main(source, target):
+def main(source, target, size=(6, 3.2)):
     codes = np.loadtxt(source, dtype=int)
     sndr, level = tone_figures(codes, TONE_BIN)
 
@@ -26,7 +26,7 @@ def main(source, target):
     level_dbfs = 20 * np.log10(np.maximum(amplitude, 1e-6) / FULL_SCALE_CODES)
     frequency = np.arange(level_dbfs.size) * SAMPLE_RATE_MHZ / codes.size
 
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=size, dpi=100)
     axes.stem(frequency[1:], level_dbfs[1:], bottom=-80, basefmt=" ")
     axes.set_ylim(-80, 5)
     axes.set_xlabel("frequency (MHz)")

@@ -1,0 +1,3 @@
+* The cells of bench encoder
+.subckt hamsub_filter bbp bbn
+.ends

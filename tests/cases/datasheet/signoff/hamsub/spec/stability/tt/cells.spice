@@ -1,0 +1,3 @@
+* The cells of bench stability
+.subckt hamsub_filter bbp bbn
+.ends

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Flash thresholds and DNL plot"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import flash_post  # noqa: E402
+from measure.transitions import TransitionError, decisions, read_columns, sample, threshold  # noqa: E402
+from model import ladder  # noqa: E402
+
+
+def ramp_thresholds(path):
+    """All fifteen thresholds of a flash bench ramp record, in volts, read as the flash bench reads them."""
+    table = read_columns(path, 2 + flash_post.COMPARATORS + 1)
+    time, ramp, levels, supply = table[:, 0], table[:, 1], table[:, 2:-1], table[:, -1]
+    cycles = int((time[-1] - flash_post.FIRST_EDGE - flash_post.DECISION_DELAY) // flash_post.PERIOD) + 1
+    edges = flash_post.FIRST_EDGE + flash_post.PERIOD * np.arange(flash_post.SETTLE_CYCLES, cycles)
+    ramp_at_edge = sample(time, ramp, edges + flash_post.INPUT_DELAY)
+    vdd = float(np.median(supply))
+
+    # find each comparator's transition
+    found = []
+    for column in range(flash_post.COMPARATORS):
+        bits = decisions(sample(time, levels[:, column], edges + flash_post.DECISION_DELAY), vdd)
+        try:
+            found.append(threshold(ramp_at_edge, bits))
+        except TransitionError as error:
+            raise TransitionError(f"{path}: t{column + 1}: {error}") from error
+    return np.array(found)
+
+
+def main(curves, target, size=(8, 5)):
+    """Plot threshold error and DNL for (label, thresholds) pairs."""
+    index = np.arange(1, ladder.COMPARATORS + 1)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=size, dpi=100)
+    for label, values in curves:
+        upper.plot(index, (np.asarray(values) - ladder.ideal(index)) * 1e3, marker="o", label=label)
+        lower.plot(index[:-1] + 0.5, ladder.dnl(values), marker="o", label=label)
+    upper.axhline(0, color="grey", linewidth=0.8)
+    upper.set_xlabel("comparator")
+    upper.set_ylabel("threshold error (mV)")
+    upper.set_xticks(index)
+    upper.grid(alpha=0.3)
+    upper.legend(fontsize="small")
+    lower.axhline(0, color="grey", linewidth=0.8)
+    lower.set_xlabel("code")
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xticks(index[:-1] + 0.5, [str(code) for code in index[:-1]])
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"plot: {target}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_thresholds.py FLASH_RAMP PNG")
+    try:
+        main([("flash bench record", ramp_thresholds(sys.argv[1]))], sys.argv[2])
+    except TransitionError as error:
+        sys.exit(f"plot_thresholds: {error}")

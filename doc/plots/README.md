@@ -9,6 +9,11 @@ schematic netlists, first-cut comparator and encoder), and have not been made ag
 | tt_spectrum.png | `tools/plot_spectrum.py` | build/signoff/hamsub/spec/path/tt/codes.txt, the 128 codes of the path bench at tt |
 | cal_tt.png | `tools/plot_cal.py` | build/signoff/hamsub/spec/cal/tt_sample_1/cal_wave.txt, the cal bench at tt, mismatch sample 1 |
 | flash_array.png | `tools/plot_layout.py`, run by `make flash-layout` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
+| spectrum_tt.png | `tools/plot_spectrum.py`, run by `make datasheet` | build/signoff/hamsub/spec/path/tt/codes.txt, the path bench at tt in the last `signoff run signoff/hamsub.toml` |
+| filter_response.png | `tools/plot_filter.py`, run by `make datasheet` | build/model/CORNER/spec/model/CORNER/model_ac.txt at tt, ss_cold and ff_hot, the model bench's .ac runs from `make model` |
+| thresholds_dnl.png | `tools/plot_thresholds.py`, run by `make datasheet` | build/signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt, the flash bench at tt, mismatch sample 1, with the model's fitted thresholds at tt |
+| cal_trace.png | `tools/plot_cal.py`, run by `make datasheet` | build/signoff/hamsub/spec/cal/tt_sample_1/cal_wave.txt, the cal bench at tt, mismatch sample 1 |
+| array_layout.png | `tools/plot_layout.py` (turned on its side), run by `make datasheet` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
 
 The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.5 dB at -2.90 dBFS. The calibration plot
 shows the trim code through the binary search and the flash-input voltage, which settles within one step of zero
@@ -17,3 +22,6 @@ and then follows the residual-offset ramp after cal_done (dashed line).
 The array picture shows the ladder on the left, the fifteen comparator rows with their nmos row, routing channel
 and pmos row, the input pair's metal 5 lines between the ladder and the comparators, and the supply, bias and
 clock columns on the right with the clock buffer at mid-height.
+
+The last five pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
+last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
