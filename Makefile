@@ -47,10 +47,45 @@ pytest:
 signoff: flash-gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
+# Calibration logic testbench and reset test in Icarus
+.PHONY: logic
+logic:
+	tb/run.sh logic
+	@tail -n 1 build/logic/hamsub_cal_tb.log | grep -qx 'failures = 0'
+	tb/run.sh reset
+	@tail -n 1 build/logic/hamsub_cal_reset_tb.log | grep -qx 'unknown_outputs = 0'
+
+# Calibration logic through the kit's OpenROAD flow, timed at its slow and fast corners
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
 crossed: setup cosim flash-gds
 	$(SIGNOFF) run signoff/crossed.toml
+
+# Error model fitted at three corners from its block runs, outside CI
+.PHONY: model
+MODEL := build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+model: $(addprefix model-,$(MODEL_CORNERS))
+	$(PYTHON) -m model $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/model/$(corner))
+
+model-%: setup flash-gds
+	$(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
+
+# Filter poles at typical, fitted as the model fits them and held to their nominal
+.PHONY: pole
+pole: setup flash-gds
+	$(SIGNOFF) sim signoff/hamsub.toml pole --corner tt --out build/pole
+	$(PYTHON) -m model.pole build/pole/spec/pole/tt
+
+# Datasheet and its plots from the last recorded runs; it runs no simulation
+.PHONY: datasheet
+DATASHEET_BUILD ?= build
+datasheet:
+	$(PYTHON) tools/datasheet.py --build $(DATASHEET_BUILD)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -120,8 +120,16 @@ simulates the flash needs that file first, and `make tt`, `make cal` and `make t
 
 `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, outside CI.
 
+| Command | What it does |
+|---|---|
+| `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
+| `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
+| `make model` | runs the model's block simulations at tt, ss_cold and ff_hot and prints the model's figures at each |
+| `make pole` | fits the filter's poles at tt as the model does and holds them within 5 percent of their nominal |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` and `make model` |
+
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and KLU,
-Verilator, KLayout 0.30 with the IHP kit's PCell library under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+Verilator, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout 0.30 with the IHP kit's PCell library under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
@@ -151,9 +159,12 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 | cells/ | one block a file: hamsub_mixer, hamsub_filter (with hamsub_filter_core, hamsub_gm and hamsub_cmfb), hamsub_trimdac, hamsub_flash (with hamsub_ladder and hamsub_comparator), hamsub_encoder, and the top hamsub |
 | layout/ | hamsub_flash.py, the KLayout script that draws the comparator array and its ladder |
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
-| benches/ | the ngspice decks and the path bench |
-| model/ | Python measurements: spectrum, thresholds, residual offset |
-| tests/ | pytest tests of the measurements; faults/, the planted test bugs |
+| tb/ | the calibration testbench with its model of the path, and the reset test |
+| flow/ | the OpenROAD flow script, configuration and constraints of hamsub_cal |
+| benches/ | the ngspice decks, the path bench and the model's block runs |
+| measure/ | Python measurements: spectrum, thresholds, residual offset |
+| model/ | the error model of the path |
+| tests/ | pytest tests of the measurements and the model; faults/, the planted test bugs |
 | signoff/ | configurations (hamsub.toml for the path, hamsub_flash.toml for the drawn array, crossed.toml for the crossed corners outside CI), the copy of the locked limits, the pending list |
 | tools/ | plots of the spectrum, the calibration and the layout |
 | doc/ | design review, crossed corners, notes on design failures, plots |

@@ -26,8 +26,13 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | cal-run-time.md | cal bench | made, with its accuracy cost |
 | encoder-bubbles.md | encoder | made |
 | path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
-| path-xtrtol-timestep.md | path bench | not adopted, cause open |
+| path-xtrtol-timestep.md | path bench | made, with gear integration |
 | flash-array-wiring.md | drawn comparator array | made |
 | path-ss-cold-end-codes.md | path at ss_cold with the drawn array | made |
 | flash-stretched-evaluation.md | flash clock buffer | not adopted |
 | flash-latch-balance.md | drawn comparator latch | made |
+| flow-wire-scaling.md | calibration logic flow, report script | made |
+| flow-figure-names.md | calibration logic flow, report script | made |
+| model-noise-save.md | model bench | made |
+| model-filter-fit.md | model, filter fit | made |
+| model-ramp-lag.md | model, flash thresholds | made, residual within one step |
