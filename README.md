@@ -101,6 +101,56 @@ and inn run as a pair on metal 5 between the ladder and the column, and vss, vdd
 run on metal 5 on the far side, with the bias diode and clock buffer at mid-height. Every port is labelled on
 metal in the top cell. The array measures 231 um by 800 um.
 
+## Calibration logic
+
+`rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000 while rst_n is low. After release it
+waits 16 cycles, which covers the 15 ns that the shorted path needs to settle after the reset edge at every
+corner, and then searches the five trim bits from the MSB. Each bit is set, given 8 cycles to reach the flash, and
+judged on 8 decisions of comp_mid, and it is cleared only on 5 or more high decisions, so a tie keeps it. After
+bit 0 the short is released and cal_done rises 8 cycles later, 104 cycles after reset release. cal_sat marks a
+final code of 00000 or 11111.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 500 MHz sample clock |
+| rst_n | in | active-low reset, from a synchroniser on clk |
+| comp_mid | in | comparator 8 (t8) of the flash |
+| trim[4:0] | out | trim DAC code, 10000 in reset |
+| cal_short | out | high while the input is shorted |
+| cal_done | out | high once the search has ended |
+| cal_sat | out | the final code sits at a rail |
+
+`tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
+input offset, trim step, the LO residue at a four-sample period and optional noise from a fixed seed). Its 32
+cases cover offsets across and beyond the trim range, the residue at five phases, ties in one vote and in every
+vote, resets in the middle of the search and the cycle count, and it prints the number of failed cases for the
+row logic_bench. `tb/hamsub_cal_reset_tb.sv` drives reset with the clock and comp_mid unknown or at either level
+and counts output bits that are X or Z, for the row logic_reset.
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD-flow-scripts flow at a 2.0 ns clock, repaired at
+its slow and fast Liberty corners, and then times the routed design in OpenSTA one corner at a time with a 5
+percent derate (1.05 late and 0.95 early on cells and nets). The platform has one nominal extraction rules file,
+so the OpenRCX wiring is scaled by 1.1 at the slow corner and by 0.9 at the fast one. comp_mid arrives 0.5 ns
+after the clock (0.2 ns for hold), and the outputs are timed as one-cycle paths with 0.5 ns outside and a 10 fF
+load, although the trim DAC and the mixer's gates have at least 8 cycles to settle.
+
+## Error model
+
+`model/` describes the path by its fitted parameters: the mixer's conversion gain, the filter's real pole and
+complex pair with a small delay, the preamp's pole, the fifteen thresholds, the DC offset at the flash input at
+trim code 15 with the trim step, and the noise at the flash input. `benches/blocks.py` makes the block runs at
+one corner (filter .ac and .noise through the mixer with the LO held, a 63 ns flash ramp over comparators 1, 8
+and 15, a 40 ns offset run with the input shorted at trim codes 15 and 16), and the path bench adds its own
+levelling run for the mixer gain. The model fills the unmeasured thresholds from the ladder's fitted offset,
+gain and bow, runs the binary search of the logic on its own offset, and quantises a coherent tone. Its noise is
+an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The path bench prints model_error_db, the difference between the model's noiseless SNDR on the bench's own
+128-sample record and the transistors' SNDR. `make model` fits the model at the three corners and prints the
+long-record figures (8192 samples, 967 cycles), DNL, INL, the offset spur (the residual offset that the
+reconstruction moves to the LO frequency) and the SNDR over 200 draws of comparator offsets with the sigma of
+the last flash bench run.
+
 ## Using it
 
 Two commands set up and run everything on a fresh machine:
