@@ -157,7 +157,10 @@ arithmetic, and each changed the plan.
    * - 18
      - CPU: extraction, the model's block runs and XSPICE's trtol of 1 push CI towards 90 minutes.
      - medium
-     - The array's own configuration carries one short row without mismatch. xtrtol was tried on the path and
-       cal benches and not adopted, because runs with it stopped on a too-small timestep. Every bench uses KLU,
-       which the extracted array needs.
+     - The array's own configuration carries one short row without mismatch. Every bench uses KLU, which the
+       extracted array needs. The path and cal decks restore trtol 7 with ``set xtrtol=7`` and use gear
+       integration, because trapezoidal runs with xtrtol stopped on a too-small timestep where the latches fire
+       together. The logic waits 16 cycles after reset instead of 32, so calibration takes 104 cycles, and the
+       cal deck's residual ramp and the thd runs are shorter. The model's block runs add about 6 minutes to each
+       path run.
      - CPU time of each bench and CI's wall time in the README

@@ -107,7 +107,7 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: cannot read '{','.join(line)}'") from None
         if not where.split() or not np.isfinite(value):
             raise DatasheetError(f"{path}:{number}: no corner or no finite value")
-        values.setdefault(name, []).append((where.split()[0], where, value, netlist))
+        values.setdefault(name, []).append((where.split()[0].rstrip(","), where, value, netlist))
     return values
 
 
@@ -198,6 +198,10 @@ def corner_figure(row, found):
     """One corner's figure: the mean where the row takes a mean, else the worst point."""
     numbers = [value for _, _, value, _ in found]
     if row.get("statistic") == "mean":
+        # signoff lists the mean alone, with the sample count in its place
+        _, where, _, _ = found[0]
+        if len(found) == 1 and "mean of" in where:
+            return numbers[0], where.split(",", 1)[-1].strip()
         return float(np.mean(numbers)), f"mean of {len(numbers)} samples"
     worst = min(numbers, key=lambda value: margin(row, value))
     if row.get("samples"):

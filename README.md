@@ -24,56 +24,79 @@ estimated wire loads.
 
 ## Results
 
-The comparator array and its ladder are simulated as extracted from the drawn layout (capacitance only) in every
-bench that holds the flash. The mixer, filter, trim DAC and encoder are schematics with estimated wire loads, and
-the rows that judge only them (fc, rejection, thd, cmfb_stability, startup) say schematic. Rows with samples draw
+Every figure below comes from run CI. The comparator array and its ladder are simulated as extracted from the
+drawn layout (capacitance only) in every bench that holds the flash. The mixer, filter, trim DAC and encoder are
+schematics with estimated wire loads, and the rows that judge only them say schematic. Rows with samples draw
 fixed-seed mismatch. Power is a row at tt only, so the corner figures are in parentheses. The runs are
-deterministic, so `signoff sim` gives the same figures.
+deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives the same table, written by
+`make datasheet` from the records of run CI and run M.
 
 | Run | What was run |
 |---|---|
-| V | `signoff sim signoff/hamsub.toml BENCH --corner CORNER` in the work tree on the content of commit c70488f: path at tt, ss_cold and ff_hot; flash at tt with `--samples 12`; cal at ss_cold with `--samples 2` (samples 1 and 2 of the five that the row draws); filter, stability, startup and preamp at the three corners |
-| A | `signoff run signoff/hamsub_flash.toml` on the content of commit c70488f: drc, lvs, pex, its rows and its fault passed, SIGNOFF PASS |
-| CI | `bash .ci/run` on a clean clone of commit c70488f with an empty HOME, which runs `signoff run signoff/hamsub.toml` |
-| N | `signoff sim signoff/hamsub.toml encoder --corner tt` on commit a075816, whose encoder is the one in use |
+| CI | `bash .ci/run` on a clean clone of commit 9596e50 with an empty HOME: 107 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS (24 rows met, 4 faults caught) and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS (drc, lvs, pex, 3 rows, 1 fault) |
+| M | `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot in the clone of run CI, then `python3 -m model` on the three run folders, which is what `make model` runs |
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
-|---|---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.34 | | | extracted array | V |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.10 | -2.51 | -2.10 | extracted array | V |
-| sndr (path.sndr_db) | at least 21 dB | 23.34 | 22.50 | 23.36 | extracted array | V |
-| thd (thd.thd_dbc) | at most -30 dBc | -42.4 | -41.2 | -44.5 | schematic, array as load | CI |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 117.0, 118.5, 115.7 | 95.1, 97.2, 94.9 | 140.9, 140.2, 135.6 | schematic, array as load | V |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.07 | 33.26 | 23.08 | schematic, array as load | V |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.02 | | | extracted array | V |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.73 | 2.77 | 1.77, sample 1 of 5 | extracted array | CI |
-| cal_cycles (cal.cal_cycles) | at most 256 | 120 | 120 | 120 | extracted array | V, CI |
-| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array | V |
-| model (path.model_error_db) | at most 1.5 dB | not built | | | | |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.4 | 62.8 | 56.7 | schematic | V |
-| startup (startup.settle_ns) | at most 200 ns | 136.1 | 62.3 | 173.3 | schematic | V |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | | |
-| sndr_stretch | at least 23 dB | 23.34 | 22.50, missed | 23.36 | extracted array | V |
-| comp_offset_stretch | at most 3 mV | 3.02, missed | | | extracted array | V |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.22 | | | extracted array |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.13 | -2.54 | -2.14 | extracted array |
+| sndr (path.sndr_db) | at least 21 dB | 23.22 | 22.49 | 23.29 | extracted array |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.7 | -41.5 | -44.6 | schematic, array as load |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 117.0, 118.5, 115.7 | 95.1, 97.2, 94.9 | 140.9, 140.2, 135.6 | schematic, array as load |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.07 | 33.26 | 23.08 | schematic, array as load |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.02 | | | extracted array |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.81 | 2.89 | 1.84 | extracted array |
+| cal_cycles (cal.cal_cycles) | at most 256 | 104 | 104 | 104 | extracted array |
+| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array |
+| model (path.model_error_db) | at most 1.5 dB | 0.55 | 0.48 | 0.49 | model against the extracted array |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.4 | 62.8 | 56.7 | schematic |
+| startup (startup.settle_ns) | at most 200 ns | 136.1 | 62.3 | 173.3 | schematic |
+| logic_bench (logic.failures) | 0 cases | 0 of 32 | | | RTL |
+| logic_reset (reset.unknown_outputs) | 0 bits | 0 | | | RTL |
+| flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.219 | | | routed logic |
+| flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.073 | | | routed logic |
+| flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
+| sndr_stretch | at least 23 dB | 23.22 | 22.49, missed | 23.29 | extracted array |
+| comp_offset_stretch | at most 3 mV | 3.02, missed | | | extracted array |
 
 The project's own rows:
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
-|---|---|---|---|---|---|---|
-| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 201.0 | 204.0 | 201.9 | extracted array | V |
-| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | (5.60) | (5.23) | extracted array | V |
-| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array | V |
-| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array | V |
-| encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1, measured on commit a075816 | | | schematic | N |
-| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.3 | (62.3) | 189.1 | schematic | V |
-| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 201.0, 5.14 | 204.0, 5.16 | 201.9, 4.93 | extracted array | A |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 201.0 | 204.0 | 201.9 | extracted array |
+| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | | | extracted array |
+| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array |
+| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array |
+| encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | | | schematic |
+| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.3 | | 189.1 | schematic |
+| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 201.0, 5.14 | 204.0, 5.16 | 201.9, 4.93 | extracted array |
 
-The tone level leaves 0.84 dB to the function row's lower limit at tt and ff_hot and 0.43 dB at ss_cold, and the
-preamp loses 0.35 dB of the 58.6 MHz tone at each corner. The twelve flash samples of run V read from 2.19 to
-4.14 mV, so comp_offset meets its limit and misses the 3 mV stretch by 0.02 mV. The filter keeps 1.2 MHz to the
-low end of the fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C.
+The tone level leaves 0.81 dB to the function row's lower limit at tt and ff_hot and 0.40 dB at ss_cold. The twelve
+flash samples read from 2.19 to 4.14 mV, so comp_offset meets its limit and misses the 3 mV stretch by 0.02 mV.
+The filter keeps 1.2 MHz to the low end of the fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C.
+The flow's slacks are taken with OpenRCX wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. Each design failure met so far has a note in
+Each planted fault of `signoff/hamsub.toml` was caught in run CI: the filter's output capacitors sized without
+the flash input (fc, and `make pole`, whose fitted pair moves by 22 percent), the swapped CMFB sense polarity
+(cmfb_stability reads -180 deg), and the flipped vote comparison (logic_bench). The ladder tap slip of
+`signoff/hamsub_flash.toml` was caught by lvs.
+
+The model of run M, fitted at each corner (noise is an estimate from .noise with the LO held and the latches in
+reset):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, path record (15 of 128), noiseless | 22.67 dB | 22.97 dB | 22.80 dB |
+| SNDR, 8192 samples, noiseless / with noise | 22.66 / 22.64 dB | 22.93 / 22.91 dB | 22.90 / 22.88 dB |
+| SNDR over 200 draws of comparator offsets at 3.02 mV, mean / worst | 22.43 / 21.39 dB | 22.43 / 21.36 dB | 22.51 / 21.34 dB |
+| DNL / INL, largest | 0.011 / 0.102 LSB | 0.035 / 0.174 LSB | 0.019 / 0.039 LSB |
+| Offset spur | -61.1 dBFS | -41.8 dBFS | -43.6 dBFS |
+| Filter -3 dB frequency, fitted | 119.2 MHz | 95.5 MHz | 136.0 MHz |
+
+The model's offset spur comes from its own calibration of the nominal path, which settles one trim code away
+from the transistor path's at ss_cold and ff_hot, so it is an estimate within one trim step (1.4 to 1.9 mV).
+
+`signoff/pending`, which CI prints, holds no row and no part. Each design failure met so far has a note in
 `doc/failures/` with its cause and its fix, `doc/crossed_corners.md` gives the crossed corners, and
 `doc/design_review.rst` keeps the reviews of the plan.
 
@@ -133,6 +156,14 @@ percent derate (1.05 late and 0.95 early on cells and nets). The platform has on
 so the OpenRCX wiring is scaled by 1.1 at the slow corner and by 0.9 at the fast one. comp_mid arrives 0.5 ns
 after the clock (0.2 ns for hold), and the outputs are timed as one-cycle paths with 0.5 ns outside and a 10 fF
 load, although the trim DAC and the mixer's gates have at least 8 cycles to settle.
+
+| Figure (run CI, routed logic) | Value |
+|---|---|
+| Worst setup slack, slow corner, derated | 0.219 ns |
+| Worst hold slack, fast corner, derated | 0.073 ns |
+| Detailed-routing violations | 0 |
+| Cells, cell area | 157, 2475 um2 |
+| Power at the typical corner, comp_mid toggling in half the cycles, rst_n held | 0.99 mW |
 
 ## Error model
 
@@ -221,32 +252,29 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 
 ## Run time
 
-Time of one run of each bench at tt with the extracted array (ngspice, one thread, KLU), from the file times of
-run V, which shared the 8 cores with up to seven other simulations, except where the table names an earlier
-commit.
+Time of one run of each bench with the extracted array (ngspice, one thread, KLU), from the file times of run CI,
+in which eight runs shared the 8 cores nearly all the time.
 
-| Bench | Time at tt | Runs in CI |
+| Bench | Time of one run | Runs in CI |
 |---|---|---|
-| path (levelling run and whole path, 549 ns) | about 70 min (levelling 5 min, conversion 65 min), 67 at ss_cold, 69 at ff_hot | 3 corners |
-| cal (calibration and residual ramp, 334 ns) | about 24 min a sample at ss_cold | 5 samples at 3 corners |
-| flash (ramp across all fifteen thresholds, 384 ns) | about 14 min a sample | 12 samples at tt |
-| thd (two 100 ns runs, levelled) | about 16 min, measured on commit 1d9a5ea | 3 corners |
-| encoder (212 words, one a clock) | about 9 min, measured on commit a075816 | tt |
-| preamp (three .op and .ac on the array) | under 1 min | 3 corners, and in hamsub_flash.toml |
-| filter (.ac at three temperatures), stability, startup | about 1 min each | 3 corners |
+| path (levelling run, whole path with calibration, 517 ns, and the model's block runs) | 61 to 64 min (about 6 levelling, 49 to 51 conversion, 5 to 8 block runs) | 3 corners |
+| cal (calibration and residual ramp, 286 ns) | 19 to 20 min a sample | 5 samples at 3 corners |
+| flash (ramp across all fifteen thresholds, 384 ns) | 13 to 15 min a sample | 12 samples at tt |
+| thd (two 70 ns runs, levelled) | 10 to 11 min | 3 corners |
+| encoder (212 words, one a clock) | about 9 min | tt |
+| flow (synthesis to routing of hamsub_cal, two cores) | about 3 min | once |
+| filter (.ac at three temperatures), stability, startup, preamp | 1 to 3 min each | 3 corners |
+| logic, reset (Icarus) | seconds | once |
+| the four faults of hamsub.toml | 203 s of wall time together | once |
+
+Run CI took 6194 s (103 min) on 8 cores, with nothing else on the machine except, for its last 13 minutes, the
+three block runs of run M on cores that it had left idle. That is beyond the 75 minutes aimed for. Its
+`signoff run signoff/hamsub.toml` took 5895 s for the rows, and the fifteen calibration samples (about 290 CPU
+minutes) and the three path runs (about 190) make up two thirds of it.
 
 The extracted array roughly doubles the time of every bench that holds the flash: it has about 1,400 devices
-(Magic gives each finger its own) and 5,100 capacitors, against about 700 devices in the schematic. The
-sparse solver needed more than 30 minutes for the flash bench alone, so every bench runs with KLU. The path and
-cal benches keep ngspice's XSPICE setting of trtol 1, because runs with `set xtrtol=7` stopped on a too-small
-timestep (`doc/failures/path-xtrtol-timestep.md`).
-
-`signoff run signoff/hamsub_flash.toml` takes about 2 minutes of wall time (run A). The run CI on commit c70488f
-was started at 09:41 and shared the machine with two low-priority runs for its first 45 minutes. It installed its tools, built the cosimulated logic and the
-layout and passed the 59 Python tests within three minutes. Its `signoff run signoff/hamsub.toml` then gave the
-figures of run V to every printed digit wherever both ran (the twelve flash samples and the filter and path
-benches), and had finished the calibration samples at tt and ss_cold and the first at ff_hot by 11:14, when this README was
-last written. Its verdict and its run time were not seen.
-From the bench times above, `signoff/hamsub.toml` needs about 700 CPU minutes, so CI needs about 100 minutes on
-8 cores, beyond the 75 minutes aimed for. The three path runs (about 70 minutes each, with the calibration inside
-every run) and the fifteen calibration samples (about 24 minutes each) take most of it.
+(Magic gives each finger its own) and 5,100 capacitors, against about 700 devices in the schematic. Every bench
+runs with KLU, which the extracted array needs. The path and cal decks restore trtol 7 with `set xtrtol=7` and
+use gear integration (`doc/failures/path-xtrtol-timestep.md`), and the calibration takes 104 cycles. Together
+with the shorter residual ramp and thd runs, these cut a cal sample from about 24 to 20 minutes and the path's
+conversion from about 65 to 50 minutes, but the model's block runs, the flow and the faults took back part of it.

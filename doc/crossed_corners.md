@@ -47,7 +47,8 @@ long and the drawn array of commit a7e5796 as the load, all schematic except the
 | startup | settle_ns | at most 200 ns | 90.3 | 189.1 | H |
 
 Both now meet every limit. The other four crossings and the thd, flash, calibration and path rows were not run
-again after the filter change and the rebalanced array.
+again after the filter change and the rebalanced array, nor after the calibration logic's start wait was cut to
+16 cycles and the cal and path decks took gear integration with xtrtol.
 
 The table below is from the earlier design: every
 figure there is from the schematic, with the flash as schematic too (crossed.toml had no layout key then). The
