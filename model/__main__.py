@@ -44,6 +44,25 @@ def flash_sigma(folder):
     return float(np.mean(values)) / 1e3
 
 
+def corner_figures(channel, sigma=None):
+    """Long-record figures of one corner, and the SNDR over comparator offsets drawn with sigma."""
+    frequency = LONG_CYCLES / LONG_RECORD * SAMPLE_RATE
+    rf = level_rf(channel, TARGET_AMPLITUDE, frequency)
+
+    # noiseless and noisy long records
+    quiet, level, dc = channel.figures(rf, LONG_RECORD, LONG_CYCLES)
+    noisy, _, _ = channel.figures(rf, LONG_RECORD, LONG_CYCLES, noise=True, seed=SEED)
+    figures = {"frequency": frequency, "quiet": quiet, "noisy": noisy, "level": level, "dc": dc,
+               "record": path_figures(channel), "spread": None}
+
+    # spread over comparator offsets
+    if sigma is not None:
+        generator = np.random.default_rng(SEED)
+        figures["spread"] = [channel.with_offsets(generator.normal(0, sigma, ladder.COMPARATORS)).figures(
+            rf, LONG_RECORD, LONG_CYCLES, noise=True, seed=SEED)[0] for _ in range(DRAWS)]
+    return figures
+
+
 def corner(folder, sigma):
     """Long-record figures of one corner."""
     channel = from_folder(folder)
@@ -51,28 +70,19 @@ def corner(folder, sigma):
     print(f"{name}: model figures, fitted to the block runs in {folder} (flash array extracted)", flush=True)
     for line in describe(channel):
         print(f"{name}: {line}", flush=True)
-    frequency = LONG_CYCLES / LONG_RECORD * SAMPLE_RATE
-    rf = level_rf(channel, TARGET_AMPLITUDE, frequency)
-
-    # noiseless and noisy long records
-    quiet, level, dc = channel.figures(rf, LONG_RECORD, LONG_CYCLES)
-    noisy, _, _ = channel.figures(rf, LONG_RECORD, LONG_CYCLES, noise=True, seed=SEED)
-    record = path_figures(channel)
+    figures = corner_figures(channel, sigma)
+    record = figures["record"]
     print(f"{name}: path record (15 of 128, noiseless) SNDR {record['model_sndr_db']:.2f} dB, {record['model_signal_dbfs']:.2f} dBFS")
-    print(f"{name}: long record ({LONG_CYCLES} of {LONG_RECORD}, {frequency / 1e6:.4f} MHz) SNDR {quiet:.2f} dB noiseless, "
-          f"{noisy:.2f} dB with noise ({NOISE_NOTE}), tone {level:.2f} dBFS")
+    print(f"{name}: long record ({LONG_CYCLES} of {LONG_RECORD}, {figures['frequency'] / 1e6:.4f} MHz) SNDR "
+          f"{figures['quiet']:.2f} dB noiseless, {figures['noisy']:.2f} dB with noise ({NOISE_NOTE}), "
+          f"tone {figures['level']:.2f} dBFS")
     print(f"{name}: DNL {np.max(np.abs(ladder.dnl(channel.thresholds))):.3f} LSB, "
           f"INL {np.max(np.abs(ladder.inl(channel.thresholds))):.3f} LSB, "
-          f"offset spur {channel.offset_spur_dbfs():.1f} dBFS, record DC {dc * 1e3:.3f} mV")
-
-    # spread over comparator offsets
-    if sigma is None:
-        return
-    generator = np.random.default_rng(SEED)
-    spread = [channel.with_offsets(generator.normal(0, sigma, ladder.COMPARATORS)).figures(
-        rf, LONG_RECORD, LONG_CYCLES, noise=True, seed=SEED)[0] for _ in range(DRAWS)]
-    print(f"{name}: SNDR over {DRAWS} draws of comparator offsets at {sigma * 1e3:.2f} mV sigma, with noise: "
-          f"mean {np.mean(spread):.2f} dB, worst {np.min(spread):.2f} dB", flush=True)
+          f"offset spur {channel.offset_spur_dbfs():.1f} dBFS, record DC {figures['dc'] * 1e3:.3f} mV")
+    spread = figures["spread"]
+    if spread is not None:
+        print(f"{name}: SNDR over {DRAWS} draws of comparator offsets at {sigma * 1e3:.2f} mV sigma, with noise: "
+              f"mean {np.mean(spread):.2f} dB, worst {np.min(spread):.2f} dB", flush=True)
 
 
 def main(arguments=None):

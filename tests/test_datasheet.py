@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import datasheet  # noqa: E402
+from model import ladder  # noqa: E402
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 MODEL_FIGURES = {key: 1.0 for _, key, _ in datasheet.MODEL_LINES}
@@ -16,7 +17,7 @@ MODEL_FIGURES = {key: 1.0 for _, key, _ in datasheet.MODEL_LINES}
 
 def fake_model(folder, sigma):
     """Fixed model figures, since the fixture holds only the model's .ac record and settings."""
-    return dict(MODEL_FIGURES, thresholds=datasheet.ladder.ideal(np.arange(1, 16)))
+    return dict(MODEL_FIGURES, thresholds=ladder.ideal(np.arange(1, 16)))
 
 
 def fake_array(gds, target):

@@ -23,12 +23,10 @@ import plot_spectrum  # noqa: E402
 import plot_thresholds  # noqa: E402
 from measure.transitions import TransitionError  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
-from model import ladder  # noqa: E402
 from model import __main__ as model_main  # noqa: E402
-from model.channel import SAMPLE_RATE, level_rf  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.fit import from_folder  # noqa: E402
-from model.report import NOISE_NOTE, TARGET_AMPLITUDE, path_figures  # noqa: E402
+from model.report import NOISE_NOTE  # noqa: E402
 
 MAIN_CONFIG = "signoff/hamsub.toml"
 FLASH_CONFIG = "signoff/hamsub_flash.toml"
@@ -253,27 +251,20 @@ def model_figures(folder, sigma):
     """Long-record model figures of one corner, as `python3 -m model` computes them."""
     try:
         channel = from_folder(folder)
-        frequency = model_main.LONG_CYCLES / model_main.LONG_RECORD * SAMPLE_RATE
-        rf = level_rf(channel, TARGET_AMPLITUDE, frequency)
-        quiet, level, dc = channel.figures(rf, model_main.LONG_RECORD, model_main.LONG_CYCLES)
-        noisy, _, _ = channel.figures(rf, model_main.LONG_RECORD, model_main.LONG_CYCLES, noise=True, seed=model_main.SEED)
-        record = path_figures(channel)
-        generator = np.random.default_rng(model_main.SEED)
-        spread = [channel.with_offsets(generator.normal(0, sigma, ladder.COMPARATORS)).figures(
-            rf, model_main.LONG_RECORD, model_main.LONG_CYCLES, noise=True, seed=model_main.SEED)[0]
-            for _ in range(model_main.DRAWS)]
+        figures = model_main.corner_figures(channel, sigma)
     except ModelError as error:
         raise DatasheetError(f"{folder}: {error}; make it again with `{MODEL_COMMAND}`") from None
+    record, spread = figures["record"], figures["spread"]
     return {
         "thresholds": np.asarray(channel.thresholds),
         "record_sndr_db": record["model_sndr_db"],
-        "long_sndr_db": quiet,
-        "long_noisy_sndr_db": noisy,
-        "long_level_dbfs": level,
+        "long_sndr_db": figures["quiet"],
+        "long_noisy_sndr_db": figures["noisy"],
+        "long_level_dbfs": figures["level"],
         "dnl_lsb": record["model_dnl_lsb"],
         "inl_lsb": record["model_inl_lsb"],
         "offset_spur_dbfs": record["model_offset_spur_dbfs"],
-        "dc_mv": dc * 1e3,
+        "dc_mv": figures["dc"] * 1e3,
         "noise_filter_mv": channel.noise_filter * 1e3,
         "noise_comparator_mv": channel.noise_comparator * 1e3,
         "f3db_mhz": record["model_f3db_mhz"],
