@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml signoff/crossed.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/hamsub.sim
 PLOTS := build/plots
 PDK_ROOT ?= /opt/pdk
@@ -63,7 +63,7 @@ flow:
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
 crossed: setup cosim flash-gds
-	$(SIGNOFF) run signoff/crossed.toml
+	$(SIGNOFF) run corners/crossed.toml
 
 # Error model fitted at three corners from its block runs, outside CI
 .PHONY: model

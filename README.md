@@ -246,7 +246,8 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
 | tests/ | pytest tests of the measurements and the model; faults/, the planted test bugs |
-| signoff/ | configurations (hamsub.toml for the path, hamsub_flash.toml for the drawn array, crossed.toml for the crossed corners outside CI), the copy of the locked limits, the pending list |
+| signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array), the copy of the locked limits, the pending list |
+| corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
 | tools/ | plots of the spectrum, the calibration and the layout |
 | doc/ | design review, crossed corners, notes on design failures, plots |
 

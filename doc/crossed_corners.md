@@ -21,7 +21,7 @@ is slowest hot.
 
 ## Running them
 
-`make crossed` runs `signoff run signoff/crossed.toml`, which holds these corners and rows with the
+`make crossed` runs `signoff run corners/crossed.toml`, which holds these corners and rows with the
 specification's limits. fc and rejection are judged at the crossing's own temperature. The flash and calibration
 rows have no samples, so they judge the nominal circuit, and mismatch stays with the locked rows in
 `signoff/hamsub.toml`. The flash is simulated as the drawn array, so run `make flash-gds` first if you call

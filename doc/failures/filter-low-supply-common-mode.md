@@ -3,7 +3,7 @@
 ## Symptom
 
 At the crossing of fast transistors, 85 C and 1.08 V with best-case passives
-(`signoff sim signoff/crossed.toml filter stability startup --corner
+(`signoff sim corners/crossed.toml filter stability startup --corner
 ff_hot_low_bcs`, schematic), the start-up testbench refused the run. The three
 filter nodes settled at 0.721, 0.736 and 0.782 V instead of vcm (0.8 V). The
 common-mode loops kept 2.3, 2.9 and 0.3 dB of DC loop gain against 13.6, 14.5
@@ -70,7 +70,7 @@ of the 200 ns allowed. The higher loop gain lowers the phase margin from
 
 The locked corners come from `signoff sim signoff/hamsub.toml filter stability
 startup --corner tt,ss_cold,ff_hot`, which runs the row startup_low_supply
-too, and the crossings from `signoff sim signoff/crossed.toml filter stability
+too, and the crossings from `signoff sim corners/crossed.toml filter stability
 startup --corner ff_hot_low_bcs,ss_cold_low_bcs`. All figures are from the
 schematic with the drawn comparator array of commit a7e5796 as the filter's
 load. fc and rejection are the extremes over the three locked corners at -20,
