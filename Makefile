@@ -9,6 +9,9 @@ PDK_ROOT ?= /opt/pdk
 LAYOUT := build/layout/hamsub_flash.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# signoff keeps a bench's progress lines in its log, so show that log while it runs
+FOLLOW := $(PYTHON) tools/follow.py
+
 .PHONY: all setup tt cal flash-gds flash-layout test pytest signoff pending clean
 
 all: tt
@@ -21,12 +24,12 @@ include rtl/cosim.mk
 
 # Whole path at typical, spectrum plot
 tt: setup cosim flash-gds
-	$(SIGNOFF) sim signoff/hamsub.toml path --corner tt
+	$(FOLLOW) $(SIM).path/spec/path/tt/command.log -- $(SIGNOFF) sim signoff/hamsub.toml path --corner tt --out $(SIM).path
 	$(PYTHON) tools/plot_spectrum.py $(SIM).path/spec/path/tt/codes.txt $(PLOTS)/tt_spectrum.png
 
 # Start-up calibration at typical, trim and offset plot
 cal: setup cosim flash-gds
-	$(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0
+	$(FOLLOW) $(SIM).cal/spec/cal/tt/run.log -- $(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0 --out $(SIM).cal
 	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
 # Comparator array and ladder, drawn from the kit's PCells
@@ -73,7 +76,7 @@ model: $(addprefix model-,$(MODEL_CORNERS))
 	$(PYTHON) -m model $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/model/$(corner))
 
 model-%: setup flash-gds
-	$(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
+	$(FOLLOW) $(MODEL)/$*/spec/model/$*/command.log -- $(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
 
 # Filter poles at typical, fitted as the model fits them and held to their nominal
 .PHONY: pole

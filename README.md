@@ -191,6 +191,8 @@ Two commands set up and run everything on a fresh machine:
 | `make tt` | runs the whole path at typical (calibration, then 128 codes of a 433.59375 MHz tone) and writes `build/plots/tt_spectrum.png` |
 | `make test` | installs the Python packages, builds the cosimulated logic, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
+`make tt`, `make cal` and `make model` show the bench's own progress lines as signoff writes them to its log, and then signoff's verdict.
+
 `make cal` runs the start-up calibration at typical and plots the trim code and the flash-input offset against
 time (`build/plots/cal.png`).
 
@@ -248,7 +250,7 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 | tests/ | pytest tests of the measurements and the model; faults/, the planted test bugs |
 | signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
-| tools/ | plots of the spectrum, the calibration and the layout |
+| tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, and follow.py, which shows a bench's log while `signoff sim` runs |
 | doc/ | design review, crossed corners, notes on design failures, plots |
 
 ## Run time
