@@ -7,9 +7,10 @@ SIM := build/signoff/hamsub.sim
 PLOTS := build/plots
 PDK_ROOT ?= /opt/pdk
 LAYOUT := build/layout/hamsub_flash.gds
+NETLIST := build/merged/hamsub_flash.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup tt cal flash-gds flash-layout test pytest signoff pending clean
+.PHONY: all setup tt cal flash-gds flash-netlist flash-layout test pytest signoff pending clean
 
 all: tt
 
@@ -20,12 +21,12 @@ setup:
 include rtl/cosim.mk
 
 # Whole path at typical, spectrum plot
-tt: setup cosim flash-gds
+tt: setup cosim flash-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml path --corner tt
 	$(PYTHON) tools/plot_spectrum.py $(SIM).path/spec/path/tt/codes.txt $(PLOTS)/tt_spectrum.png
 
 # Start-up calibration at typical, trim and offset plot
-cal: setup cosim flash-gds
+cal: setup cosim flash-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0
 	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
@@ -33,18 +34,25 @@ cal: setup cosim flash-gds
 flash-gds:
 	$(KLAYOUT) -r layout/hamsub_flash.py -rd out=$(LAYOUT)
 
+# Drawn array extracted, each device's fingers merged into one instance
+# An empty flash_netlist takes the extracted key away, so that signoff extract writes
+# Magic's netlist and not the merged one that the configuration names.
+flash-netlist: flash-gds
+	$(SIGNOFF) extract -D flash_netlist= signoff/hamsub_flash.toml hamsub_flash
+	$(PYTHON) tools/merge_fingers.py build/extracted/hamsub_flash.spice $(NETLIST)
+
 # Drawn array checked and extracted, with a picture
-flash-layout: flash-gds
+flash-layout: flash-netlist
 	$(SIGNOFF) run signoff/hamsub_flash.toml --only drc,lvs,pex
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(LAYOUT) -rd png=$(PLOTS)/flash_array.png
 
 # What CI runs
-test: setup cosim flash-gds pytest signoff pending
+test: setup cosim flash-netlist pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: flash-gds
+signoff: flash-netlist
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # Calibration logic testbench and reset test in Icarus
@@ -62,7 +70,7 @@ flow:
 
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
-crossed: setup cosim flash-gds
+crossed: setup cosim flash-netlist
 	$(SIGNOFF) run signoff/crossed.toml
 
 # Error model fitted at three corners from its block runs, outside CI
@@ -72,12 +80,18 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model: $(addprefix model-,$(MODEL_CORNERS))
 	$(PYTHON) -m model $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/model/$(corner))
 
-model-%: setup flash-gds
+model-%: setup flash-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
+
+# Array benches on the per-finger and the merged netlist side by side, outside CI
+.PHONY: compare-netlists
+COMPARE ?= build/compare
+compare-netlists: setup flash-netlist
+	$(PYTHON) tools/compare_netlists.py --out $(COMPARE)
 
 # Filter poles at typical, fitted as the model fits them and held to their nominal
 .PHONY: pole
-pole: setup flash-gds
+pole: setup flash-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml pole --corner tt --out build/pole
 	$(PYTHON) -m model.pole build/pole/spec/pole/tt
 

@@ -1,0 +1,4 @@
+* a transistor with no l
+.subckt short a g vss
+X0 a g vss vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u pre_layout=0
+.ends short

@@ -1,0 +1,81 @@
+"""Tests of the side-by-side netlist check."""
+
+from pathlib import Path
+
+import pytest
+
+from tools.compare_netlists import CompareError, agree, filter_figures, flash_figures, preamp_figures, recorded
+
+CASES = Path(__file__).resolve().parent / "cases" / "compare_netlists"
+
+
+def test_flash_thresholds_read():
+    print("fifteen thresholds with known values")
+    thresholds = flash_figures(CASES / "run")
+    assert len(thresholds) == 15
+    assert thresholds["t1"] == pytest.approx(-164.81)
+    assert thresholds["t8"] == pytest.approx(1.00)
+    assert thresholds["t15"] == pytest.approx(166.81)
+
+
+def test_flash_missing_threshold_raises():
+    print("t9 missing from the post log")
+    with pytest.raises(CompareError, match="t1 to t15"):
+        flash_figures(CASES / "cut")
+
+
+def test_preamp_figures_read():
+    print("pole and gains of the preamp run")
+    found = preamp_figures(CASES / "run")
+    assert found == {"pole_mhz": pytest.approx(200.989), "gain_mid": pytest.approx(5.557336),
+                     "gain_end": pytest.approx(5.13534)}
+
+
+def test_preamp_missing_pole_raises():
+    print("preamp run without its pole")
+    with pytest.raises(CompareError, match="pole_mhz"):
+        preamp_figures(CASES / "cut")
+
+
+def test_filter_each_temperature_read():
+    print("fc and rejection at -20 and 85 C")
+    found = filter_figures(CASES / "run")
+    assert found["f3db_mhz -20 C"] == pytest.approx(95.0728)
+    assert found["f3db_mhz 85 C"] == pytest.approx(94.9226)
+    assert found["rej375_db 85 C"] == pytest.approx(33.255)
+
+
+def test_missing_run_raises(tmp_path):
+    print("empty run folder")
+    for reader in (flash_figures, preamp_figures, filter_figures):
+        with pytest.raises(CompareError):
+            reader(tmp_path)
+
+
+@pytest.mark.parametrize("bench, name, finger, merged, expected", [
+    ("flash", "t8", 2.11, 2.11, True),
+    ("flash", "t8", 2.11, 4.11, True),
+    ("flash", "t8", 4.11, 2.11, True),
+    ("flash", "t1", -165.70, -163.67, True),
+    ("flash", "t8", 2.11, 4.2, False),
+    ("flash", "t8", 4.2, 2.11, False),
+    ("flash", "t8", 2.11, 6.11, False),
+    ("preamp", "pole_mhz", 200.99, 202.9, True),
+    ("preamp", "pole_mhz", 200.99, 203.1, False),
+    ("preamp", "pole_mhz", 203.1, 200.99, False),
+    ("preamp", "gain_mid", 5.56, 5.5, False),
+    ("filter", "f3db_mhz 85 C", 94.92, 95.1, True),
+    ("filter", "f3db_mhz 85 C", 95.2, 94.92, False),
+    ("filter", "f3db_mhz 85 C", 94.92, 95.2, False),
+    ("filter", "rej375_db 85 C", 33.26, 33.2, True),
+    ("filter", "rej375_db 85 C", 33.26, 33.1, False),
+])
+def test_tolerances_both_ways(bench, name, finger, merged, expected):
+    print(f"{bench} {name}: {finger} against {merged}")
+    assert agree(bench, name, finger, merged) is expected
+
+
+def test_no_run_without_records_raises(tmp_path):
+    print("print mode on a folder with no finished runs")
+    with pytest.raises(CompareError, match="no finished run"):
+        recorded(tmp_path)
