@@ -78,6 +78,7 @@ def test_devices_apart_stay_apart():
     ("unknown_card.spice", "not understood"),
     ("unterminated.spice", "no .ends"),
     ("merged_already.spice", "has m=4"),
+    ("no_source_area.spice", "no source area"),
     ("missing.spice", "no such file"),
 ])
 def test_unreadable_input_raises(case, message):

@@ -188,6 +188,11 @@ def merge(source_path):
             dropped.add(id(entry))
             continue
 
+        # The kit replaces both junctions with its own estimate from w when as is zero, which
+        # a merged instance can't reproduce for one finger among many.
+        if transistor.areas["as"] <= 1e-50:
+            raise MergeError(f"{where}: {device.name} has no source area, so the kit would estimate its junctions")
+
         # Fingers of one drawn device merge, and so do separate devices that share every net
         # and size (the halves of a split pair or of the clock transistor). That is exact for
         # the nominal circuit. The kit draws one mismatch value an instance, scaled by

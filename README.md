@@ -124,6 +124,58 @@ and inn run as a pair on metal 5 between the ladder and the column, and vss, vdd
 run on metal 5 on the far side, with the bias diode and clock buffer at mid-height. Every port is labelled on
 metal in the top cell. The array measures 231 um by 800 um.
 
+### Merged netlist
+
+Every configuration simulates the array through `build/merged/hamsub_flash.spice`, which `make flash-netlist`
+writes. It takes the flat netlist of `signoff extract`, with the schematic's port order and net names, and
+passes it through `tools/merge_fingers.py`. Magic gives every finger its own instance, 1216 MOS in all, and the
+time of an ngspice run grows with the number of instances. The script merges the parallel fingers of each drawn
+device into one instance, with w at the finger's width and m the number of fingers. Each net's drain or source
+area and perimeter are averaged over the fingers, so every net keeps its total junction, including the extra
+diffusion of the end fingers. Every capacitor and resistor and pre_layout=0 on every device are kept as written.
+The 60 dummies with all four terminals on vss are dropped, as LVS drops them, which leaves 484 MOS instances. The
+script stops with an error and writes nothing when it meets a line that it cannot read.
+
+Two separate devices that share every net and size, such as the halves of a split pair or of the clock
+transistor, are merged too, which is exact for the nominal circuit. Note that the kit draws one mismatch value
+an instance, scaled by 1/sqrt(m w l), so a merged device draws the spread of its fingers together rather than
+finger by finger. Devices that the schematic keeps on different nets stay apart.
+
+The configurations name the netlist through the `extracted` key of the hamsub_flash cell, whose path is the
+variable flash_netlist. signoff still matches the merged netlist against the schematic and checks that it holds
+at least half of Magic's capacitance, and DRC and LVS still check the layout itself. `-D flash_netlist=` takes
+the key away, so that signoff simulates its own per-finger extraction. A layout that does not match the schematic
+stops `make flash-netlist` at `signoff extract`, so the planted ladder tap slip is built with `make flash-gds`
+and caught by lvs.
+
+`make compare-netlists` runs three benches on both netlists, two at a time, and prints their figures side by
+side with the CPU seconds of each run (the whole `signoff sim` command, which includes signoff's own extraction
+and match of a few seconds). The thresholds must agree within one 2 mV ramp step, the preamp's pole and gains
+within 1 percent, fc within 0.2 MHz and the rejection within 0.1 dB. It stays out of CI.
+
+| Run | What was run |
+|---|---|
+| F | `make compare-netlists` on 2026-12-22, commit 3a55a77: `signoff sim signoff/hamsub.toml` flash at tt with `--samples 0`, preamp at tt and filter at ss_cold, each with `-D flash_netlist=` (per-finger) and without it (merged), two at a time on a machine where other simulations ran too |
+| F2 | a copy of the flash bench, not kept, whose ramp rises by 0.05 mV a cycle from -168 to -161 mV, run on both netlists at tt |
+
+| Figure (run F) | Corner | Per-finger | Merged |
+|---|---|---|---|
+| t1 threshold | tt | -165.70 mV | -163.67 mV |
+| t2 to t15 thresholds, largest difference | tt | | 0.01 mV |
+| t8 threshold | tt | 2.11 mV | 2.11 mV |
+| preamp pole | tt | 200.989 MHz | 200.989 MHz |
+| preamp gain at mid-scale, at +-164 mV | tt | 5.557, 5.135 | 5.557, 5.135 |
+| fc at -20, 27, 85 C | ss_cold | 95.073, 97.177, 94.923 MHz | 95.073, 97.177, 94.923 MHz |
+| rejection at -20, 27, 85 C | ss_cold | 34.18, 33.41, 33.26 dB | 34.18, 33.41, 33.26 dB |
+| CPU, flash bench | tt | 294.0 s | 138.9 s |
+| CPU, preamp bench | tt | 9.4 s | 7.1 s |
+| CPU, filter bench | ss_cold | 20.8 s | 11.9 s |
+
+Every figure agrees. t1 reads one ramp step apart because its threshold lies within about 0.01 mV of a ramp
+sample, at -164.68 mV, which the per-finger netlist decides high and the merged one low. On the slow ramp of run
+F2, t1 switches between -165.51 and -165.46 mV on the per-finger netlist and between -165.50 and -165.45 mV on
+the merged one.
+
 ## Calibration logic
 
 `rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000 while rst_n is low. After release it
@@ -196,13 +248,16 @@ time (`build/plots/cal.png`).
 
 `make flash-layout` draws the comparator array and its ladder into `build/layout/hamsub_flash.gds`, runs the
 kit's DRC, LVS and extraction on it through `signoff run signoff/hamsub_flash.toml --only drc,lvs,pex`, and writes
-a picture of it (`build/plots/flash_array.png`). `make flash-gds` only draws it; every `signoff` command that
-simulates the flash needs that file first, and `make tt`, `make cal` and `make test` make it.
+a picture of it (`build/plots/flash_array.png`). `make flash-gds` only draws it. `make flash-netlist` draws it,
+extracts it and writes the merged netlist `build/merged/hamsub_flash.spice` (see Merged netlist). Every `signoff`
+command that simulates the flash needs that netlist first, and every make target that simulates the flash makes it.
 
 `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, outside CI.
 
 | Command | What it does |
 |---|---|
+| `make flash-netlist` | draws the comparator array, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_flash.spice` |
+| `make compare-netlists` | runs the array's benches on the per-finger and the merged netlist and prints them side by side, outside CI |
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
 | `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
 | `make model` | runs the model's block simulations at tt, ss_cold and ff_hot and prints the model's figures at each |
@@ -245,9 +300,9 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 | benches/ | the ngspice decks, the path bench and the model's block runs |
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
-| tests/ | pytest tests of the measurements and the model; faults/, the planted test bugs |
+| tests/ | pytest tests of the measurements, the model and the finger merge; faults/, the planted test bugs |
 | signoff/ | configurations (hamsub.toml for the path, hamsub_flash.toml for the drawn array, crossed.toml for the crossed corners outside CI), the copy of the locked limits, the pending list |
-| tools/ | plots of the spectrum, the calibration and the layout |
+| tools/ | plots of the spectrum, the calibration and the layout, the finger merge of the array's netlist and its side-by-side check |
 | doc/ | design review, crossed corners, notes on design failures, plots |
 
 ## Run time
