@@ -100,6 +100,7 @@ def agree(bench, name, finger, merged):
 
 def start(netlist, bench, corner, extra, out):
     folder = out / f"{netlist}_{bench}_{corner}"
+    (out / f"{netlist}_{bench}_{corner}.cpu").unlink(missing_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     command += extra + NETLISTS[netlist]
     log = open(out / f"{netlist}_{bench}_{corner}.log", "w")
@@ -186,6 +187,9 @@ def main(argv=None):
             merged = READERS[bench](jobs["merged"]["folder"])
         except CompareError as error:
             print(f"compare: {error}", file=sys.stderr)
+            return 1
+        if sorted(finger) != sorted(merged):
+            print(f"compare: {bench} {corner} gives other figures on the two netlists", file=sys.stderr)
             return 1
         cpu[(bench, corner)] = (jobs["per-finger"]["cpu"], jobs["merged"]["cpu"])
         for name in finger:

@@ -127,26 +127,21 @@ metal in the top cell. The array measures 231 um by 800 um.
 ### Merged netlist
 
 Every configuration simulates the array through `build/merged/hamsub_flash.spice`, which `make flash-netlist`
-writes. It takes the flat netlist of `signoff extract`, with the schematic's port order and net names, and
-passes it through `tools/merge_fingers.py`. Magic gives every finger its own instance, 1216 MOS in all, and the
-time of an ngspice run grows with the number of instances. The script merges the parallel fingers of each drawn
-device into one instance, with w at the finger's width and m the number of fingers. Each net's drain or source
-area and perimeter are averaged over the fingers, so every net keeps its total junction, including the extra
-diffusion of the end fingers. Every capacitor and resistor and pre_layout=0 on every device are kept as written.
-The 60 dummies with all four terminals on vss are dropped, as LVS drops them, which leaves 484 MOS instances. The
-script stops with an error and writes nothing when it meets a line that it cannot read.
+writes from the flat netlist of `signoff extract` with `tools/merge_fingers.py`. Magic gives every finger its own
+instance (1216 MOS), and the time of an ngspice run grows with the number of instances. The script merges the
+parallel fingers of each drawn device into one instance with w at the finger's width and m the number of
+fingers, and so it merges separate devices on the same nets with the same sizes (the halves of a split pair or of
+the clock transistor) too. Each net's drain or source area and perimeter are averaged over the fingers, so every
+net keeps its total junction. Capacitors, resistors and pre_layout=0 are kept as written, and the 60 dummies tied
+to vss are dropped as LVS drops them, which leaves 484 MOS instances. Note that the kit draws one mismatch value
+an instance, scaled by 1/sqrt(m w l), so a merged device draws the spread of its fingers together.
 
-Two separate devices that share every net and size, such as the halves of a split pair or of the clock
-transistor, are merged too, which is exact for the nominal circuit. Note that the kit draws one mismatch value
-an instance, scaled by 1/sqrt(m w l), so a merged device draws the spread of its fingers together rather than
-finger by finger. Devices that the schematic keeps on different nets stay apart.
-
-The configurations name the netlist through the `extracted` key of the hamsub_flash cell, whose path is the
-variable flash_netlist. signoff still matches the merged netlist against the schematic and checks that it holds
-at least half of Magic's capacitance, and DRC and LVS still check the layout itself. `-D flash_netlist=` takes
-the key away, so that signoff simulates its own per-finger extraction. A layout that does not match the schematic
-stops `make flash-netlist` at `signoff extract`, so the planted ladder tap slip is built with `make flash-gds`
-and caught by lvs.
+The configurations name the netlist through the `extracted` key of the hamsub_flash cell (variable
+flash_netlist). signoff still matches it against the schematic and checks that it holds at least half of Magic's
+capacitance, and DRC and LVS still check the layout. `-D flash_netlist=` takes the key away, so that signoff
+simulates its own per-finger extraction. A layout that does not match the schematic already stops
+`make flash-netlist` at `signoff extract`, so the planted ladder tap slip is built with `make flash-gds` and caught
+by lvs.
 
 `make compare-netlists` runs three benches on both netlists, two at a time, and prints their figures side by
 side with the CPU seconds of each run (the whole `signoff sim` command, which includes signoff's own extraction
