@@ -13,9 +13,12 @@ Ibias vdd ibias 20u
 Vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 Rclk clksrc clk 50
 
-* differential ramp from -190 to +190 mV at 1 mV/ns through the filter output impedance
-Vinp srcp 0 pwl(0 0.705 2n 0.705 382n 0.895 384n 0.895)
-Vinn srcn 0 pwl(0 0.895 2n 0.895 382n 0.705 384n 0.705)
+* differential ramp from -189 to +189 mV and back at 1.5 mV/ns through the filter output impedance
+* The top is held 1.5 ns, so that on the extracted array at tt the falling ramp's samples sit
+* half a 3 mV step from the rising ramp's once each is moved by the comparators' lag, about
+* 0.9 ns. The mean of the two thresholds then cancels the lag and resolves 1.5 mV.
+Vinp srcp 0 pwl(0 0.7055 2n 0.7055 254n 0.8945 255.5n 0.8945 507.5n 0.7055)
+Vinn srcn 0 pwl(0 0.8945 2n 0.8945 254n 0.7055 255.5n 0.7055 507.5n 0.8945)
 Rsp srcp inp 400
 Rsn srcn inn 400
 Csp inp 0 3p
@@ -29,9 +32,9 @@ Xflash inp inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t
 
 .control
 save v(inp) v(inn) v(vdd) i(Vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-tran 100p 384n 0 100p
+tran 100p 507.5n 0 100p
 let supply_power_mw = -1000*i(Vdd)*v(vdd)
-meas tran flash_power_mw avg supply_power_mw from=10n to=380n
+meas tran flash_power_mw avg supply_power_mw from=10n to=500n
 
 * sample on a 100 ps grid for the post script
 linearize v(inp) v(inn) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

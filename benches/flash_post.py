@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure.transitions import TransitionError, decisions, read_columns, rms, sample, threshold, worst  # noqa: E402
+from measure.transitions import TransitionError, decisions, read_columns, rms, sample, static_threshold, worst  # noqa: E402
 
 COMPARATORS = 15
 LSB = (0.89375 - 0.70625) / 8
@@ -23,12 +23,8 @@ DECISION_DELAY = 1.8e-9
 SETTLE_CYCLES = 2
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise TransitionError("SIGNOFF_DIR is not set")
-    path = os.path.join(folder, "flash_ramp.txt")
-    print(f"reading {path}")
+def thresholds(path):
+    """Static thresholds and lags of the fifteen comparators in a rising and falling ramp record."""
     table = read_columns(path, 2 + COMPARATORS + 1)
     time, ramp, levels, supply = table[:, 0], table[:, 1], table[:, 2:-1], table[:, -1]
 
@@ -37,22 +33,35 @@ def main():
     edges = FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES, cycles)
     ramp_at_edge = sample(time, ramp, edges + INPUT_DELAY)
     vdd = float(np.median(supply))
-    print(f"{cycles} cycles, ramp {ramp_at_edge[0] * 1e3:.1f} to {ramp_at_edge[-1] * 1e3:.1f} mV, vdd {vdd:.3f} V")
+    print(f"{path}: {edges.size} cycles, ramp {ramp_at_edge[0] * 1e3:.1f} to {ramp_at_edge.max() * 1e3:.1f} "
+          f"to {ramp_at_edge[-1] * 1e3:.1f} mV, vdd {vdd:.3f} V")
 
-    # threshold of each comparator against (i - 8) LSB
-    errors = []
+    # mean and half difference of the rising and falling thresholds
+    found = np.zeros((COMPARATORS, 2))
     for column in range(COMPARATORS):
-        index = column + 1
         bits = decisions(sample(time, levels[:, column], edges + DECISION_DELAY), vdd)
         try:
-            measured = threshold(ramp_at_edge, bits)
+            found[column] = static_threshold(ramp_at_edge, bits)
         except TransitionError as error:
-            raise TransitionError(f"t{index}: {error}") from error
-        ideal = (index - 8) * LSB
-        errors.append(measured - ideal)
-        print(f"t{index:<2d} threshold {measured * 1e3:8.2f} mV  ideal {ideal * 1e3:8.2f} mV  error {(measured - ideal) * 1e3:6.2f} mV")
+            raise TransitionError(f"t{column + 1}: {error}") from error
+    return found[:, 0], found[:, 1]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise TransitionError("SIGNOFF_DIR is not set")
+    measured, lags = thresholds(os.path.join(folder, "flash_ramp.txt"))
+
+    # error of each comparator against (i - 8) LSB
+    ideal = (np.arange(1, COMPARATORS + 1) - 8) * LSB
+    errors = measured - ideal
+    for index in range(COMPARATORS):
+        print(f"t{index + 1:<2d} threshold {measured[index] * 1e3:8.2f} mV  ideal {ideal[index] * 1e3:8.2f} mV  "
+              f"error {errors[index] * 1e3:6.2f} mV  lag {lags[index] * 1e3:5.2f} mV")
 
     index, value = worst(errors)
+    print(f"mean error {np.mean(errors) * 1e3:.2f} mV, mean lag {np.mean(lags) * 1e3:.2f} mV")
     print(f"worst t{index + 1} at {value * 1e3:.2f} mV")
     print(f"offset_mv = {rms(errors) * 1e3:.4f}")
 

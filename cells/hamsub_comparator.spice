@@ -28,8 +28,8 @@ XRdegip sourceinp tailin vss rppd w=4u l=4.4u b=0 $ 300 ohm, gain at +-164 mV wi
 XRdegin sourceinn tailin vss rppd w=4u l=4.4u b=0 $ 300 ohm, gain at +-164 mV within 10 percent of mid-scale
 
 * reference pair
-XMrefp outp refp sourcerefp vss sg13_lv_nmos w=19.2u l=2.2u ng=4 $ 42 um2, length trimmed for zero threshold error at comparator 15
-XMrefn outn refn sourcerefn vss sg13_lv_nmos w=19.2u l=2.2u ng=4 $ 42 um2, length trimmed for zero threshold error at comparator 15
+XMrefp outp refp sourcerefp vss sg13_lv_nmos w=19.2u l=2.27u ng=4 $ 44 um2, length trimmed on the extracted array for zero error at comparators 1 and 15
+XMrefn outn refn sourcerefn vss sg13_lv_nmos w=19.2u l=2.27u ng=4 $ 44 um2, length trimmed on the extracted array for zero error at comparators 1 and 15
 XRdegrp sourcerefp tailref vss rppd w=4u l=4.4u b=0 $ matches the input pair degeneration
 XRdegrn sourcerefn tailref vss rppd w=4u l=4.4u b=0 $ matches the input pair degeneration
 

@@ -43,29 +43,69 @@ def decisions(levels, supply):
     return levels > 0.5 * supply
 
 
-def threshold(ramp, bits):
-    """Input level where a comparator on a rising ramp flips from low to high.
+def threshold(ramp, bits, rising=True):
+    """Input level where a comparator changes its decision on a monotonic ramp.
 
-    The ramp must rise monotonically. The threshold is the midpoint of the last
-    low and the first high sample.
+    On a rising ramp the decision must go from low to high exactly once, and on a
+    falling ramp from high to low. The threshold is the midpoint of the two samples
+    on either side of the change.
     """
     ramp = np.asarray(ramp, dtype=float)
     bits = np.asarray(bits, dtype=bool)
     if ramp.size != bits.size or ramp.size < 2:
         raise TransitionError("ramp and decisions differ in length")
-    if np.any(np.diff(ramp) <= 0):
-        raise TransitionError("ramp does not rise monotonically")
+    steps = np.diff(ramp) if rising else -np.diff(ramp)
+    if np.any(steps <= 0):
+        raise TransitionError(f"ramp does not {'rise' if rising else 'fall'} monotonically")
 
-    # demand exactly one low-to-high change
+    # demand exactly one change, in the ramp's own direction
     changes = np.flatnonzero(bits[1:] != bits[:-1])
     if changes.size == 0:
         raise TransitionError("no transition")
     if changes.size > 1:
         raise TransitionError(f"{changes.size} transitions")
     index = changes[0]
-    if bits[index] or not bits[index + 1]:
+    if rising and (bits[index] or not bits[index + 1]):
         raise TransitionError("transition from high to low on a rising ramp")
+    if not rising and (not bits[index] or bits[index + 1]):
+        raise TransitionError("transition from low to high on a falling ramp")
     return 0.5 * (ramp[index] + ramp[index + 1])
+
+
+def peak(ramp):
+    """Index of the single top of a ramp that rises strictly and then falls strictly."""
+    ramp = np.asarray(ramp, dtype=float)
+    if ramp.size < 3:
+        raise TransitionError("ramp too short to rise and fall")
+    top = int(np.argmax(ramp))
+    if top == 0 or top == ramp.size - 1:
+        raise TransitionError("ramp does not both rise and fall")
+    if np.any(np.diff(ramp[: top + 1]) <= 0) or np.any(np.diff(ramp[top:]) >= 0):
+        raise TransitionError("ramp does not rise and then fall monotonically")
+    return top
+
+
+def static_threshold(ramp, bits):
+    """Threshold of a comparator on one rising and one falling ramp.
+
+    Returns the mean of the two thresholds and half their difference. A lag in
+    the comparator reads high on the rising ramp and low on the falling one by
+    the same amount, so the mean cancels it and the half difference measures it.
+    """
+    ramp = np.asarray(ramp, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    if ramp.size != bits.size:
+        raise TransitionError("ramp and decisions differ in length")
+    top = peak(ramp)
+    try:
+        up = threshold(ramp[: top + 1], bits[: top + 1], rising=True)
+    except TransitionError as error:
+        raise TransitionError(f"rising ramp: {error}") from error
+    try:
+        down = threshold(ramp[top:], bits[top:], rising=False)
+    except TransitionError as error:
+        raise TransitionError(f"falling ramp: {error}") from error
+    return 0.5 * (up + down), 0.5 * (up - down)
 
 
 def rms(errors):

@@ -14,28 +14,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import flash_post  # noqa: E402
-from measure.transitions import TransitionError, decisions, read_columns, sample, threshold  # noqa: E402
+from measure.transitions import TransitionError  # noqa: E402
 from model import ladder  # noqa: E402
 
 
 def ramp_thresholds(path):
-    """All fifteen thresholds of a flash bench ramp record, in volts, read as the flash bench reads them."""
-    table = read_columns(path, 2 + flash_post.COMPARATORS + 1)
-    time, ramp, levels, supply = table[:, 0], table[:, 1], table[:, 2:-1], table[:, -1]
-    cycles = int((time[-1] - flash_post.FIRST_EDGE - flash_post.DECISION_DELAY) // flash_post.PERIOD) + 1
-    edges = flash_post.FIRST_EDGE + flash_post.PERIOD * np.arange(flash_post.SETTLE_CYCLES, cycles)
-    ramp_at_edge = sample(time, ramp, edges + flash_post.INPUT_DELAY)
-    vdd = float(np.median(supply))
-
-    # find each comparator's transition
-    found = []
-    for column in range(flash_post.COMPARATORS):
-        bits = decisions(sample(time, levels[:, column], edges + flash_post.DECISION_DELAY), vdd)
-        try:
-            found.append(threshold(ramp_at_edge, bits))
-        except TransitionError as error:
-            raise TransitionError(f"{path}: t{column + 1}: {error}") from error
-    return np.array(found)
+    """All fifteen static thresholds of a flash bench ramp record, in volts, read as the flash bench reads them."""
+    try:
+        return flash_post.thresholds(path)[0]
+    except TransitionError as error:
+        raise TransitionError(f"{path}: {error}") from error
 
 
 def main(curves, target, size=(8, 5)):
