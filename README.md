@@ -117,6 +117,14 @@ moves the threshold by about 3 mV (`doc/failures/flash-latch-balance.md`). The l
 shield, and the preamp outputs lie apart from them around a vdd shield among the quiet bias and reference nets,
 so that no latch node couples to its own side's preamp output.
 
+The reference pairs' length of 2.27 um is set on the extracted array, not on the schematic. While the latches
+evaluate, the drawn array's kickback pulls the flash input toward mid-scale by up to 3.9 mV near the ends of the
+range, and a comparator close to its threshold sees part of that, so the end thresholds read about 1.9 mV outward.
+The longer reference pair moves the static end thresholds inward by the same amount. At tt the extracted array's
+thresholds then lie within 1.2 mV of the ideal (0.57 mV RMS), and the schematic alone, which lacks most of that
+kickback, reads its end thresholds inside the ideal. The failure note "End thresholds spread outward on the
+extracted array" gives the runs.
+
 The fifteen comparators sit in one column at one pitch beside a straight ladder of 32 rppd halves and two dummy
 halves, so comparator i lies level with tap i, and taps i and 16 - i lie symmetric about the ladder's middle.
 Tap i runs straight across to comparator i's refp, and tap 16 - i reaches its refn on its own metal 5 line. inp
