@@ -48,8 +48,14 @@ preamp pole and its gains stay within 1 percent.
 | both ramps, schematic, 2.2 um | 0.59 | 0.21 | -0.73 | -0.17 | 0.38 | 0.94 | -0.01 | -0.94 | -0.38 | 0.19 | 0.76 | -0.19 | -1.13 | -0.58 | -0.02 | 0.54 |
 | both ramps, extracted, 2.2 um | 1.32 | -1.65 | -0.82 | -1.52 | -0.69 | 0.14 | -0.56 | 0.26 | -0.45 | 0.36 | 1.18 | 2.00 | 1.31 | 2.15 | 1.47 | 2.30 |
 | both ramps, extracted, 2.27 um | 0.57 | -0.13 | 0.69 | 0.00 | -0.68 | 0.14 | 0.96 | 0.26 | -0.45 | 0.36 | 1.17 | 0.48 | -0.21 | 0.63 | -0.05 | 0.77 |
+| both ramps, schematic, 2.27 um | 1.51 | 1.71 | 2.27 | 1.33 | 0.38 | 0.94 | 1.49 | -0.94 | -0.38 | 0.19 | 0.76 | -1.69 | -1.13 | -0.58 | -3.02 | -2.46 |
 
 Errors and RMS are in mV. The extracted rows are signoff's per-finger extraction.
+
+The redrawn array crosses zero at DC at 161.75 mV for t15. With mismatch, the flash bench over the 12 locked
+samples at tt (`signoff sim signoff/hamsub.toml flash --corner tt -j 2`) reads comp_offset at 2.75 mV, the samples
+from 2.00 to 3.49 mV. The draws of a sample fall on other devices than before the redraw, so single samples do not
+compare with earlier runs.
 
 Three differences between the halves of the drawn comparator remain and may hold part of the +0.26 mV mean of the
 last row. decp carries 29.87 fF and decn 30.07 fF, mostly because the q and qb tracks couple unequally to the
