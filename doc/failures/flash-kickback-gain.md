@@ -54,8 +54,8 @@ Errors and RMS are in mV. The extracted rows are signoff's per-finger extraction
 
 The redrawn array crosses zero at DC at 161.75 mV for t15. With mismatch, the flash bench over the 12 locked
 samples at tt (`signoff sim signoff/hamsub.toml flash --corner tt -j 2`) reads comp_offset at 2.75 mV, the samples
-from 2.00 to 3.49 mV. The draws of a sample fall on other devices than before the redraw, so single samples do not
-compare with earlier runs.
+from 2.00 to 3.49 mV. The draws of a sample fall on other devices than in the runs before this change, so single
+samples do not compare with earlier runs.
 
 Three differences between the halves of the drawn comparator remain and may hold part of the +0.26 mV mean of the
 last row. decp carries 29.87 fF and decn 30.07 fF, mostly because the q and qb tracks couple unequally to the
