@@ -58,7 +58,7 @@ from 2.00 to 3.49 mV. The draws of a sample fall on other devices than in the ru
 samples do not compare with earlier runs.
 
 Three differences between the halves of the drawn comparator remain and may hold part of the +0.26 mV mean of the
-last row. decp carries 29.87 fF and decn 30.07 fF, mostly because the q and qb tracks couple unequally to the
+extracted 2.27 um row. decp carries 29.87 fF and decn 30.07 fF, mostly because the q and qb tracks couple unequally to the
 two decision tracks (about 0.6 mV by the latch balance rule of 3 mV a femtofarad). inp lies on the track beside
 pbias and couples to it by 1.7 fF a comparator, inn by 0.16 fF. sourceinn lies beside sourcerefp and couples to it
 by 7.8 fF, while sourceinp and sourcerefn couple by 0.05 fF.
