@@ -28,11 +28,13 @@ RAMP_STEPS = 8
 RAMP_SETTLE = 2
 RAMP_FIRST_EDGE = 1e-9
 
-# Offset run: trim code 15, then 16, each averaged over one common period of clock and LO.
+# Offset run: trim code 15, then 16, then 16 with the half step, each averaged over
+# one common period of clock and LO.
 OFFSET_CODES = (15, 16)
 OFFSET_SWITCH = 20e-9
 OFFSET_WINDOW = 8e-9
 OFFSET_SETTLE = 12e-9
+OFFSET_HALF = OFFSET_SWITCH + OFFSET_SETTLE + OFFSET_WINDOW
 
 STATIC_PATH = """
 * static LO, calibration short open
@@ -59,7 +61,8 @@ Itrim vdd ibias_trim 10u
 * mixer, filter at code 100, trim DAC and flash
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 outp outn ibias_trim vdd 0 hamsub_trimdac
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn ibias_trim vdd 0
++ hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 """ % {"vrefp": path.VREFP, "vrefn": path.VREFN}
 
@@ -91,11 +94,12 @@ def rail(high):
 
 
 def static_trim(code):
-    lines = ["* trim code held"]
+    lines = ["* trim code held, half step off"]
     for bit in range(5):
         high = code >> bit & 1
         lines.append(f"Vtrim{bit} trim{bit} 0 {rail(high)}")
         lines.append(f"Vtrimb{bit} trimb{bit} 0 {rail(not high)}")
+    lines += ["Vhalf trim_half 0 0", "Vhalfb trim_halfb 0 {vdd}"]
     return "\n".join(lines)
 
 
@@ -208,14 +212,17 @@ wrdata model_ramp.txt v(inp)-v(inn) {taps} v(vdd)
 
 
 def offset(folder):
-    """Flash-input DC with the input shorted and the LO running, at two trim codes."""
-    lines = [f"* trim codes {OFFSET_CODES[0]} then {OFFSET_CODES[1]}"]
+    """Flash-input DC with the input shorted and the LO running, at two trim codes and the half step."""
+    lines = [f"* trim codes {OFFSET_CODES[0]} then {OFFSET_CODES[1]}, then the half step"]
     switch, after = f"{OFFSET_SWITCH:.4e}", f"{OFFSET_SWITCH + 50e-12:.4e}"
     for bit in range(5):
         first, second = (OFFSET_CODES[0] >> bit) & 1, (OFFSET_CODES[1] >> bit) & 1
         lines.append(f"Vtrim{bit} trim{bit} 0 pwl(0 {rail(first)} {switch} {rail(first)} {after} {rail(second)})")
         lines.append(f"Vtrimb{bit} trimb{bit} 0 pwl(0 {rail(not first)} {switch} {rail(not first)} {after} {rail(not second)})")
-    stop = OFFSET_SWITCH + OFFSET_SETTLE + OFFSET_WINDOW
+    flip, flipped = f"{OFFSET_HALF:.4e}", f"{OFFSET_HALF + 50e-12:.4e}"
+    lines.append(f"Vhalf trim_half 0 pwl(0 0 {flip} 0 {flipped} {{vdd}})")
+    lines.append(f"Vhalfb trim_halfb 0 pwl(0 {{vdd}} {flip} {{vdd}} {flipped} 0)")
+    stop = OFFSET_HALF + OFFSET_SETTLE + OFFSET_WINDOW
     clock = f"""Vclk clk_src 0 pulse(0 {{vdd}} {path.CLOCK_DELAY} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 Rclk clk_src clk 50
 Vlop lop_src 0 pulse(0 {{vdd}} 0 50p 50p {LO_PERIOD / 2 - 50e-12} {LO_PERIOD})
@@ -252,8 +259,9 @@ wrdata model_offset.txt v(outp) v(outn)
 .end
 """
     simulate(header("HAMSUB model offset run") + circuit, folder, "model_offset")
-    windows = ((OFFSET_CODES[0], OFFSET_SWITCH - OFFSET_WINDOW, OFFSET_SWITCH), (OFFSET_CODES[1], stop - OFFSET_WINDOW, stop))
-    return [f"offset {code} {start:.6e} {end:.6e}" for code, start, end in windows]
+    windows = ((OFFSET_CODES[0], OFFSET_SWITCH - OFFSET_WINDOW, OFFSET_SWITCH), (OFFSET_CODES[1], OFFSET_HALF - OFFSET_WINDOW, OFFSET_HALF))
+    return ([f"offset {code} {start:.6e} {end:.6e}" for code, start, end in windows]
+            + [f"offset_half {OFFSET_CODES[1]} {stop - OFFSET_WINDOW:.6e} {stop:.6e}"])
 
 
 def block_runs(folder):

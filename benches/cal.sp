@@ -8,9 +8,9 @@ HAMSUB start-up calibration and residual offset
 
 * Reset is released at 2 ns, after the logic has taken its reset state at the
 * first clock edge. Clock edge n after release is then at 1.025 + 2n ns, and
-* calibration ends at edge 104 (209 ns). The input is zero until 220 ns and
+* calibration ends at edge 72 (145 ns). The input is zero until 162 ns and
 * then ramps the flash input from about -9 to +9 mV over 32 cycles.
-.param tstart=220n tstop=284n arf=20m
+.param tstart=162n tstop=226n arf=20m
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -47,26 +47,27 @@ Xinv_trim3 trimb3 trim3 vdd 0 sg13g2_inv_1
 Xinv_trim2 trimb2 trim2 vdd 0 sg13g2_inv_1
 Xinv_trim1 trimb1 trim1 vdd 0 sg13g2_inv_1
 Xinv_trim0 trimb0 trim0 vdd 0 sg13g2_inv_1
+Xinv_half trim_halfb trim_half vdd 0 sg13g2_inv_1
 
 * path
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm code2 code1 code0 vdd 0 hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 outp outn tibias vdd 0 hamsub_trimdac
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn tibias vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
 
 * Gear damps the ringing of the stiff reference nodes when the fifteen latches
 * fire together, which stopped trapezoidal runs with xtrtol on a too-small step.
 .options method=gear
-.tran 50p 286n 0 50p
+.tran 50p 228n 0 50p
 
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.
 set xtrtol=7
-save clk rst_n outp outn comp_mid trim4 trim3 trim2 trim1 trim0 cal_short cal_done
+save clk rst_n outp outn comp_mid trim4 trim3 trim2 trim1 trim0 trim_half cal_short cal_done
 run
 let vd = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata cal_wave.txt v(clk) v(rst_n) vd v(comp_mid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_short) v(cal_done)
+wrdata cal_wave.txt v(clk) v(rst_n) vd v(comp_mid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half) v(cal_short) v(cal_done)
 .endc
 .end

@@ -9,15 +9,19 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
-COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(cal_short)", "v(cal_done)"]
+COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+           "v(trim_half)", "v(cal_short)", "v(cal_done)"]
 
 # Clock edges after reset release, as the calibration logic counts them. The
-# search keeps 10000 until edge 16 and votes on bit 0 over edges 89 to 96,
-# and the input ramp starts after edge 109.
+# search keeps 10000 until edge 16, bit 0 is judged on the decisions of edges
+# 60 to 63, the short opens at edge 64, and the half step lands with cal_done
+# at edge 72. Each window is one common period of clock and LO, and the input
+# ramp starts after edge 80.
 UNTRIMMED_EDGES = (8, 16)
-BIT0_EDGES = (88, 96)
-ZERO_EDGES = (105, 109)
-RAMP_EDGE = 113
+BIT0_EDGES = (60, 64)
+UNCENTRED_EDGES = (68, 72)
+ZERO_EDGES = (76, 80)
+RAMP_EDGE = 84
 
 # The SR latch holds a decision from about 0.4 ns after its edge to the next one.
 READ_DELAY = 1.5e-9
@@ -49,8 +53,15 @@ def main():
     short = wave["v(cal_short)"]
     if min(np.interp([edge(UNTRIMMED_EDGES[0]), edge(BIT0_EDGES[1]) - 0.1e-9], time, short)) < level:
         raise ResidualError("the input is not shorted through the search")
-    if max(np.interp([edge(ZERO_EDGES[0]), time[-1]], time, short)) > level:
+    if max(np.interp([edge(UNCENTRED_EDGES[0]), time[-1]], time, short)) > level:
         raise ResidualError("the input short is not released after the search")
+
+    # check that the half step lands between the two zero-input windows
+    half = wave["v(trim_half)"]
+    if max(np.interp([edge(UNTRIMMED_EDGES[0]), edge(UNCENTRED_EDGES[1]) - 0.1e-9], time, half)) > level:
+        raise ResidualError("the half step is on before the uncentred window ends")
+    if min(np.interp([edge(ZERO_EDGES[0]), time[-1]], time, half)) < level:
+        raise ResidualError("the half step is not on after cal_done")
 
     # offset before the search
     start, stop = edge(UNTRIMMED_EDGES[0]), edge(UNTRIMMED_EDGES[1])
@@ -65,17 +76,27 @@ def main():
     if code_at(time, trim, stop - 0.1e-9, level) != code or code == 16:
         raise ResidualError("trim does not hold one code other than 10000 through the bit 0 vote")
     step = (window_mean(time, flash_input, start, stop) - untrimmed) / (code - 16)
-    final = code_at(time, trim, edge(ZERO_EDGES[1]), level)
+    final = code_at(time, trim, edge(UNCENTRED_EDGES[0]), level)
+    if code_at(time, trim, time[-1], level) != final:
+        raise ResidualError("trim moves after the search")
     print(f"code {code:05b} in the bit 0 vote, final code {final:05b}")
 
-    # residual at the mid-scale transition
+    # residual at the mid-scale transition, before and after the half step
+    uncentred_window = (edge(UNCENTRED_EDGES[0]), edge(UNCENTRED_EDGES[1]))
     zero_window = (edge(ZERO_EDGES[0]), edge(ZERO_EDGES[1]))
-    offset = residual(time, clock, flash_input, wave["v(comp_mid)"], level, zero_window, edge(RAMP_EDGE), READ_DELAY)
-    print(f"zero-input flash level {window_mean(time, flash_input, *zero_window) * 1e3:.3f} mV, residual {offset * 1e3:.3f} mV")
+    comparator = wave["v(comp_mid)"]
+    offset = residual(time, clock, flash_input, comparator, level, zero_window, edge(RAMP_EDGE), READ_DELAY)
+    uncentred = residual(time, clock, flash_input, comparator, level, uncentred_window, edge(RAMP_EDGE), READ_DELAY)
+    half_step = uncentred - offset
+    print(f"zero-input flash level {window_mean(time, flash_input, *uncentred_window) * 1e3:.3f} mV before the half step, "
+          f"{window_mean(time, flash_input, *zero_window) * 1e3:.3f} mV after it")
+    print(f"residual {uncentred * 1e3:.3f} mV uncentred, {offset * 1e3:.3f} mV centred")
 
     print(f"cal_cycles = {cycles}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"half_step_mv = {half_step * 1e3:.4f}")
+    print(f"uncentred_mv = {abs(uncentred) * 1e3:.4f}")
     print(f"residual_mv = {abs(offset) * 1e3:.4f}")
 
 

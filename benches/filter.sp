@@ -31,7 +31,7 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 
 * output loads at mid trim code
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 outp outn tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
 Vtr4 tr4 0 {vdd}
 Vtr3 tr3 0 0
 Vtr2 tr2 0 0
@@ -42,6 +42,8 @@ Vtb3 tb3 0 {vdd}
 Vtb2 tb2 0 {vdd}
 Vtb1 tb1 0 {vdd}
 Vtb0 tb0 0 {vdd}
+Vth th 0 0
+Vthb thb 0 {vdd}
 Itrim vdd tibias 10u
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
 Vclk clk_src 0 0

@@ -25,7 +25,7 @@ TARGET_AMPLITUDE = 0.150
 FIRST_AMPLITUDE = 0.25
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 9e-9
-CAL_CYCLES = 104
+CAL_CYCLES = 72
 SETTLE_CYCLES = 16
 VREFP, VREFN = 0.89375, 0.70625
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -113,7 +113,7 @@ def level(folder, vdd):
 * mixer, filter, trim DAC at 10000 and flash as load
 Xmixer rfp rfn lop lon 0 vdd vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
-Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd outp outn ibias_trim vdd 0 hamsub_trimdac
+Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd outp outn ibias_trim vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 {sources(FIRST_AMPLITUDE)}
 .tran 20p 110n 0 50p
@@ -144,7 +144,7 @@ def convert(folder, vdd, amplitude):
 * path under test
 .include {ROOT / 'cells/hamsub.spice'}
 Xdut rfp rfn lop lon clk vrefp vrefn ibias_flash ibias_trim vdd 0 0
-+ trim4 trim3 trim2 trim1 trim0 cal_short rst_n d3 d2 d1 d0 comp_mid vdd 0 hamsub
++ trim4 trim3 trim2 trim1 trim0 trim_half cal_short rst_n d3 d2 d1 d0 comp_mid vdd 0 hamsub
 {sources(amplitude)}
 * reset released between clock edges
 Vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})
@@ -159,19 +159,19 @@ Rrst rst_src rst_n 50
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.
 set xtrtol=7
-save v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half)
 + v(xdut.outp) v(xdut.outn) i(vvdd) i(vvrefp) i(vvrefn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata convert.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half)
 + v(xdut.outp) v(xdut.outn) i(vvdd) i(vvrefp) i(vvrefn)
 .endc
 .end
 """
     top = (ROOT / "cells/hamsub.spice").read_text()
     run(header("HAMSUB path", folder, [circuit, top]) + circuit, folder, "convert")
-    return read_wrdata(folder / "convert.txt", ["time", "v(clk)", "v(d3)", "v(cal_done)", "v(xdut.outp)", "i(vvdd)"])
+    return read_wrdata(folder / "convert.txt", ["time", "v(clk)", "v(d3)", "v(cal_done)", "v(trim_half)", "v(xdut.outp)", "i(vvdd)"])
 
 
 def figures(wave, vdd, amplitude, folder):
@@ -191,9 +191,10 @@ def figures(wave, vdd, amplitude, folder):
     delivered = -(vdd * wave["i(vvdd)"] + VREFP * wave["i(vvrefp)"] + VREFN * wave["i(vvrefn)"])
     power = np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
     trim = sum(int(wave[f"v(trim{bit})"][done[0]] > vdd / 2) << bit for bit in range(5))
+    half = int(np.interp(start, time, wave["v(trim_half)"]) > vdd / 2)
     np.savetxt(folder / "codes.txt", codes, fmt="%d", header="codes after calibration, one a clock")
     return {"sndr_db": sndr, "signal_dbfs": level, "flash_mvpp": 2000 * swing, "power_mw": 1000 * power,
-            "rf_source_mvpp": 2000 * amplitude, "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim}
+            "rf_source_mvpp": 2000 * amplitude, "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim, "trim_half": half}
 
 
 def model_comparison(folder, amplitude, measured):

@@ -37,7 +37,7 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 
 * trim DAC at mid code 10000 and the flash as load
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 outp outn tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
 Vtr4 tr4_src 0 {vdd}
 Vtr3 tr3_src 0 0
 Vtr2 tr2_src 0 0
@@ -48,6 +48,8 @@ Vtb3 tb3_src 0 {vdd}
 Vtb2 tb2_src 0 {vdd}
 Vtb1 tb1_src 0 {vdd}
 Vtb0 tb0_src 0 {vdd}
+Vth th_src 0 0
+Vthb thb_src 0 {vdd}
 Rtr4 tr4_src tr4 50
 Rtr3 tr3_src tr3 50
 Rtr2 tr2_src tr2 50
@@ -58,6 +60,8 @@ Rtb3 tb3_src tb3 50
 Rtb2 tb2_src tb2 50
 Rtb1 tb1_src tb1 50
 Rtb0 tb0_src tb0 50
+Rth th_src th 50
+Rthb thb_src thb 50
 Itrim vdd tibias 10u
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
 Iflash vdd fibias 20u

@@ -1,6 +1,7 @@
 * HAMSUB offset trim DAC
 
-.subckt hamsub_trimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 outp outn ibias vdd vss
+.subckt hamsub_trimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb
++ outp outn ibias vdd vss
 
 * Reference diode
 * Five units take the 10 uA, so each sink carries 2 uA. One code moves a unit
@@ -73,6 +74,18 @@ XMS0_1 tail0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.
 XMN0 outn trim0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
 XMP0 outp trimb0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
 XCwt0 tail0 vss cparasitic c=2f
+
+* Half unit
+* Two unit sinks in series carry 1 uA from the same unit device as the bits, so
+* the half step tracks the whole step over corners, where a 0.5 um wide sink
+* would add its own narrow-width error. It rests on outp and moves to outn when
+* the search ends, which raises the flash input by half a step, as one more
+* code would by a whole one.
+XMSH_1 tailh ibias stackh vss sg13_lv_nmos w=1u l=4u ng=1 $ series pair acts as one 1u/8u sink, 8 um2 for 1.3 percent current sigma
+XMSH_2 stackh ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ series pair acts as one 1u/8u sink, 8 um2 for 1.3 percent current sigma
+XMNH outn trim_half tailh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XMPH outp trim_halfb tailh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
+XCwth tailh vss cparasitic c=2f
 
 * Output wiring
 XCw2 outp vss cparasitic c=10f

@@ -19,7 +19,7 @@ FIRST_SAMPLE = 0.525e-9
 class Channel:
     """Error model of the path.
 
-    v_flash(t) = g_mix |H(f)| A_rf sin(2 pi f t + phi_mix + arg H(f)) + V(c) + n(t)
+    v_flash(t) = g_mix |H(f)| A_rf sin(2 pi f t + phi_mix + arg H(f)) + V(c) + h + n(t)
     code = number of thresholds th_i below P(f) v_flash(t_k), t_k = t_0 + k / fs
     """
 
@@ -30,6 +30,7 @@ class Channel:
     thresholds: tuple
     dc_at_15: float
     trim_step: float
+    half_step: float
     noise_filter: float
     noise_comparator: float
 
@@ -52,8 +53,8 @@ class Channel:
         return float(rf_amplitude * self.mixer_gain * abs(self.filter.response(frequency)))
 
     def calibration(self):
-        """Calibrated trim code and residual offset V(c) - th_8."""
-        residual, code = trim.residual(self.dc_at_15, self.trim_step, self.thresholds[7])
+        """Calibrated trim code and residual offset V(c) + h - th_8, after the half step."""
+        residual, code = trim.residual(self.dc_at_15, self.trim_step, self.thresholds[7], self.half_step)
         return code, residual
 
     def noise(self):
@@ -68,6 +69,7 @@ class Channel:
         code, _ = self.calibration()
         time = FIRST_SAMPLE + np.arange(size) / SAMPLE_RATE
         values = amplitude * np.sin(2 * np.pi * frequency * time + phase) + trim.flash_dc(code, self.dc_at_15, self.trim_step)
+        values = values + self.half_step
         if noise:
             values = values + np.random.default_rng(seed).normal(0, self.noise(), size)
         return ladder.quantise(values, self.thresholds)

@@ -38,12 +38,16 @@ def read_runs(folder):
                 runs["ramp"][int(words[1])] = (float(words[2]), int(words[3]))
             elif words[0] == "offset" and len(words) == 4:
                 runs["offset"][int(words[1])] = (float(words[2]), float(words[3]))
+            elif words[0] == "offset_half" and len(words) == 4 and "offset_half" not in runs:
+                runs["offset_half"] = (int(words[1]), float(words[2]), float(words[3]))
             else:
                 raise ValueError
         except (ValueError, IndexError):
             raise ModelError(f"{path}:{number}: cannot read '{line}'") from None
-    if "level_rf_amplitude" not in runs or not runs["ramp"] or len(runs["offset"]) != 2:
-        raise ModelError(f"{path} lacks the levelling amplitude, the ramp windows or the two offset windows")
+    if "level_rf_amplitude" not in runs or not runs["ramp"] or len(runs["offset"]) != 2 or "offset_half" not in runs:
+        raise ModelError(f"{path} lacks the levelling amplitude, the ramp windows, the two offset windows or the half-step window")
+    if runs["offset_half"][0] not in runs["offset"]:
+        raise ModelError(f"{path}: the half-step window's code {runs['offset_half'][0]} has no offset window")
     return runs
 
 
@@ -119,18 +123,22 @@ def thresholds(folder, runs, preamp_pole):
 
 
 def flash_dc(folder, runs):
-    """Trim step and flash-input DC at code 15, input shorted, from the offset run."""
+    """Flash-input DC at code 15, trim step and half step, input shorted, from the offset run."""
     wave = table(Path(folder) / "model_offset.txt", ["time", "v(outp)", "v(outn)"])
     difference = wave["v(outp)"] - wave["v(outn)"]
-    means = {}
-    for code, (start, stop) in runs["offset"].items():
+
+    def mean(name, start, stop):
         inside = (wave["time"] >= start) & (wave["time"] <= stop)
         if not start < stop or inside.sum() < 2 or wave["time"][0] > start or wave["time"][-1] < stop:
-            raise ModelError(f"the offset window of code {code} lies outside the record")
-        means[code] = float(np.trapezoid(difference[inside], wave["time"][inside]) / (wave["time"][inside][-1] - wave["time"][inside][0]))
+            raise ModelError(f"the offset window of {name} lies outside the record")
+        return float(np.trapezoid(difference[inside], wave["time"][inside]) / (wave["time"][inside][-1] - wave["time"][inside][0]))
+
+    means = {code: mean(f"code {code}", start, stop) for code, (start, stop) in runs["offset"].items()}
     (low, at_low), (high, at_high) = sorted(means.items())
     step = (at_high - at_low) / (high - low)
-    return at_low + (15 - low) * step, step
+    code, start, stop = runs["offset_half"]
+    half = mean(f"code {code} with the half step", start, stop) - means[code]
+    return at_low + (15 - low) * step, step, half
 
 
 def noise_estimates(folder, preamp_gain, preamp_pole):
@@ -151,8 +159,8 @@ def from_folder(folder):
     preamp_gain, preamp_pole = fit_preamp(folder)
     gain, phase = mixer(folder, runs, response)
     filled, _ = ladder.fill(thresholds(folder, runs, preamp_pole))
-    dc_at_15, step = flash_dc(folder, runs)
+    dc_at_15, step, half = flash_dc(folder, runs)
     noise_filter, noise_comparator = noise_estimates(folder, preamp_gain, preamp_pole)
     return Channel(mixer_gain=gain, mixer_phase=phase, filter=response, preamp_pole_hz=preamp_pole,
-                   thresholds=tuple(filled), dc_at_15=dc_at_15, trim_step=step, noise_filter=noise_filter,
+                   thresholds=tuple(filled), dc_at_15=dc_at_15, trim_step=step, half_step=half, noise_filter=noise_filter,
                    noise_comparator=noise_comparator)

@@ -23,8 +23,9 @@ def describe(channel):
         f"preamp pole {channel.preamp_pole_hz / 1e6:.1f} MHz",
         f"ladder offset {offset * 1e3:.2f} mV, gain {gain:.4f}, bow {bow * 1e3:.2f} mV",
         "thresholds (mV) " + " ".join(f"{value * 1e3:.1f}" for value in channel.thresholds),
-        f"trim step {channel.trim_step * 1e3:.3f} mV, DC at code 15 {channel.dc_at_15 * 1e3:.2f} mV, "
-        f"calibrated code {code}, residual {residual * 1e3:.3f} mV",
+        f"trim step {channel.trim_step * 1e3:.3f} mV, half step {channel.half_step * 1e3:.3f} mV, "
+        f"DC at code 15 {channel.dc_at_15 * 1e3:.2f} mV, calibrated code {code}, "
+        f"residual {(residual - channel.half_step) * 1e3:.3f} mV before the half step, {residual * 1e3:.3f} mV after it",
         f"noise at the flash input {channel.noise_filter * 1e3:.3f} mV rms (filter and mixer), "
         f"{channel.noise_comparator * 1e3:.3f} mV rms (comparator preamp); {NOISE_NOTE}",
     ]
@@ -42,7 +43,8 @@ def path_figures(channel, rf_amplitude=None):
             "model_flash_mvpp": 2000 * channel.flash_amplitude(rf_amplitude, frequency),
             "model_f3db_mhz": channel.filter.f3db_hz() / 1e6, "model_real_pole_mhz": channel.filter.real_pole_hz / 1e6,
             "model_pair_mhz": channel.filter.pair_hz / 1e6, "model_mixer_gain": channel.mixer_gain,
-            "model_trim_step_mv": channel.trim_step * 1e3, "model_residual_mv": residual * 1e3,
+            "model_trim_step_mv": channel.trim_step * 1e3, "model_half_step_mv": channel.half_step * 1e3,
+            "model_uncentred_mv": (residual - channel.half_step) * 1e3, "model_residual_mv": residual * 1e3,
             "model_offset_spur_dbfs": channel.offset_spur_dbfs(), "model_dc_mv": dc * 1e3,
             "model_dnl_lsb": float(np.max(np.abs(ladder.dnl(channel.thresholds)))),
             "model_inl_lsb": float(np.max(np.abs(ladder.inl(channel.thresholds)))),

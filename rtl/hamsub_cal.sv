@@ -5,6 +5,7 @@ module hamsub_cal (
     input  logic       rst_n,
     input  logic       comp_mid,
     output logic [4:0] trim,
+    output logic       trim_half,
     output logic       cal_short,
     output logic       cal_done,
     output logic       cal_sat
@@ -17,21 +18,22 @@ module hamsub_cal (
     localparam logic [2:0] DONE    = 3'd4;
 
     logic [2:0] state;
-    logic [4:0] timer;
+    logic [2:0] timer;
     logic [2:0] bit_index;
-    logic [3:0] highs;
-    logic [3:0] votes;
+    logic [2:0] highs;
+    logic [2:0] votes;
 
     // Count the last decision in with the rest
-    assign votes = highs + {3'd0, comp_mid};
+    assign votes = highs + {2'd0, comp_mid};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= START;
-            timer     <= 5'd0;
+            timer     <= 3'd0;
             bit_index <= 3'd4;
-            highs     <= 4'd0;
+            highs     <= 3'd0;
             trim      <= 5'b10000;
+            trim_half <= 1'b0;
             cal_short <= 1'b1;
             cal_done  <= 1'b0;
             cal_sat   <= 1'b0;
@@ -39,30 +41,30 @@ module hamsub_cal (
             case (state)
                 // Let the shorted path settle
                 START: begin
-                    timer <= timer + 5'd1;
-                    if (timer == 5'd15) begin
-                        timer <= 5'd0;
+                    timer <= timer + 3'd1;
+                    if (timer == 3'd3) begin
+                        timer <= 3'd0;
                         state <= SETTLE;
                     end
                 end
 
                 // Wait for the trim step to reach the flash
                 SETTLE: begin
-                    timer <= timer + 5'd1;
-                    if (timer == 5'd7) begin
-                        timer <= 5'd0;
-                        highs <= 4'd0;
+                    timer <= timer + 3'd1;
+                    if (timer == 3'd7) begin
+                        timer <= 3'd0;
+                        highs <= 3'd0;
                         state <= VOTE;
                     end
                 end
 
-                // Take eight decisions, keep the bit on a tie
+                // Take four decisions, one period of the LO residue, and keep the bit on a tie
                 VOTE: begin
-                    timer <= timer + 5'd1;
+                    timer <= timer + 3'd1;
                     highs <= votes;
-                    if (timer == 5'd7) begin
-                        timer <= 5'd0;
-                        if (votes >= 4'd5)
+                    if (timer == 3'd3) begin
+                        timer <= 3'd0;
+                        if (votes >= 3'd3)
                             trim[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             cal_short <= 1'b0;
@@ -75,13 +77,16 @@ module hamsub_cal (
                     end
                 end
 
-                // Give the path time to recover from the short
+                // Give the path time to recover from the short, then centre the
+                // residual. The half step comes with cal_done, so that the path
+                // shows its uncentred level on the released input just before it.
                 RELEASE: begin
-                    timer <= timer + 5'd1;
-                    if (timer == 5'd7) begin
-                        cal_done <= 1'b1;
-                        cal_sat  <= (trim == 5'b00000) || (trim == 5'b11111);
-                        state    <= DONE;
+                    timer <= timer + 3'd1;
+                    if (timer == 3'd7) begin
+                        trim_half <= 1'b1;
+                        cal_done  <= 1'b1;
+                        cal_sat   <= (trim == 5'b00000) || (trim == 5'b11111);
+                        state     <= DONE;
                     end
                 end
 

@@ -3,7 +3,7 @@
 // Keep one input and one output vector, because vlnggen reorders separate ports.
 module hamsub_cal_cosim (
     input  wire [2:0] in,
-    output wire [7:0] out
+    output wire [8:0] out
 );
 
     hamsub_cal cal (
@@ -13,7 +13,8 @@ module hamsub_cal_cosim (
         .trim     (out[4:0]),
         .cal_short(out[5]),
         .cal_done (out[6]),
-        .cal_sat  (out[7])
+        .cal_sat  (out[7]),
+        .trim_half(out[8])
     );
 
 endmodule

@@ -3,12 +3,14 @@
 module cal_path_model (
     input  logic       clk,
     input  logic [4:0] trim,
+    input  logic       trim_half,
     output logic       comp_mid
 );
 
     // Path and comparator, in mV
     real    offset_mv = 0.0;
     real    step_mv = 2.0;
+    real    half_ratio = 0.5;
     real    residue_mv = 0.0;
     real    residue_phase_deg = 0.0;
     real    noise_mv = 0.0;
@@ -20,8 +22,9 @@ module cal_path_model (
     localparam real PI = 3.14159265358979;
 
     // Return what is left of the offset after the trim at this code
-    function automatic real residual_mv(input logic [4:0] code);
-        return offset_mv - step_mv * ($itor(code) - 16.0);
+    // The half unit moves the input the same way as one more code.
+    function automatic real residual_mv(input logic [4:0] code, input logic half);
+        return offset_mv - step_mv * ($itor(code) - 16.0) - (half ? half_ratio * step_mv : 0.0);
     endfunction
 
     // Return the LO residue at a sample, 125 MHz at 500 MS/s
@@ -35,7 +38,7 @@ module cal_path_model (
     // hamsub_cal one clock later, as t8 does through the flash's SR latch.
     always @(posedge clk) begin : decide
         real net_mv;
-        net_mv = residual_mv(trim) + residue_at(sample);
+        net_mv = residual_mv(trim, trim_half) + residue_at(sample);
         if (noise_mv > 0.0)
             net_mv = net_mv + noise_mv * $dist_normal(noise_seed, 0, 1000) / 1000.0;
         comp_mid <= (net_mv < 0.0);

@@ -10,6 +10,7 @@ module hamsub_cal_reset_tb;
     logic       rst_n;
     logic       comp_mid;
     logic [4:0] trim;
+    logic       trim_half;
     logic       cal_short;
     logic       cal_done;
     logic       cal_sat;
@@ -21,6 +22,7 @@ module hamsub_cal_reset_tb;
         .rst_n     (rst_n),
         .comp_mid  (comp_mid),
         .trim      (trim),
+        .trim_half (trim_half),
         .cal_short (cal_short),
         .cal_done  (cal_done),
         .cal_sat   (cal_sat)
@@ -28,11 +30,11 @@ module hamsub_cal_reset_tb;
 
     // Count output bits that are X or Z
     function automatic integer unknown_bits();
-        logic [7:0] outputs;
+        logic [8:0] outputs;
         integer count;
-        outputs = {trim, cal_short, cal_done, cal_sat};
+        outputs = {trim, trim_half, cal_short, cal_done, cal_sat};
         count = 0;
-        for (int index = 0; index < 8; index++)
+        for (int index = 0; index < 9; index++)
             if ($isunknown(outputs[index]))
                 count++;
         return count;
@@ -43,8 +45,8 @@ module hamsub_cal_reset_tb;
         integer count;
         count = unknown_bits();
         unknown_outputs += count;
-        $display("%s: %0d unknown (trim %b cal_short %b cal_done %b cal_sat %b)",
-                 when, count, trim, cal_short, cal_done, cal_sat);
+        $display("%s: %0d unknown (trim %b trim_half %b cal_short %b cal_done %b cal_sat %b)",
+                 when, count, trim, trim_half, cal_short, cal_done, cal_sat);
     endtask
 
     // Give one clock cycle
@@ -97,8 +99,8 @@ module hamsub_cal_reset_tb;
                            4);
 
         // Run whole calibrations after reset
-        reset_case(1'b0, 1'b0, 130);
-        reset_case(1'b0, 1'b1, 130);
+        reset_case(1'b0, 1'b0, 90);
+        reset_case(1'b0, 1'b1, 90);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

@@ -5,10 +5,12 @@
 module hamsub_cal_tb;
 
     localparam real    CLOCK_NS = 2.0;
-    localparam integer START_CYCLES = 16;
-    localparam integer BIT_CYCLES = 16;
-    localparam integer SEARCH_CYCLES = 96;
-    localparam integer CAL_CYCLES = 104;
+    localparam integer START_CYCLES = 4;
+    localparam integer SETTLE_CYCLES = 8;
+    localparam integer VOTES = 4;
+    localparam integer BIT_CYCLES = SETTLE_CYCLES + VOTES;
+    localparam integer SEARCH_CYCLES = START_CYCLES + 5 * BIT_CYCLES;
+    localparam integer CAL_CYCLES = 72;
     localparam integer CYCLE_LIMIT = 256;
     localparam integer TIMEOUT_CYCLES = 400;
     localparam integer HOLD_CYCLES = 16;
@@ -21,12 +23,13 @@ module hamsub_cal_tb;
     logic       script_on = 1'b0;
     logic       script_mid = 1'b0;
     logic [4:0] trim;
+    logic       trim_half;
     logic       cal_short;
     logic       cal_done;
     logic       cal_sat;
 
     // Decisions for each vote, bit 4 first, and the level between votes
-    logic [7:0] script_votes [0:4];
+    logic [3:0] script_votes [0:4];
     logic       script_idle = 1'b0;
 
     integer failures = 0;
@@ -34,6 +37,7 @@ module hamsub_cal_tb;
 
     // Results of the last calibration
     logic [4:0] final_code;
+    logic       final_half;
     logic       final_sat;
     integer     done_cycle;
     string      problems;
@@ -43,6 +47,7 @@ module hamsub_cal_tb;
     cal_path_model path (
         .clk      (clk),
         .trim     (trim),
+        .trim_half(trim_half),
         .comp_mid (model_mid)
     );
 
@@ -53,6 +58,7 @@ module hamsub_cal_tb;
         .rst_n     (rst_n),
         .comp_mid  (comp_mid),
         .trim      (trim),
+        .trim_half (trim_half),
         .cal_short (cal_short),
         .cal_done  (cal_done),
         .cal_sat   (cal_sat)
@@ -62,18 +68,18 @@ module hamsub_cal_tb;
     function automatic logic script_at(input integer edge_index);
         integer vote_start;
         for (int bit_number = 0; bit_number < 5; bit_number++) begin
-            vote_start = START_CYCLES + bit_number * BIT_CYCLES + 9;
-            if (edge_index >= vote_start && edge_index < vote_start + 8)
-                return script_votes[bit_number][7 - (edge_index - vote_start)];
+            vote_start = START_CYCLES + bit_number * BIT_CYCLES + SETTLE_CYCLES + 1;
+            if (edge_index >= vote_start && edge_index < vote_start + VOTES)
+                return script_votes[bit_number][VOTES - 1 - (edge_index - vote_start)];
         end
         return script_idle;
     endfunction
 
     // Check the reset values while rst_n is low
     task automatic check_reset_values(input string when);
-        if (trim !== 5'b10000 || cal_short !== 1'b1 || cal_done !== 1'b0 || cal_sat !== 1'b0)
-            problems = {problems, $sformatf(" reset values wrong %s (trim %b short %b done %b sat %b);",
-                                            when, trim, cal_short, cal_done, cal_sat)};
+        if (trim !== 5'b10000 || trim_half !== 1'b0 || cal_short !== 1'b1 || cal_done !== 1'b0 || cal_sat !== 1'b0)
+            problems = {problems, $sformatf(" reset values wrong %s (trim %b half %b short %b done %b sat %b);",
+                                            when, trim, trim_half, cal_short, cal_done, cal_sat)};
     endtask
 
     // Run one calibration from reset, with an optional second reset
@@ -121,6 +127,8 @@ module hamsub_cal_tb;
                 problems = {problems, $sformatf(" cal_short %b in search cycle %0d;", cal_short, cycle)};
             if (cycle >= SEARCH_CYCLES && cal_short !== 1'b0)
                 problems = {problems, $sformatf(" cal_short %b after release, cycle %0d;", cal_short, cycle)};
+            if (trim_half !== cal_done)
+                problems = {problems, $sformatf(" trim_half %b with cal_done %b, cycle %0d;", trim_half, cal_done, cycle)};
             if (done_cycle < 0 && cal_done === 1'b1) begin
                 done_cycle = cycle;
                 done_code = trim;
@@ -132,6 +140,7 @@ module hamsub_cal_tb;
         end
 
         final_code = trim;
+        final_half = trim_half;
         final_sat = cal_sat;
         if (done_cycle < 0)
             problems = {problems, $sformatf(" no cal_done within %0d cycles;", TIMEOUT_CYCLES)};
@@ -139,7 +148,7 @@ module hamsub_cal_tb;
             problems = {problems, $sformatf(" cal_done after %0d cycles;", done_cycle)};
         if (interrupt_cycle > 0 && !interrupted)
             problems = {problems, " mid-search reset not applied;"};
-        if ($isunknown(final_code) || $isunknown(final_sat))
+        if ($isunknown(final_code) || $isunknown(final_half) || $isunknown(final_sat))
             problems = {problems, " unknown final output;"};
         else if (final_sat !== (final_code == 5'b00000 || final_code == 5'b11111))
             problems = {problems, $sformatf(" cal_sat %b with code %b;", final_sat, final_code)};
@@ -150,14 +159,23 @@ module hamsub_cal_tb;
         return (value < 0.0) ? -value : value;
     endfunction
 
-    // Return the code whose residual is smallest
+    // Return the code whose centred residual is smallest
     function automatic integer best_code();
         integer best;
         best = 0;
         for (int code = 1; code < 32; code++)
-            if (magnitude(path.residual_mv(code)) < magnitude(path.residual_mv(best)))
+            if (magnitude(path.residual_mv(code, 1'b1)) < magnitude(path.residual_mv(best, 1'b1)))
                 best = code;
         return best;
+    endfunction
+
+    // Return the residual before and after the half step
+    function automatic real uncentred();
+        return path.residual_mv(final_code, 1'b0);
+    endfunction
+
+    function automatic real centred();
+        return path.residual_mv(final_code, final_half);
     endfunction
 
     // Set the model for one case
@@ -183,8 +201,8 @@ module hamsub_cal_tb;
 
     // Return the figures of the last calibration as text
     function automatic string outcome();
-        return $sformatf("code %b, sat %b, residual %0.3f mV, cal_done after %0d cycles",
-                         final_code, final_sat, path.residual_mv(final_code), done_cycle);
+        return $sformatf("code %b, half %b, sat %b, residual %0.3f mV uncentred, %0.3f mV centred, cal_done after %0d cycles",
+                         final_code, final_half, final_sat, uncentred(), centred(), done_cycle);
     endfunction
 
     // Trim range, drawn steps
@@ -197,8 +215,10 @@ module hamsub_cal_tb;
         best = best_code();
         if (final_code > best + 1 || final_code + 1 < best)
             problems = {problems, $sformatf(" more than one step from best code %b;", best[4:0])};
-        if (best > 0 && best < 31 && magnitude(path.residual_mv(final_code)) > step + TOLERANCE_MV)
-            problems = {problems, " residual above one step;"};
+        if (best > 0 && best < 31 && magnitude(centred()) > step / 2.0 + 3.0 * noise + TOLERANCE_MV)
+            problems = {problems, " centred residual above half a step and three sigma of noise;"};
+        if (best > 0 && best < 31 && noise == 0.0 && (uncentred() < -TOLERANCE_MV || uncentred() >= step - TOLERANCE_MV))
+            problems = {problems, " uncentred residual outside 0 to one step;"};
         report($sformatf("trim_range_%02d", index),
                $sformatf("offset %0.2f mV, step %0.3f mV, noise %0.2f mV rms, best %b, %s",
                          offset, step, noise, best[4:0], outcome()));
@@ -215,31 +235,36 @@ module hamsub_cal_tb;
     endtask
 
     // LO residue at a four-sample period
-    // A tie keeps the bit, so the search stops where the residual first
-    // drops below minus the dead band, the residue's smallest sampled value.
+    // A vote spans one period, and a tie keeps the bit, so the search stops
+    // where the residual first drops below minus the dead band, the smaller
+    // of the residue's two sampled magnitudes. The half step then moves the
+    // whole window down by half a step.
     task automatic residue_case(input integer index, input real offset, input real step,
                                 input real peak, input real phase);
         real dead_band;
-        real residual;
+        real half;
         dead_band = peak * ((magnitude($cos(phase * path.PI / 180.0)) < magnitude($sin(phase * path.PI / 180.0)))
                             ? magnitude($cos(phase * path.PI / 180.0)) : magnitude($sin(phase * path.PI / 180.0)));
+        half = path.half_ratio * step;
         set_path(offset, step, peak, phase, 0.0);
         calibrate(0);
-        residual = path.residual_mv(final_code);
-        if (residual < -dead_band - TOLERANCE_MV || residual >= step - dead_band + TOLERANCE_MV)
-            problems = {problems, $sformatf(" residual outside %0.3f to %0.3f mV;",
+        if (uncentred() < -dead_band - TOLERANCE_MV || uncentred() >= step - dead_band + TOLERANCE_MV)
+            problems = {problems, $sformatf(" uncentred residual outside %0.3f to %0.3f mV;",
                                             -dead_band, step - dead_band)};
-        if (magnitude(residual) > step + 0.7)
-            problems = {problems, " residual above one step plus the 0.7 mV dead band;"};
+        if (centred() < -dead_band - half - TOLERANCE_MV || centred() >= half - dead_band + TOLERANCE_MV)
+            problems = {problems, $sformatf(" centred residual outside %0.3f to %0.3f mV;",
+                                            -dead_band - half, half - dead_band)};
+        if (magnitude(centred()) > half + 0.7)
+            problems = {problems, " centred residual above half a step plus the 0.7 mV dead band;"};
         report($sformatf("lo_residue_%02d", index),
                $sformatf("offset %0.2f mV, step %0.3f mV, residue %0.2f mV peak at %0.0f deg, dead band %0.3f mV, %s",
                          offset, step, peak, phase, dead_band, outcome()));
     endtask
 
     // Scripted decisions, independent of the trim
-    task automatic script_case(input string name, input logic [7:0] vote4, input logic [7:0] vote3,
-                               input logic [7:0] vote2, input logic [7:0] vote1,
-                               input logic [7:0] vote0, input logic idle,
+    task automatic script_case(input string name, input logic [3:0] vote4, input logic [3:0] vote3,
+                               input logic [3:0] vote2, input logic [3:0] vote1,
+                               input logic [3:0] vote0, input logic idle,
                                input logic [4:0] expected);
         script_votes[0] = vote4;
         script_votes[1] = vote3;
@@ -302,26 +327,22 @@ module hamsub_cal_tb;
 
         // Residue inside and outside the dead band at the last codes
         $display("Checking the LO residue dead band");
-        residue_case(0, 2.0 * 3 - 0.40, 2.0, 0.95, 45.0);
-        residue_case(1, -2.2 * 5 - 0.55, 2.2, 0.95, 45.0);
-        residue_case(2, 1.8 * 7 - 0.20, 1.8, 0.95, 20.0);
-        residue_case(3, -2.4 * 2 - 0.35, 2.4, 0.95, 60.0);
-        residue_case(4, 1.7 * 9 - 0.90, 1.7, 0.95, 45.0);
-        residue_case(5, -2.0 * 11 + 0.25, 2.0, 0.95, 30.0);
-        residue_case(6, 2.3 * 4 - 0.10, 2.3, 0.95, 0.0);
+        for (int index = 0; index < 12; index++)
+            residue_case(index, (1.7 + 0.06 * index) * (2 * index - 11) - 0.08 * index,
+                         1.7 + 0.06 * index, 0.95, 30.0 * index);
 
         // Ties and majorities
         $display("Checking the vote");
-        script_case("tie_every_vote", 8'b10101010, 8'b01010101, 8'b11110000, 8'b00001111, 8'b11000011,
+        script_case("tie_every_vote", 4'b1010, 4'b0101, 4'b1100, 4'b0011, 4'b1001,
                     1'b1, 5'b11111);
-        script_case("tie_in_one_vote", 8'b11110000, 8'b11101001, 8'b00000111, 8'b01010101, 8'b11111111,
+        script_case("tie_in_one_vote", 4'b1100, 4'b1101, 4'b0001, 4'b0110, 4'b1111,
                     1'b1, 5'b10110);
-        script_case("majority_every_vote", 8'b11111000, 8'b01111100, 8'b10101011, 8'b11110001, 8'b11111111,
+        script_case("majority_every_vote", 4'b1110, 4'b0111, 4'b1011, 4'b1101, 4'b1111,
                     1'b0, 5'b00000);
 
         // Reset in mid search
         $display("Checking a reset in the search");
-        restart_case("reset_in_msb_vote", 7.3, 2.1, START_CYCLES + 12);
+        restart_case("reset_in_msb_vote", 7.3, 2.1, START_CYCLES + SETTLE_CYCLES + 2);
         restart_case("reset_in_bit2_settle", -13.9, 1.9, START_CYCLES + 2 * BIT_CYCLES + 3);
         restart_case("reset_in_release", 21.4, 2.3, SEARCH_CYCLES + 4);
 

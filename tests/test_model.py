@@ -7,7 +7,7 @@ from model import ladder, noise, trim
 from model.channel import Channel
 from model.errors import ModelError
 from model.filter import Filter, single_pole
-from model.fit import fit_filter, read_runs
+from model.fit import fit_filter, flash_dc, read_runs
 from model.__main__ import flash_sigma
 from model.pole import main as pole_main
 from model.report import path_figures
@@ -22,7 +22,7 @@ BUTTERWORTH = Filter(gain=1.0, real_pole_hz=120e6, pair_hz=120e6, q=1.0)
 def channel(**changes):
     """A path with unit gain, no filter loss, exact thresholds, no offset and no noise."""
     settings = dict(mixer_gain=1.0, mixer_phase=0.0, filter=FLAT, preamp_pole_hz=1e15, thresholds=IDEAL,
-                    dc_at_15=0.0, trim_step=2e-3, noise_filter=0.0, noise_comparator=0.0)
+                    dc_at_15=-1e-3, trim_step=2e-3, half_step=1e-3, noise_filter=0.0, noise_comparator=0.0)
     settings.update(changes)
     return Channel(**settings)
 
@@ -140,33 +140,56 @@ def test_pole_command_catches_a_capacitor_slip(tmp_path):
 
 
 def test_trim_step_slip_moves_residual():
-    residual, code = trim.residual(dc_at_15=-5.3e-3, step=2e-3, mid_threshold=0.0)
-    doubled, doubled_code = trim.residual(dc_at_15=-5.3e-3, step=4e-3, mid_threshold=0.0)
+    residual, code = trim.residual(dc_at_15=-5.3e-3, step=2e-3, mid_threshold=0.0, half_step=1e-3)
+    doubled, doubled_code = trim.residual(dc_at_15=-5.3e-3, step=4e-3, mid_threshold=0.0, half_step=2e-3)
     print(f"step 2 mV: code {code}, residual {residual * 1e3:.2f} mV; step 4 mV: code {doubled_code}, {doubled * 1e3:.2f} mV")
-    assert code == 17 and residual == pytest.approx(-1.3e-3)
-    assert doubled_code == 16 and doubled == pytest.approx(-1.3e-3)
-    assert -2e-3 < residual <= 0
-    shifted, _ = trim.residual(dc_at_15=-5.3e-3, step=1e-3, mid_threshold=0.0)
-    assert shifted == pytest.approx(-0.3e-3)
+    assert code == 17 and residual == pytest.approx(-0.3e-3)
+    assert doubled_code == 16 and doubled == pytest.approx(0.7e-3)
+    assert -1e-3 < residual <= 1e-3
+    shifted, _ = trim.residual(dc_at_15=-5.3e-3, step=1e-3, mid_threshold=0.0, half_step=0.5e-3)
+    assert shifted == pytest.approx(0.2e-3)
+
+
+def test_half_step_slip_moves_residual():
+    centred, _ = trim.residual(dc_at_15=-5.3e-3, step=2e-3, mid_threshold=0.0, half_step=1e-3)
+    halved, _ = trim.residual(dc_at_15=-5.3e-3, step=2e-3, mid_threshold=0.0, half_step=0.5e-3)
+    print(f"half step 1 mV: {centred * 1e3:.2f} mV; 0.5 mV: {halved * 1e3:.2f} mV")
+    assert halved == pytest.approx(-0.8e-3)
+    with pytest.raises(ModelError):
+        trim.residual(dc_at_15=-5.3e-3, step=2e-3, mid_threshold=0.0, half_step=2e-3)
+
+
+def test_search_keeps_the_code_below_the_threshold():
+    """Before the half step the residual lies from one step below the threshold up to it, for any offset."""
+    for dc_at_15 in np.linspace(-20e-3, 20e-3, 81):
+        residual, code = trim.residual(dc_at_15=dc_at_15, step=2e-3, mid_threshold=0.5e-3, half_step=1e-3)
+        if 0 < code < 31:
+            assert -1e-3 - 1e-12 < residual <= 1e-3 + 1e-12, dc_at_15
 
 
 # swapped signs
 
 def test_offset_sign_reaches_the_record():
     """The calibrated residual V(c) - th_8 reappears as the record's DC, with its sign."""
-    low = channel(dc_at_15=3e-3, trim_step=10e-3)
-    high = channel(dc_at_15=-3e-3, trim_step=10e-3)
-    assert low.calibration() == (14, pytest.approx(-7e-3))
-    assert high.calibration() == (15, pytest.approx(-3e-3))
+    low = channel(dc_at_15=3e-3, trim_step=10e-3, half_step=5e-3)
+    high = channel(dc_at_15=-3e-3, trim_step=10e-3, half_step=5e-3)
+    assert low.calibration() == (14, pytest.approx(-2e-3))
+    assert high.calibration() == (15, pytest.approx(2e-3))
     _, _, low_dc = low.figures(6.4 * LSB, LONG, CYCLES)
     _, _, high_dc = high.figures(6.4 * LSB, LONG, CYCLES)
     print(f"record DC {low_dc * 1e3:.2f} mV and {high_dc * 1e3:.2f} mV")
-    assert low_dc == pytest.approx(-7e-3, abs=0.5e-3)
-    assert high_dc == pytest.approx(-3e-3, abs=0.5e-3)
+    assert low_dc == pytest.approx(-2e-3, abs=0.5e-3)
+    assert high_dc == pytest.approx(2e-3, abs=0.5e-3)
     shifted = list(IDEAL)
     shifted[7] += 3e-3
-    _, residual = channel(thresholds=tuple(shifted), dc_at_15=-9e-3, trim_step=10e-3).calibration()
-    assert residual == pytest.approx(-2e-3)
+    _, residual = channel(thresholds=tuple(shifted), dc_at_15=-9e-3, trim_step=10e-3, half_step=5e-3).calibration()
+    assert residual == pytest.approx(3e-3)
+
+
+def test_swapped_half_step_raises():
+    """A half step against the direction of a higher code would widen the residual, so the fit refuses it."""
+    with pytest.raises(ModelError):
+        channel(half_step=-1e-3).calibration()
 
 
 def test_inl_follows_threshold_sign():
@@ -181,8 +204,8 @@ def test_inl_follows_threshold_sign():
 
 
 def test_spur_grows_with_residual():
-    small = channel(dc_at_15=-0.5e-3).offset_spur_dbfs()
-    large = channel(dc_at_15=-1.5e-3).offset_spur_dbfs()
+    small = channel(dc_at_15=-4.5e-3, trim_step=10e-3, half_step=5e-3).offset_spur_dbfs()
+    large = channel(dc_at_15=-8.5e-3, trim_step=10e-3, half_step=5e-3).offset_spur_dbfs()
     assert small == pytest.approx(20 * np.log10(0.5e-3 / 0.1875), abs=1e-6)
     assert large > small + 9
 
@@ -236,6 +259,40 @@ def test_garbled_run_settings_raise(tmp_path):
     (tmp_path / "model_runs.txt").write_text("level_rf_amplitude 0.25\nramp 8 2.5e-8 9\noffset 15 1e-8 2e-8\n")
     with pytest.raises(ModelError):
         read_runs(tmp_path)
+    (tmp_path / "model_runs.txt").write_text("level_rf_amplitude 0.25\nramp 8 2.5e-8 9\noffset 15 1e-8 2e-8\noffset 16 3e-8 4e-8\n")
+    with pytest.raises(ModelError):
+        read_runs(tmp_path)
+    (tmp_path / "model_runs.txt").write_text("level_rf_amplitude 0.25\nramp 8 2.5e-8 9\noffset 15 1e-8 2e-8\noffset 16 3e-8 4e-8\n"
+                                             "offset_half 17 5e-8 6e-8\n")
+    with pytest.raises(ModelError):
+        read_runs(tmp_path)
+
+
+def offset_record(folder, levels):
+    """Offset run record with the flash-input DC at three levels, switched at 24 and 44 ns."""
+    time = np.arange(0, 60e-9 + 1e-12, 0.1e-9)
+    difference = np.select([time < 24e-9, time < 44e-9], levels[:2], levels[2])
+    np.savetxt(folder / "model_offset.txt", np.column_stack([time, 0.8 + difference / 2, 0.8 - difference / 2]),
+               header="time v(outp) v(outn)", comments=" ")
+    return {"offset": {15: (12e-9, 20e-9), 16: (32e-9, 40e-9)}, "offset_half": (16, 52e-9, 60e-9)}
+
+
+def test_offset_run_known_answer(tmp_path):
+    runs = offset_record(tmp_path, (-3.0e-3, -0.8e-3, 0.3e-3))
+    dc_at_15, step, half = flash_dc(tmp_path, runs)
+    print(f"DC at 15 {dc_at_15 * 1e3:.3f} mV, step {step * 1e3:.3f} mV, half step {half * 1e3:.3f} mV")
+    assert dc_at_15 == pytest.approx(-3.0e-3, abs=1e-9)
+    assert step == pytest.approx(2.2e-3, abs=1e-9)
+    assert half == pytest.approx(1.1e-3, abs=1e-9)
+    runs = offset_record(tmp_path, (-3.0e-3, -0.8e-3, -1.9e-3))
+    assert flash_dc(tmp_path, runs)[2] == pytest.approx(-1.1e-3, abs=1e-9)
+
+
+def test_offset_run_window_outside_record_raises(tmp_path):
+    runs = offset_record(tmp_path, (-3.0e-3, -0.8e-3, 0.3e-3))
+    runs["offset_half"] = (16, 52e-9, 70e-9)
+    with pytest.raises(ModelError):
+        flash_dc(tmp_path, runs)
 
 
 def test_flash_sigma_from_values_table(tmp_path):

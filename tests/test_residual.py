@@ -188,35 +188,40 @@ def test_post_fails_on_garbled_record(tmp_path):
     assert "residual_mv" not in done.stdout
 
 
-def calibration_record(path, offset, threshold, unit=1.05e-3):
-    """Search, zero-input window and ramp as the cal bench makes them, with an ideal path."""
-    time = np.arange(0, 286e-9, STEP)
+def calibration_record(path, offset, threshold, unit=1.05e-3, half=1.0, half_edge=72):
+    """Search, zero-input windows and ramp as the cal bench makes them, with an ideal path.
+
+    A code moves the flash input by 2 unit and the half step by half x unit.
+    """
+    time = np.arange(0, 228e-9, STEP)
     edges = edges_of(time)
-    edge = {number: edges[number] for number in range(1, 130)}
+    edge = {number: edges[number] for number in range(1, 100)}
 
     # search as the logic runs it
     code, changes = 16, [(0.0, 16)]
     for bit in range(4, -1, -1):
-        start = 16 + 16 * (4 - bit)
+        start = 4 + 12 * (4 - bit)
         code |= 1 << bit
         changes.append((edge[start] + 0.2e-9, code))
         if offset + (2 * code - 31) * unit > threshold:
             code &= ~(1 << bit)
-    changes.append((edge[96] + 0.2e-9, code))
+    changes.append((edge[64] + 0.2e-9, code))
     codes = np.zeros(time.size, dtype=int)
     for at, value in changes:
         codes[time >= at] = value
+    centring = np.where(time > edge[half_edge] + 0.2e-9, 1.0, 0.0)
 
     # path and comparator
-    ramp = np.clip((2 * time - 220e-9 - 284e-9) / 64e-9, -1, 1) * 8e-3
-    flash_input = offset + (2 * codes - 31) * unit + np.where(time > 220e-9, ramp, 0.0)
+    ramp = np.clip((2 * time - 162e-9 - 226e-9) / 64e-9, -1, 1) * 8e-3
+    flash_input = offset + (2 * codes - 31) * unit + half * unit * centring + np.where(time > 162e-9, ramp, 0.0)
     columns = {
         "v(clk)": clock(time),
         "v(rst_n)": np.where(time > 2e-9, VDD, 0.0),
         "vd": flash_input,
         "v(comp_mid)": latch(time, flash_input, threshold),
-        "v(cal_short)": np.where(time > edge[96] + 0.2e-9, 0.0, VDD),
-        "v(cal_done)": np.where(time > edge[104] + 0.2e-9, VDD, 0.0),
+        "v(trim_half)": VDD * centring,
+        "v(cal_short)": np.where(time > edge[64] + 0.2e-9, 0.0, VDD),
+        "v(cal_done)": np.where(time > edge[72] + 0.2e-9, VDD, 0.0),
     }
     for bit in range(4, -1, -1):
         columns[f"v(trim{bit})"] = VDD * ((codes >> bit) & 1)
@@ -224,10 +229,12 @@ def calibration_record(path, offset, threshold, unit=1.05e-3):
     table = np.column_stack([time, *columns.values()])
     np.savetxt(path, table, header=" ".join(names), comments=" ")
 
-    zero = offset + (2 * code - 31) * unit
-    searched = edges[(edges >= edge[112] - 1e-12) & (np.interp(edges, time, flash_input) > threshold)]
-    return {"cal_cycles": 104, "step_mv": 2 * unit * 1e3, "untrimmed_mv": (offset + unit) * 1e3,
-            "residual_mv": abs(np.interp(searched[0], time, flash_input) - zero) * 1e3}
+    zero = offset + (2 * code - 31) * unit + half * unit
+    searched = edges[(edges >= edge[84] - 1e-12) & (np.interp(edges, time, flash_input) > threshold)]
+    at_transition = np.interp(searched[0], time, flash_input)
+    return {"cal_cycles": 72, "step_mv": 2 * unit * 1e3, "untrimmed_mv": (offset + unit) * 1e3,
+            "half_step_mv": half * unit * 1e3, "uncentred_mv": abs(at_transition - zero + half * unit) * 1e3,
+            "residual_mv": abs(at_transition - zero) * 1e3}
 
 
 def figures(text):
@@ -248,5 +255,23 @@ def test_post_known_answer(tmp_path, offset):
     found = figures(done.stdout)
     for name, value in answer.items():
         assert found[name] == pytest.approx(value, abs=1e-3), name
-    # within one trim step (2.1 mV) and one ramp increment (0.5 mV)
-    assert found["residual_mv"] < 2.6
+    # within one trim step (2.1 mV) and one ramp increment (0.5 mV) before the half step,
+    # and within half a step and the increment after it
+    assert found["uncentred_mv"] < 2.6
+    assert found["residual_mv"] < 1.6
+
+
+def test_post_half_step_keeps_its_sign(tmp_path):
+    calibration_record(tmp_path / "cal_wave.txt", -22e-3, 1.5e-3, half=-1.0)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["half_step_mv"] == pytest.approx(-1.05, abs=1e-3)
+
+
+def test_post_fails_on_an_early_half_step(tmp_path):
+    calibration_record(tmp_path / "cal_wave.txt", -22e-3, 1.5e-3, half_edge=66)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "half step" in done.stderr
+    assert "residual_mv" not in done.stdout
