@@ -126,12 +126,18 @@ metal in the top cell. The array measures 231 um by 800 um.
 
 ## Calibration logic
 
-`rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000 while rst_n is low. After release it
-waits 16 cycles, which covers the 15 ns that the shorted path needs to settle after the reset edge at every
-corner, and then searches the five trim bits from the MSB. Each bit is set, given 8 cycles to reach the flash, and
-judged on 8 decisions of comp_mid, and it is cleared only on 5 or more high decisions, so a tie keeps it. After
-bit 0 the short is released and cal_done rises 8 cycles later, 104 cycles after reset release. cal_sat marks a
-final code of 00000 or 11111.
+`rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000, with its half unit off, while rst_n
+is low. After release it waits 4 cycles and then searches the five trim bits from the MSB. Each bit is set, given
+8 cycles to reach the flash, and judged on 4 decisions of comp_mid, which span exactly one period of the LO residue
+(125 MHz at 500 MS/s). A bit is cleared on 3 or more high decisions, so a 2-2 tie keeps it. After bit 0 the short
+is released, and 8 cycles later trim_half and cal_done rise together, 72 cycles after reset release. cal_sat marks
+a final code of 00000 or 11111.
+
+The search keeps the largest code at which comparator 8 still decides low, so it leaves the flash input between
+zero and one trim step below the threshold. trim_half then moves the trim DAC's half unit (1 uA against the 2 uA
+unit, two unit sinks in series) from outp to outn. That raises the flash input by half a step, in the same
+direction as one more code, so the residual lies within half a step of zero, widened by the vote's dead band
+where the LO residue is large.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -139,16 +145,54 @@ final code of 00000 or 11111.
 | rst_n | in | active-low reset, from a synchroniser on clk |
 | comp_mid | in | comparator 8 (t8) of the flash |
 | trim[4:0] | out | trim DAC code, 10000 in reset |
+| trim_half | out | trim DAC half unit, asserted with cal_done |
 | cal_short | out | high while the input is shorted |
 | cal_done | out | high once the search has ended |
 | cal_sat | out | the final code sits at a rail |
 
+The start wait and the settle time come from a settling run of the shorted path without mismatch, in which the
+trim bits, the short and the half unit were driven through kit buffers at fixed times (mixer, filter and trim DAC
+as schematics, the flash extracted from the drawn array finger by finger). The table gives how long the flash
+input took to stay within 0.3 mV of its final waveform, the LO residue included.
+
+| Event at the flash input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Short closed and code 00000 to 10000 (the reset edge) | 9.9 ns | 13.5 ns | 8.0 ns |
+| 16-code step | 9.8 ns | 13.5 ns | 7.9 ns |
+| 8-code step | 8.2 ns | 12.5 ns | 5.3 ns |
+| 1-code step | 4.4 ns | 6.2 ns | 3.2 ns |
+| Half step | 1.2 ns | 1.6 ns | 1.0 ns |
+| Trim step, half step | 1.56 mV, 0.776 mV | 1.85 mV, 0.935 mV | 1.40 mV, 0.693 mV |
+| Level change when the short opens | below 0.01 mV | below 0.01 mV | below 0.01 mV |
+
+The largest step inside the search is 8 codes, because bit 3 is set at the edge where bit 4 may be cleared. At
+ss_cold an 8-code step still reads 0.37 mV off at the decision 6 cycles after it and 0.07 mV after 7 or 8 cycles,
+so the 8 settle cycles (16 ns) leave 3.5 ns over the 12.5 ns that it needs, and 2.5 ns over the 16-code step. The
+first decision comes 12 cycles after release, and the shorted path needs 6.7 cycles after the reset edge at
+ss_cold, so the 4 start cycles leave 5 cycles of margin even for a reset that ends at its first edge. The short
+moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred level on the released input over
+edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
+uncentred_mv beside residual_mv from the same ramp.
+
+| Figure (cal bench, extracted array, mismatch samples 1 and 2) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| residual_mv, after the half step | 0.07, 0.10 | 2.26, 0.96 | 1.24, 1.76 |
+| uncentred_mv, before it | 0.70, 0.69 | 3.16, 1.90 | 1.93, 2.46 |
+| half_step_mv | 0.77, 0.79 | 0.90, 0.94 | 0.69, 0.70 |
+| step_mv | 1.62, 1.58 | 1.92, 1.86 | 1.44, 1.42 |
+| cal_cycles | 72 | 72 | 72 |
+
+At ss_cold and ff_hot the residual before the half step exceeds one step, because comparator 8 keeps its last
+decision over a band of about half a millivolt there (`doc/failures/cal-centring-memory.md`).
+
 `tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
-input offset, trim step, the LO residue at a four-sample period and optional noise from a fixed seed). Its 32
-cases cover offsets across and beyond the trim range, the residue at five phases, ties in one vote and in every
-vote, resets in the middle of the search and the cycle count, and it prints the number of failed cases for the
-row logic_bench. `tb/hamsub_cal_reset_tb.sv` drives reset with the clock and comp_mid unknown or at either level
-and counts output bits that are X or Z, for the row logic_reset.
+input offset, trim step, half step, the LO residue at a four-sample period and optional noise from a fixed seed).
+Its 37 cases cover offsets across and beyond the trim range, the residue at twelve phases 30 degrees apart, a tie
+in one vote and in every vote, resets in the middle of the search and the cycle count. Each case checks the
+residual before the half step against one step and after it against half a step, and that trim_half follows
+cal_done. It prints the number of failed cases for the row logic_bench. `tb/hamsub_cal_reset_tb.sv` drives reset
+with the clock and comp_mid unknown or at either level and counts output bits that are X or Z, for the row
+logic_reset.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD-flow-scripts flow at a 2.0 ns clock, repaired at
 its slow and fast Liberty corners, and then times the routed design in OpenSTA one corner at a time with a 5
@@ -157,13 +201,13 @@ so the OpenRCX wiring is scaled by 1.1 at the slow corner and by 0.9 at the fast
 after the clock (0.2 ns for hold), and the outputs are timed as one-cycle paths with 0.5 ns outside and a 10 fF
 load, although the trim DAC and the mixer's gates have at least 8 cycles to settle.
 
-| Figure (run CI, routed logic) | Value |
+| Figure (`make flow` on the 72-cycle logic, routed) | Value |
 |---|---|
-| Worst setup slack, slow corner, derated | 0.219 ns |
-| Worst hold slack, fast corner, derated | 0.073 ns |
+| Worst setup slack, slow corner, derated | 0.275 ns |
+| Worst hold slack, fast corner, derated | 0.091 ns |
 | Detailed-routing violations | 0 |
-| Cells, cell area | 157, 2475 um2 |
-| Power at the typical corner, comp_mid toggling in half the cycles, rst_n held | 0.99 mW |
+| Cells, cell area | 126, 2043 um2 |
+| Power at the typical corner, comp_mid toggling in half the cycles, rst_n held | 0.77 mW |
 
 ## Error model
 

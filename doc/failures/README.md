@@ -24,6 +24,8 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | trimdac-step.md | trim DAC | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
+| cal-centring-memory.md | comparator 8 seen by the calibration | open |
+| cal-residual-not-measured.md | cal bench and its row | open |
 | encoder-bubbles.md | encoder | made |
 | path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
 | path-xtrtol-timestep.md | path bench | made, with gear integration |
