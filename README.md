@@ -174,16 +174,16 @@ moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred
 edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
 uncentred_mv beside residual_mv from the same ramp.
 
-| Figure (cal bench, extracted array, mismatch samples 1 and 2) | tt | ss_cold | ff_hot |
+| Figure (cal bench, extracted array, mismatch samples) | tt, samples 1 to 5 | ss_cold, samples 1 to 5 | ff_hot, samples 1 and 2 |
 |---|---|---|---|
-| residual_mv, after the half step | 0.07, 0.10 | 2.26, 0.96 | 1.24, 1.76 |
-| uncentred_mv, before it | 0.70, 0.69 | 3.16, 1.90 | 1.93, 2.46 |
-| half_step_mv | 0.77, 0.79 | 0.90, 0.94 | 0.69, 0.70 |
-| step_mv | 1.62, 1.58 | 1.92, 1.86 | 1.44, 1.42 |
+| residual_mv, after the half step | 0.07 to 1.17 | 0.96 to 2.26 | 1.24, 1.76 |
+| uncentred_mv, before it | 0.62 to 1.92 | 1.85 to 3.16 | 1.93, 2.46 |
+| half_step_mv | 0.75 to 0.79 | 0.87 to 0.94 | 0.69, 0.70 |
 | cal_cycles | 72 | 72 | 72 |
 
-At ss_cold and ff_hot the residual before the half step exceeds one step, because comparator 8 keeps its last
-decision over a band of about half a millivolt there (`doc/failures/cal-centring-memory.md`).
+In some samples the residual before the half step exceeds one trim step (1.4 to 2.2 mV), by up to 1.2 mV at
+ss_cold, because comparator 8 keeps its last decision over a band of about half a millivolt there and the
+rising residual ramp reads late (`doc/failures/cal-centring-memory.md`).
 
 `tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
 input offset, trim step, half step, the LO residue at a four-sample period and optional noise from a fixed seed).

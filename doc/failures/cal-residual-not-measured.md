@@ -2,9 +2,10 @@
 
 ## Symptom
 
-At tt the cal bench printed residual_mv = 0.0697 and 0.0971 for mismatch samples 1 and 2 with the half step in
-place, and signoff reported the row residual_offset as not measured: a figure 40 times below its 4 mV limit
-looks to it like a figure in the wrong unit.
+At tt the cal bench with two mismatch samples (`signoff sim signoff/hamsub.toml cal --corner tt --samples 2`)
+printed residual_mv = 0.0697 and 0.0971 with the half step in place, and signoff reported the row
+residual_offset as not measured: a worst figure 40 times below its 4 mV limit looks to it like a figure in the
+wrong unit. With the row's five samples the worst tt figure is 1.17 mV and the row is judged.
 
 ## Cause
 
@@ -14,4 +15,4 @@ sample can read a few tens of microvolts. The figure is printed in millivolts, a
 ## Fix
 
 Open. The cal bench entry of `signoff/hamsub.toml` needs `as_printed = ["residual_mv"]`, which tells signoff that
-the figure is printed in the row's unit.
+the figure is printed in the row's unit, so that a well-centred set of samples is never read as unmeasured.
