@@ -174,11 +174,11 @@ moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred
 edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
 uncentred_mv beside residual_mv from the same ramp.
 
-| Figure (cal bench, extracted array, mismatch samples) | tt, samples 1 to 5 | ss_cold, samples 1 to 5 | ff_hot, samples 1 and 2 |
+| Figure (cal bench, extracted array, mismatch samples) | tt, samples 1 to 5 | ss_cold, samples 1 to 5 | ff_hot, samples 1 to 4 |
 |---|---|---|---|
-| residual_mv, after the half step | 0.07 to 1.17 | 0.96 to 2.26 | 1.24, 1.76 |
-| uncentred_mv, before it | 0.62 to 1.92 | 1.85 to 3.16 | 1.93, 2.46 |
-| half_step_mv | 0.75 to 0.79 | 0.87 to 0.94 | 0.69, 0.70 |
+| residual_mv, after the half step | 0.07 to 1.17 | 0.96 to 2.26 | 0.06 to 1.76 |
+| uncentred_mv, before it | 0.62 to 1.92 | 1.85 to 3.16 | 0.62 to 2.46 |
+| half_step_mv | 0.75 to 0.79 | 0.87 to 0.94 | 0.68 to 0.70 |
 | cal_cycles | 72 | 72 | 72 |
 
 In some samples the residual before the half step exceeds one trim step (1.4 to 2.2 mV), by up to 1.2 mV at
