@@ -14,5 +14,6 @@ sample can read a few tens of microvolts. The figure is printed in millivolts, a
 
 ## Fix
 
-Open. The cal bench entry of `signoff/hamsub.toml` needs `as_printed = ["residual_mv"]`, which tells signoff that
-the figure is printed in the row's unit, so that a well-centred set of samples is never read as unmeasured.
+The cal bench entries of `signoff/hamsub.toml` and `corners/crossed.toml` list residual_mv and uncentred_mv in
+`as_printed`, which tells signoff that both figures are printed in millivolts, as the row expects, so a
+well-centred set of samples is judged like any other.
