@@ -12,12 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import path  # noqa: E402
+import simulation  # noqa: E402
 from model import fit, report  # noqa: E402
 
-LSB = (path.VREFP - path.VREFN) / 8
-PERIOD = 1 / path.SAMPLE_RATE
-LO_PERIOD = 1 / path.LO
+LSB = (simulation.VREFP - simulation.VREFN) / 8
+PERIOD = 1 / simulation.SAMPLE_RATE
+LO_PERIOD = 1 / simulation.LO
 
 # Flash ramp windows: comparators 1, 8 and 15, each approached from 12 mV below in
 # steps of 3 mV a cycle, after two cycles of settling at the window's foot. Each jump
@@ -64,13 +64,13 @@ Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
 Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn ibias_trim vdd 0
 + hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
-""" % {"vrefp": path.VREFP, "vrefn": path.VREFN}
+""" % {"vrefp": simulation.VREFP, "vrefn": simulation.VREFN}
 
 
 def simulate(deck, folder, name):
     """Run one deck through the path bench's runner and report its CPU time."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    path.run(deck, folder, name)
+    simulation.run(deck, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"model: {name} took {seconds:.0f} s of CPU", flush=True)
@@ -173,9 +173,9 @@ def flash_ramp(folder):
     circuit = f"""
 * supply, references and bias
 Vvdd vdd 0 {{vdd}}
-Vvrefp vrefp_src 0 {path.VREFP}
+Vvrefp vrefp_src 0 {simulation.VREFP}
 Rvrefp vrefp_src vrefp 2
-Vvrefn vrefn_src 0 {path.VREFN}
+Vvrefn vrefn_src 0 {simulation.VREFN}
 Rvrefn vrefn_src vrefn 2
 Iflash vdd ibias_flash 20u
 
@@ -223,7 +223,7 @@ def offset(folder):
     lines.append(f"Vhalf trim_half 0 pwl(0 0 {flip} 0 {flipped} {{vdd}})")
     lines.append(f"Vhalfb trim_halfb 0 pwl(0 {{vdd}} {flip} {{vdd}} {flipped} 0)")
     stop = OFFSET_HALF + OFFSET_SETTLE + OFFSET_WINDOW
-    clock = f"""Vclk clk_src 0 pulse(0 {{vdd}} {path.CLOCK_DELAY} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+    clock = f"""Vclk clk_src 0 pulse(0 {{vdd}} {simulation.CLOCK_DELAY} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 Rclk clk_src clk 50
 Vlop lop_src 0 pulse(0 {{vdd}} 0 50p 50p {LO_PERIOD / 2 - 50e-12} {LO_PERIOD})
 Rlop lop_src lop 50
@@ -267,7 +267,7 @@ wrdata model_offset.txt v(outp) v(outn)
 def block_runs(folder):
     """Every block run of the model, except the levelling run, which the path bench owns."""
     small_signal(folder)
-    lines = [f"level_rf_amplitude {path.FIRST_AMPLITUDE}"] + flash_ramp(folder) + offset(folder)
+    lines = [f"level_rf_amplitude {simulation.FIRST_AMPLITUDE}"] + flash_ramp(folder) + offset(folder)
     (folder / "model_runs.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -281,7 +281,7 @@ def model_figures(folder, rf_amplitude=None):
 
 
 def main():
-    folder, vdd = path.environment()
+    folder, vdd = simulation.environment()
 
     # filter response alone, for the pole check
     if sys.argv[1:] == ["small-signal"]:
@@ -291,7 +291,7 @@ def main():
         print(f"pair_mhz = {response.pair_hz / 1e6:.6g}")
         return
 
-    path.level(folder, vdd)
+    simulation.level(folder, vdd)
     for name, value in model_figures(folder).items():
         print(f"{name} = {value:.6g}")
 

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """HAMSUB path bench"""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,129 +8,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
 from measure.spectrum import sample_codes, sine_fit, tone_figures  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
+from simulation import (BASEBAND, RECORD, SAMPLE_RATE, TONE_BIN, VREFN, VREFP, BenchError, environment, header,  # noqa: E402
+                        level, run, sources)
 
-SAMPLE_RATE = 500e6
-RECORD = 128
-TONE_BIN = 15
-LO = 375e6
-BASEBAND = TONE_BIN / RECORD * SAMPLE_RATE
-RF = LO + BASEBAND
-TARGET_AMPLITUDE = 0.150
-FIRST_AMPLITUDE = 0.25
-CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 9e-9
 CAL_CYCLES = 72
 SETTLE_CYCLES = 16
-VREFP, VREFN = 0.89375, 0.70625
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run through signoff ({', '.join(missing)} unset): signoff sim signoff/hamsub.toml path --corner tt")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-
-
-def kit_cells(folder, texts):
-    """Write the kit cells that the decks use and the netlist lacks."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
-    wanted = {name.lower() for text in texts for name in re.findall(r"(?i)\bsg13g2_\w+", text)} - defined
-    library = re.split(r"(?im)^(?=\.subckt\s)", KIT_CELLS.read_text())
-    found = [part for part in library if (match := re.match(r"(?i)\.subckt\s+(\S+)", part)) and match[1].lower() in wanted]
-    if len(found) != len(wanted):
-        raise BenchError(f"kit cells not found: {sorted(wanted)}")
-    path = folder / "kitcells.spice"
-    path.write_text("* kit cells for the path bench\n" + "".join(part.split(".ends")[0] + ".ends\n" for part in found))
-    return path
-
-
-def sources(amplitude):
-    """Supplies, references, clocks, LO and the RF tone, shared by both runs."""
-    period, lo_period = 1 / SAMPLE_RATE, 1 / LO
-    return f"""
-* supplies and references
-Vvdd vdd 0 {{vdd}}
-Vvrefp vrefp_src 0 {VREFP}
-Rvrefp vrefp_src vrefp 1
-Vvrefn vrefn_src 0 {VREFN}
-Rvrefn vrefn_src vrefn 1
-Iflash vdd ibias_flash 20u
-Itrim vdd ibias_trim 10u
-
-* clock and LO through 50 ohm
-Vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 50p 50p {period / 2 - 50e-12} {period})
-Rclk clk_src clk 50
-Vlop lop_src 0 pulse(0 {{vdd}} 0 50p 50p {lo_period / 2 - 50e-12} {lo_period})
-Rlop lop_src lop 50
-Vlon lon_src 0 pulse({{vdd}} 0 0 50p 50p {lo_period / 2 - 50e-12} {lo_period})
-Rlon lon_src lon 50
-
-* RF tone, 100 ohm differential source, AC coupled
-Vrfp rfp_src 0 sin(0 {amplitude / 2} {RF})
-Rrfp rfp_src rfp_ac 50
-Crfp rfp_ac rfp 100p
-Vrfn rfn_src 0 sin(0 {-amplitude / 2} {RF})
-Rrfn rfn_src rfn_ac 50
-Crfn rfn_ac rfn 100p
-"""
-
-
-def run(deck, folder, name):
-    """Run ngspice on a deck and fail on any error in its log."""
-    path, log = folder / f"{name}.sp", folder / f"{name}.log"
-    path.write_text(deck)
-    print(f"path: running {name}", flush=True)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    fatal = FATAL.search(text)
-    if done.returncode or fatal:
-        raise BenchError(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else fatal[0].strip()}; see {log}")
-    return text
-
-
-def header(title, folder, texts):
-    return "\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".include {kit_cells(folder, texts)}"])
-
-
-def level(folder, vdd):
-    """RF amplitude that puts 300 mVpp differential on the flash input."""
-    circuit = f"""
-* mixer, filter, trim DAC at 10000 and flash as load
-Xmixer rfp rfn lop lon 0 vdd vcm bbp bbn vdd 0 hamsub_mixer
-Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
-Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd outp outn ibias_trim vdd 0 hamsub_trimdac
-Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
-{sources(FIRST_AMPLITUDE)}
-.tran 20p 110n 0 50p
-.control
-save v(outp) v(outn)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata level.txt v(outp) v(outn)
-.endc
-.end
-"""
-    run(header("HAMSUB path levelling", folder, [circuit]) + circuit, folder, "level")
-    wave = read_wrdata(folder / "level.txt", ["time", "v(outp)", "v(outn)"])
-    window = wave["time"] > 40e-9
-    amplitude, _, _ = sine_fit(wave["time"][window], (wave["v(outp)"] - wave["v(outn)"])[window], BASEBAND)
-    if not 0.01 < amplitude < 0.4:
-        raise BenchError(f"levelling: {amplitude * 1000:.1f} mV at the flash input for {FIRST_AMPLITUDE * 1000:.0f} mV of RF")
-    print(f"path: {FIRST_AMPLITUDE * 1000:.0f} mV RF gives {amplitude * 1000:.1f} mV at the flash input", flush=True)
-    return FIRST_AMPLITUDE * TARGET_AMPLITUDE / amplitude
 
 
 def convert(folder, vdd, amplitude):
@@ -199,8 +84,6 @@ def figures(wave, vdd, amplitude, folder):
 
 def model_comparison(folder, amplitude, measured):
     """Block runs for the error model, and its noiseless SNDR on this bench's record."""
-    import blocks
-
     predicted = blocks.model_figures(folder, amplitude)
     return {"model_error_db": abs(predicted["model_sndr_db"] - measured["sndr_db"]), **predicted}
 
