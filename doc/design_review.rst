@@ -164,3 +164,60 @@ arithmetic, and each changed the plan.
        cal deck's residual ramp and the thd runs are shorter. The model's block runs add about 6 minutes to each
        path run.
      - CPU time of each bench and CI's wall time in the README
+
+Review after the specification was built
+----------------------------------------
+
+Once both configurations signed off, the plan was revised for the cost of verifying the design, its offsets, the
+drawn transconductor and trim DAC, and a tuning mode. A fresh reviewer read the specification, the revised plan,
+the cells, the benches and the recorded sign-off run, worked cases by hand and ran no circuit. Each finding
+changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A finger-merged netlist taken from Magic's raw output keeps neither the schematic's net names, so the
+       preamp bench and the model's probes of xcomp8_outp come to nothing, nor pre_layout=0, so the kit adds its
+       own overlap estimate of about 1.3 fF on each input device. The preamp's gain multiplies that onto the
+       filter's output and takes fc at ss_cold below its limit. A check on the flash bench alone sees neither.
+     - high
+     - The merge starts from ``signoff extract`` (schematic names), keeps every capacitor and pre_layout=0, and
+       writes each device's fingers as w per finger and m fingers with each net's junction areas averaged. It was
+       adopted only once the flash thresholds, the preamp's pole and gains and fc at ss_cold matched the
+       per-finger netlist side by side.
+     - ``make compare-netlists`` (run F in the README: flash and preamp at tt, filter at ss_cold on both
+       netlists); ``tests/test_merge_fingers.py``; rows fc, preamp_pole and comp_offset on the merged netlist
+   * - 20
+     - Drawing the transconductor undoes the saving: hamsub_gm has 146 fingers, so seven units extracted finger
+       by finger add 1022 instances, more than merging the array removes.
+     - high
+     - Every drawn block goes through the same finger-merged netlist, about ten instances a unit, and CPU is
+       measured with the drawn blocks included.
+     - not yet run: the transconductor is still a schematic. ``tools/merge_fingers.py`` works on any flat
+       extraction, and the CPU table in the README covers today's blocks
+   * - 21
+     - The tuning mode's window: gm rises at most as the square root of the current, so code 111 lifts fc by about
+       17 percent, to 111 to 114 MHz at ss_cold, and the top code raises every overdrive where ss_cold has 55 to
+       65 mV of headroom.
+     - medium
+     - Give the legs upward range or state the window that the codes reach, and run thd and sndr at ss_cold on
+       the top code. The locked fc row stays at code 100.
+     - not yet run: the tuning bench is not built yet
+   * - 22
+     - The systematic threshold budget of 0.7 mV sits under the flash bench's own floor: the row's RMS includes
+       the common mean, a rising ramp lags through the preamp's pole and 2 mV steps quantise, so a perfect
+       comparator reads about 0.98 mV. One unit device for both preamp pairs costs about 11 mW or doubles the
+       reference pair's share of the offset.
+     - medium
+     - The flash bench reads each threshold as the mean of a rising and a falling ramp whose samples fall half a
+       step apart, which cancels the lag. The reference pair keeps its area, and its length is set on the
+       extracted array (2.27 um), where the latches' kickback spreads the end thresholds outward.
+     - flash bench (rows comp_offset and comp_offset_stretch); ``tests/test_transitions.py``; the nominal
+       thresholds before and after in ``doc/failures/flash-kickback-gain.md``
