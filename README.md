@@ -268,11 +268,11 @@ load, although the trim DAC and the mixer's gates have at least 8 cycles to sett
 
 `model/` describes the path by its fitted parameters: the mixer's conversion gain, the filter's real pole and
 complex pair with a small delay, the preamp's pole, the fifteen thresholds, the DC offset at the flash input at
-trim code 15 with the trim step, and the noise at the flash input. `benches/blocks.py` makes the block runs at
+trim code 15 with the trim step and the half step, and the noise at the flash input. `benches/blocks.py` makes the block runs at
 one corner (filter .ac and .noise through the mixer with the LO held, a 63 ns flash ramp over comparators 1, 8
-and 15, a 40 ns offset run with the input shorted at trim codes 15 and 16), and the path bench adds its own
+and 15, a 60 ns offset run with the input shorted at trim codes 15 and 16 and then at 16 with the half unit flipped), and the path bench adds its own
 levelling run for the mixer gain. The model fills the unmeasured thresholds from the ladder's fitted offset,
-gain and bow, runs the binary search of the logic on its own offset, and quantises a coherent tone. Its noise is
+gain and bow, runs the binary search of the logic on its own offset and adds the half step, and quantises a coherent tone. Its noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The path bench prints model_error_db, the difference between the model's noiseless SNDR on the bench's own
@@ -328,14 +328,14 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | ibias_flash | in | 20 uA into the flash bias diode |
 | ibias_trim | in | 10 uA into the trim DAC bias diode |
 | bias_code2..0 | in | filter bias code, 100 nominal |
-| trim4..0, cal_short | in | from hamsub_cal |
+| trim4..0, trim_half, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
 | d3..d0 | out | offset-binary code, two clocks after the decision (Gray code in the first rank) |
 | comp_mid | out | comparator 8 (mid-scale), to hamsub_cal |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The top cell `cells/hamsub.spice` takes two bias currents, one for the flash and one for the trim DAC, because
-each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 inverters.
+each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb with sg13g2 inverters.
 
 ## Files
 
@@ -346,7 +346,7 @@ each mirrors its own bias diode. It makes trimb4..0 and cal_shortb with sg13g2 i
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
 | tb/ | the calibration testbench with its model of the path, and the reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of hamsub_cal |
-| benches/ | the ngspice decks, the path bench and the model's block runs |
+| benches/ | the ngspice decks, the path bench, the model's block runs and simulation.py, which both of those use |
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
 | tests/ | pytest tests of the measurements, the model, the finger merge and the log follower; faults/, the planted test bugs |
