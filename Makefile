@@ -86,6 +86,14 @@ model: $(addprefix model-,$(MODEL_CORNERS))
 model-%: setup flash-netlist
 	$(FOLLOW) $(MODEL)/$*/spec/model/$*/command.log -- $(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
 
+# Settling of the shorted path after reset and trim steps at three corners, outside CI
+.PHONY: settle
+SETTLE := build/settle
+SETTLE_JOBS ?= 3
+settle: setup flash-netlist
+	$(SIGNOFF) sim signoff/hamsub.toml settle --corner tt,ss_cold,ff_hot --samples 0 -j $(SETTLE_JOBS) --out $(SETTLE)
+	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep ' = ' $(SETTLE)/spec/settle/$$corner/post.log; done
+
 # Array benches on the per-finger and the merged netlist side by side, outside CI
 .PHONY: compare-netlists
 COMPARE ?= build/compare
