@@ -205,25 +205,32 @@ where the LO residue is large.
 | cal_done | out | high once the search has ended |
 | cal_sat | out | the final code sits at a rail |
 
-The start wait and the settle time come from a settling run of the shorted path without mismatch, in which the
-trim bits, the short and the half unit were driven through kit buffers at fixed times (mixer, filter and trim DAC
-as schematics, the flash extracted from the drawn array finger by finger). The table gives how long the flash
-input took to stay within 0.3 mV of its final waveform, the LO residue included.
+The start wait and the settle time come from the settle bench (`benches/settle.sp`), which you run with
+`make settle`. It holds the input at rest through 50 ohm with the LO and clock running, drives the trim bits, the
+short and the half unit through kit buffers just after a clock edge, as the logic does, and loads the path with
+the flash. The table gives how long the flash input takes to stay within 0.3 mV of its settled waveform. That
+waveform is the last 8 ns before the next event, repeated backward, so the LO residue and the latches' kickback,
+which repeat every 8 ns (four clock and three LO periods), are not counted as error.
 
-| Event at the flash input | tt | ss_cold | ff_hot |
+| Event at the flash input (`make settle`, 2026-12-22, commit d4d9120) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Short closed and code 00000 to 10000 (the reset edge) | 9.9 ns | 13.5 ns | 8.0 ns |
-| 16-code step | 9.8 ns | 13.5 ns | 7.9 ns |
-| 8-code step | 8.2 ns | 12.5 ns | 5.3 ns |
-| 1-code step | 4.4 ns | 6.2 ns | 3.2 ns |
-| Half step | 1.2 ns | 1.6 ns | 1.0 ns |
-| Trim step, half step | 1.56 mV, 0.776 mV | 1.85 mV, 0.935 mV | 1.40 mV, 0.693 mV |
+| Short closed and code 00000 to 10000 (the reset edge) | 9.50 ns | 12.99 ns | 7.80 ns |
+| 16-code step | 9.69 ns | 13.46 ns | 7.88 ns |
+| 8-code step | 6.13 ns | 12.48 ns | 5.16 ns |
+| 1-code step | 4.31 ns | 6.03 ns | 3.17 ns |
+| Half step | 1.14 ns | 1.46 ns | 0.97 ns |
+| Trim step, half step | 1.558 mV, 0.776 mV | 1.851 mV, 0.933 mV | 1.402 mV, 0.693 mV |
 | Level change when the short opens | below 0.01 mV | below 0.01 mV | below 0.01 mV |
 
+The run has no mismatch, with the mixer, filter and trim DAC as schematics and the array as the merged extracted
+netlist. Its three corners took 393 CPU seconds together. At tt the 8-code step's undershoot, 8 ns after the step,
+peaks at 0.297 mV, just inside the criterion, so its time ends with the first swing. The 16-code step's
+undershoot is twice as large (0.59 mV) and sets its time.
+
 The largest step inside the search is 8 codes, because bit 3 is set at the edge where bit 4 may be cleared. At
-ss_cold an 8-code step still reads 0.37 mV off at the decision 6 cycles after it and 0.07 mV after 7 or 8 cycles,
-so the 8 settle cycles (16 ns) leave 3.5 ns over the 12.5 ns that it needs, and 2.5 ns over the 16-code step. The
-first decision comes 12 cycles after release, and the shorted path needs 6.7 cycles after the reset edge at
+ss_cold an 8-code step still reads 0.39 mV off at the sixth decision after it and at most 0.12 mV from the seventh
+on, so the 8 settle cycles (16 ns) leave 3.5 ns over the 12.5 ns that it needs, and 2.5 ns over the 16-code step.
+The first decision comes 12 cycles after release, and the shorted path needs 6.5 cycles after the reset edge at
 ss_cold, so the 4 start cycles leave 5 cycles of margin even for a reset that ends at its first edge. The short
 moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred level on the released input over
 edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
