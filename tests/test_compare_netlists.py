@@ -54,11 +54,12 @@ def test_missing_run_raises(tmp_path):
 
 @pytest.mark.parametrize("bench, name, finger, merged, expected", [
     ("flash", "t8", 2.11, 2.11, True),
-    ("flash", "t8", 2.11, 4.11, True),
-    ("flash", "t8", 4.11, 2.11, True),
-    ("flash", "t1", -165.70, -163.67, True),
-    ("flash", "t8", 2.11, 4.2, False),
-    ("flash", "t8", 4.2, 2.11, False),
+    ("flash", "t8", 2.11, 3.61, True),
+    ("flash", "t8", 3.61, 2.11, True),
+    # one whole 2 mV step of the earlier rising-only bench is more than the present bench's resolution
+    ("flash", "t1", -165.70, -163.67, False),
+    ("flash", "t8", 2.11, 3.7, False),
+    ("flash", "t8", 3.7, 2.11, False),
     ("flash", "t8", 2.11, 6.11, False),
     ("preamp", "pole_mhz", 200.99, 202.9, True),
     ("preamp", "pole_mhz", 200.99, 203.1, False),

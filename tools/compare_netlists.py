@@ -16,7 +16,8 @@ MERGED = ROOT / "build" / "merged" / "hamsub_flash.spice"
 NETLISTS = {"per-finger": ["-D", "flash_netlist="], "merged": []}
 RUNS = [("flash", "tt", ["--samples", "0"]), ("preamp", "tt", []), ("filter", "ss_cold", [])]
 
-STEP_MV = 2.0
+# The flash bench's resolution: its falling samples lie half of a 3 mV ramp step from its rising ones
+RESOLUTION_MV = 1.5
 SAMPLING_MV = 0.05
 PREAMP_RELATIVE = 0.01
 FC_MHZ = 0.2
@@ -87,10 +88,10 @@ READERS = {"flash": flash_figures, "preamp": preamp_figures, "filter": filter_fi
 
 
 def agree(bench, name, finger, merged):
-    # Allow one ramp step. The ramp's samples move by about 0.01 mV between the netlists
-    # through the latches' kickback, and the post log rounds to 0.01 mV.
+    # Allow the bench's resolution. The ramp's samples move by about 0.01 mV between the
+    # netlists through the latches' kickback, and the post log rounds to 0.01 mV.
     if bench == "flash":
-        return abs(merged - finger) <= STEP_MV + SAMPLING_MV
+        return abs(merged - finger) <= RESOLUTION_MV + SAMPLING_MV
     if bench == "preamp":
         return abs(merged - finger) <= PREAMP_RELATIVE * abs(finger)
     if name.startswith("f3db_mhz"):
@@ -209,7 +210,7 @@ def main(argv=None):
     for (bench, corner), (finger, merged) in cpu.items():
         print(f"| {bench} {corner} | {finger:.1f} | {merged:.1f} |")
     print()
-    print(f"compare: tolerances: thresholds one ramp step ({STEP_MV} mV), preamp {PREAMP_RELATIVE:.0%}, "
+    print(f"compare: tolerances: thresholds the bench's resolution ({RESOLUTION_MV} mV), preamp {PREAMP_RELATIVE:.0%}, "
           f"fc {FC_MHZ} MHz, rejection {REJECTION_DB} dB")
     print(f"compare: {len(table) - misses} of {len(table)} figures agree")
     return 1 if misses else 0

@@ -153,31 +153,29 @@ by lvs.
 
 `make compare-netlists` runs three benches on both netlists, two at a time, and prints their figures side by
 side with the CPU seconds of each run (the whole `signoff sim` command, which includes signoff's own extraction
-and match of a few seconds). The thresholds must agree within one 2 mV ramp step, the preamp's pole and gains
-within 1 percent, fc within 0.2 MHz and the rejection within 0.1 dB. It stays out of CI.
+and match of a few seconds). The thresholds must agree within the flash bench's resolution of 1.5 mV, the
+preamp's pole and gains within 1 percent, fc within 0.2 MHz and the rejection within 0.1 dB. It stays out of CI.
 
 | Run | What was run |
 |---|---|
-| F | `make compare-netlists` on 2026-12-22, commit 3a55a77: `signoff sim signoff/hamsub.toml` flash at tt with `--samples 0`, preamp at tt and filter at ss_cold, each with `-D flash_netlist=` (per-finger) and without it (merged), two at a time on a machine where other simulations ran too |
-| F2 | a copy of the flash bench, not kept, whose ramp rises by 0.05 mV a cycle from -168 to -161 mV, run on both netlists at tt |
+| N | `make compare-netlists` on 2026-12-22 on the content of commit e43fa9d (the rising and falling flash ramp, the reference pair at 2.27 um): `signoff sim signoff/hamsub.toml` flash at tt with `--samples 0`, preamp at tt and filter at ss_cold, each with `-D flash_netlist=` (per-finger) and without it (merged), two at a time on an otherwise idle 8-core machine except for one other simulation |
 
-| Figure (run F) | Corner | Per-finger | Merged |
+| Figure (run N) | Corner | Per-finger | Merged |
 |---|---|---|---|
-| t1 threshold | tt | -165.70 mV | -163.67 mV |
-| t2 to t15 thresholds, largest difference | tt | | 0.01 mV |
-| t8 threshold | tt | 2.11 mV | 2.11 mV |
-| preamp pole | tt | 200.989 MHz | 200.989 MHz |
-| preamp gain at mid-scale, at +-164 mV | tt | 5.557, 5.135 | 5.557, 5.135 |
-| fc at -20, 27, 85 C | ss_cold | 95.073, 97.177, 94.923 MHz | 95.073, 97.177, 94.923 MHz |
-| rejection at -20, 27, 85 C | ss_cold | 34.18, 33.41, 33.26 dB | 34.18, 33.41, 33.26 dB |
-| CPU, flash bench | tt | 294.0 s | 138.9 s |
-| CPU, preamp bench | tt | 9.4 s | 7.1 s |
-| CPU, filter bench | ss_cold | 20.8 s | 11.9 s |
+| t1, t8, t15 thresholds | tt | -164.20, -0.45, 164.84 mV | -164.19, -0.45, 164.83 mV |
+| t1 to t15 thresholds, largest difference | tt | | 0.01 mV |
+| preamp pole | tt | 199.999 MHz | 199.999 MHz |
+| preamp gain at mid-scale, at +-164 mV | tt | 5.580, 5.152 | 5.580, 5.152 |
+| fc at -20, 27, 85 C | ss_cold | 94.991, 97.116, 94.878 MHz | 94.991, 97.116, 94.878 MHz |
+| rejection at -20, 27, 85 C | ss_cold | 34.18, 33.41, 33.25 dB | 34.18, 33.41, 33.25 dB |
+| CPU, flash bench | tt | 476.9 s | 223.7 s |
+| CPU, preamp bench | tt | 10.7 s | 8.9 s |
+| CPU, filter bench | ss_cold | 20.8 s | 14.8 s |
 
-Every figure agrees. t1 reads one ramp step apart because its threshold lies within about 0.01 mV of a ramp
-sample, at -164.68 mV, which the per-finger netlist decides high and the merged one low. On the slow ramp of run
-F2, t1 switches between -165.51 and -165.46 mV on the per-finger netlist and between -165.50 and -165.45 mV on
-the merged one.
+Every figure agrees. The same comparison on the earlier rising-only flash bench, with its 2 mV steps, read t1 one
+step apart (-165.70 mV per-finger, -163.67 mV merged), because t1's threshold lay within about 0.01 mV of a ramp
+sample. A ramp rising by 0.05 mV a cycle then put t1 between -165.51 and -165.46 mV on the per-finger netlist and
+between -165.50 and -165.45 mV on the merged one.
 
 ## Calibration logic
 
