@@ -25,7 +25,8 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
 | cal-centring-memory.md | comparator 8 seen by the calibration | open |
-| cal-residual-not-measured.md | cal bench and its row | open |
+| flash-late-decision.md | flash bench at ss_cold_low_bcs | open |
+| cal-residual-not-measured.md | cal bench and its row | made |
 | encoder-bubbles.md | encoder | made |
 | path-mid-scale-sparkle.md | comparator and encoder at ss_cold | made |
 | path-xtrtol-timestep.md | path bench | made, with gear integration |
