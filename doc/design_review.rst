@@ -62,7 +62,8 @@ was answered by a change to the plan, and the last column names the run or test 
    * - 9
      - A 4 to 4 tie that clears the bit, with a 125 MHz LO residue, leaves up to 4.8 mV of residual.
      - medium
-     - A bit is cleared only on 5 or more of 8, and the residue at the flash input is held below 1 mV.
+     - A bit is cleared only on 5 or more of 8, and the residue at the flash input is held below 1 mV. The
+       72-cycle calibration keeps the rule as 3 or more of 4 votes, one whole residue period.
      - row residual_offset; row logic_bench, whose testbench runs a periodic residue at a four-sample
        period (cases lo_residue_00 to lo_residue_06) and a tie in one vote (tie_in_one_vote)
    * - 10
@@ -162,7 +163,8 @@ arithmetic, and each changed the plan.
        integration, because trapezoidal runs with xtrtol stopped on a too-small timestep where the latches fire
        together. The logic waits 16 cycles after reset instead of 32, so calibration takes 104 cycles, and the
        cal deck's residual ramp and the thd runs are shorter. The model's block runs add about 6 minutes to each
-       path run.
+       path run. Calibration has since been cut to 72 cycles, and the array is simulated through its
+       finger-merged netlist (findings 19 and 20).
      - CPU time of each bench and CI's wall time in the README
 
 Review after the specification was built

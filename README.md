@@ -25,56 +25,72 @@ estimated wire loads.
 ## Results
 
 Every figure below comes from run CI. The comparator array and its ladder are simulated as extracted from the
-drawn layout (capacitance only) in every bench that holds the flash. The mixer, filter, trim DAC and encoder are
-schematics with estimated wire loads, and the rows that judge only them say schematic. Rows with samples draw
-fixed-seed mismatch. Power is a row at tt only, so the corner figures are in parentheses. The runs are
-deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives the same table, written by
-`make datasheet` from the records of run CI and run M.
+drawn layout (capacitance only), through the finger-merged netlist described under Drawn array, in every bench
+that holds the flash. The mixer, filter, trim DAC and encoder are schematics with estimated wire loads, and the
+rows that judge only them say schematic. Rows with samples draw fixed-seed mismatch. Power is a row at tt only,
+so the corner figures are in parentheses. The runs are deterministic, so `signoff sim` gives the same figures.
+`doc/datasheet.md` gives the same table, written by `make datasheet` from the records of run CI and run M.
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 9596e50 with an empty HOME: 107 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS (24 rows met, 4 faults caught) and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS (drc, lvs, pex, 3 rows, 1 fault) |
-| M | `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot in the clone of run CI, then `python3 -m model` on the three run folders, which is what `make model` runs |
+| CI | `bash .ci/run` on a clean clone of commit 27f2976 with an empty HOME, alone on an 8-core machine: 187 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS (24 rows met, 4 faults caught) and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS (drc, lvs, pex, 3 rows, 1 fault), in 1484 s |
+| M | `make model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.22 | | | extracted array |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.13 | -2.54 | -2.14 | extracted array |
-| sndr (path.sndr_db) | at least 21 dB | 23.22 | 22.49 | 23.29 | extracted array |
-| thd (thd.thd_dbc) | at most -30 dBc | -42.7 | -41.5 | -44.6 | schematic, array as load |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 117.0, 118.5, 115.7 | 95.1, 97.2, 94.9 | 140.9, 140.2, 135.6 | schematic, array as load |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.07 | 33.26 | 23.08 | schematic, array as load |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 3.02 | | | extracted array |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.81 | 2.89 | 1.84 | extracted array |
-| cal_cycles (cal.cal_cycles) | at most 256 | 104 | 104 | 104 | extracted array |
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.51 | | | extracted array |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.03 | -2.43 | -2.01 | extracted array |
+| sndr (path.sndr_db) | at least 21 dB | 23.51 | 22.39 | 23.65 | extracted array |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.6 | -41.5 | -44.5 | schematic, array as load |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.9, 118.4, 115.7 | 95.0, 97.1, 94.9 | 140.8, 140.1, 135.5 | schematic, array as load |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.06 | 33.25 | 23.08 | schematic, array as load |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.90 | | | extracted array |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.15 | 1.00 | 1.25 | extracted array |
+| cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | extracted array |
 | power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array |
-| model (path.model_error_db) | at most 1.5 dB | 0.55 | 0.48 | 0.49 | model against the extracted array |
+| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.43 | 0.69 | model against the extracted array |
 | cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.4 | 62.8 | 56.7 | schematic |
 | startup (startup.settle_ns) | at most 200 ns | 136.1 | 62.3 | 173.3 | schematic |
-| logic_bench (logic.failures) | 0 cases | 0 of 32 | | | RTL |
+| logic_bench (logic.failures) | 0 cases | 0 of 37 | | | RTL |
 | logic_reset (reset.unknown_outputs) | 0 bits | 0 | | | RTL |
-| flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.219 | | | routed logic |
-| flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.073 | | | routed logic |
+| flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.275 | | | routed logic |
+| flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.091 | | | routed logic |
 | flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
-| sndr_stretch | at least 23 dB | 23.22 | 22.49, missed | 23.29 | extracted array |
-| comp_offset_stretch | at most 3 mV | 3.02, missed | | | extracted array |
+| sndr_stretch | at least 23 dB | 23.51 | 22.39, missed | 23.65 | extracted array |
+| comp_offset_stretch | at most 3 mV | 2.90 | | | extracted array |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 201.0 | 204.0 | 201.9 | extracted array |
-| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.56 | | | extracted array |
-| preamp_gain_end (preamp.gain_end) | at least 3 | 5.14 | 5.16 | 4.93 | extracted array |
-| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.14 | | | extracted array |
+| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 200.0 | 203.1 | 200.8 | extracted array |
+| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.58 | | | extracted array |
+| preamp_gain_end (preamp.gain_end) | at least 3 | 5.15 | 5.17 | 4.95 | extracted array |
+| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.15 | | | extracted array |
 | encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | | | schematic |
 | startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.3 | | 189.1 | schematic |
-| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 201.0, 5.14 | 204.0, 5.16 | 201.9, 4.93 | extracted array |
+| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | extracted array |
 
-The tone level leaves 0.81 dB to the function row's lower limit at tt and ff_hot and 0.40 dB at ss_cold. The twelve
-flash samples read from 2.19 to 4.14 mV, so comp_offset meets its limit and misses the 3 mV stretch by 0.02 mV.
-The filter keeps 1.2 MHz to the low end of the fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C.
-The flow's slacks are taken with OpenRCX wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
+The tone level leaves 0.91 dB to the function row's lower limit at tt, 0.93 dB at ff_hot and 0.51 dB at ss_cold.
+The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.78, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
+comp_offset meets its limit and its 3 mV stretch row, by 0.10 mV. The filter keeps 1.1 MHz to the low end of the
+fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C. The flow's slacks are taken with OpenRCX
+wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
+
+The residual offset of each calibration sample in run CI, before the half step (uncentred_mv) and after it
+(residual_mv, the row's figure), with the half step that the cal bench measures:
+
+| Corner | uncentred_mv, samples 1 to 5 | residual_mv, samples 1 to 5 | half_step_mv | step_mv |
+|---|---|---|---|---|
+| tt | 0.68, 0.71, 0.62, 1.91, 1.27 | 0.09, 0.07, 0.15, 1.15, 0.51 | 0.76 to 0.78 | 1.53 to 1.81 |
+| ss_cold | 1.90, 1.90, 1.85, 1.88, 1.88 | 0.97, 0.95, 0.94, 0.98, 1.00 | 0.88 to 0.94 | 1.84 to 2.23 |
+| ff_hot | 1.90, 1.95, 1.83, 0.64, 1.85 | 1.21, 1.25, 1.14, 0.04, 1.16 | 0.68 to 0.70 | 1.37 to 1.44 |
+
+Before this calibration (104 cycles, 8 votes, no half step) the worst of the five samples read 1.81, 2.89 and
+1.84 mV at tt, ss_cold and ff_hot in the previous clean-clone run. Most uncentred residuals at ss_cold and
+ff_hot lie near one whole step, not spread between zero and one step, because comparator 8 keeps its last
+decision over a band of about half a millivolt there (`doc/failures/cal-centring-memory.md`), so the half step
+leaves them near half a step.
 
 Each planted fault of `signoff/hamsub.toml` was caught in run CI: the filter's output capacitors sized without
 the flash input (fc, and `make pole`, whose fitted pair moves by 22 percent), the swapped CMFB sense polarity
@@ -86,15 +102,18 @@ reset):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | 22.67 dB | 22.97 dB | 22.80 dB |
-| SNDR, 8192 samples, noiseless / with noise | 22.66 / 22.64 dB | 22.93 / 22.91 dB | 22.90 / 22.88 dB |
-| SNDR over 200 draws of comparator offsets at 3.02 mV, mean / worst | 22.43 / 21.39 dB | 22.43 / 21.36 dB | 22.51 / 21.34 dB |
-| DNL / INL, largest | 0.011 / 0.102 LSB | 0.035 / 0.174 LSB | 0.019 / 0.039 LSB |
-| Offset spur | -61.1 dBFS | -41.8 dBFS | -43.6 dBFS |
-| Filter -3 dB frequency, fitted | 119.2 MHz | 95.5 MHz | 136.0 MHz |
+| SNDR, path record (15 of 128), noiseless | 22.80 dB | 22.81 dB | 22.96 dB |
+| SNDR, 8192 samples, noiseless / with noise | 22.75 / 22.72 dB | 22.85 / 22.82 dB | 22.81 / 22.79 dB |
+| SNDR over 200 draws of comparator offsets at 2.90 mV, mean / worst | 22.46 / 21.35 dB | 22.49 / 21.76 dB | 22.49 / 21.38 dB |
+| DNL / INL, largest | 0.019 / 0.051 LSB | 0.016 / 0.105 LSB | 0.019 / 0.038 LSB |
+| Residual before / after the half step | -0.54 / 0.23 mV | -0.06 / 0.88 mV | -0.17 / 0.53 mV |
+| Offset spur | -58.1 dBFS | -46.6 dBFS | -51.1 dBFS |
+| Filter -3 dB frequency, fitted | 119.1 MHz | 95.5 MHz | 135.9 MHz |
 
 The model's offset spur comes from its own calibration of the nominal path, which settles one trim code away
-from the transistor path's at ss_cold and ff_hot, so it is an estimate within one trim step (1.4 to 1.9 mV).
+from the transistor path's at ss_cold (code 17 against 16), so it is an estimate within one trim step (1.9 mV
+there). The model's search has no comparator memory, so its residual before the half step lies between zero and
+one step below the threshold, as the search intends.
 
 `signoff/pending`, which CI prints, holds no row and no part. Each design failure met so far has a note in
 `doc/failures/` with its cause and its fix, `doc/crossed_corners.md` gives the crossed corners, and
@@ -234,16 +253,10 @@ moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred
 edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
 uncentred_mv beside residual_mv from the same ramp.
 
-| Figure (cal bench, extracted array, mismatch samples) | tt, samples 1 to 5 | ss_cold, samples 1 to 5 | ff_hot, samples 1 to 4 |
-|---|---|---|---|
-| residual_mv, after the half step | 0.07 to 1.17 | 0.96 to 2.26 | 0.06 to 1.76 |
-| uncentred_mv, before it | 0.62 to 1.92 | 1.85 to 3.16 | 0.62 to 2.46 |
-| half_step_mv | 0.75 to 0.79 | 0.87 to 0.94 | 0.68 to 0.70 |
-| cal_cycles | 72 | 72 | 72 |
-
-In some samples the residual before the half step exceeds one trim step (1.4 to 2.2 mV), by up to 1.2 mV at
-ss_cold, because comparator 8 keeps its last decision over a band of about half a millivolt there and the
-rising residual ramp reads late (`doc/failures/cal-centring-memory.md`).
+The Results section gives each sample's residual before and after the half step from run CI. In some samples
+the residual before the half step reaches one whole trim step, at ss_cold and ff_hot, because comparator 8 keeps
+its last decision over a band of about half a millivolt there and the rising residual ramp reads it from the
+other side (`doc/failures/cal-centring-memory.md`).
 
 `tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
 input offset, trim step, half step, the LO residue at a four-sample period and optional noise from a fixed seed).
@@ -261,7 +274,7 @@ so the OpenRCX wiring is scaled by 1.1 at the slow corner and by 0.9 at the fast
 after the clock (0.2 ns for hold), and the outputs are timed as one-cycle paths with 0.5 ns outside and a 10 fF
 load, although the trim DAC and the mixer's gates have at least 8 cycles to settle.
 
-| Figure (`make flow` on the 72-cycle logic, routed) | Value |
+| Figure (run CI, routed logic) | Value |
 |---|---|
 | Worst setup slack, slow corner, derated | 0.275 ns |
 | Worst hold slack, fast corner, derated | 0.091 ns |
@@ -314,6 +327,7 @@ command that simulates the flash needs that netlist first, and every make target
 | `make compare-netlists` | runs the array's benches on the per-finger and the merged netlist and prints them side by side, outside CI |
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
 | `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
+| `make settle` | runs the settle bench at tt, ss_cold and ff_hot and prints how fast the shorted path settles after reset and trim steps |
 | `make model` | runs the model's block simulations at tt, ss_cold and ff_hot and prints the model's figures at each |
 | `make pole` | fits the filter's poles at tt as the model does and holds them within 5 percent of their nominal |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` and `make model` |
@@ -362,29 +376,42 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 
 ## Run time
 
-Time of one run of each bench with the extracted array (ngspice, one thread, KLU), from the file times of run CI,
-in which eight runs shared the 8 cores nearly all the time.
+Time of each bench's runs in run CI, from the file times of its run folders (ngspice on one thread, KLU), with up
+to eight runs sharing the 8 cores. The array is simulated through its merged netlist.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| path (levelling run, whole path with calibration, 517 ns, and the model's block runs) | 61 to 64 min (about 6 levelling, 49 to 51 conversion, 5 to 8 block runs) | 3 corners |
-| cal (calibration and residual ramp, 286 ns) | 19 to 20 min a sample | 5 samples at 3 corners |
-| flash (ramp across all fifteen thresholds, 384 ns) | 13 to 15 min a sample | 12 samples at tt |
-| thd (two 70 ns runs, levelled) | 10 to 11 min | 3 corners |
-| encoder (212 words, one a clock) | about 9 min | tt |
-| flow (synthesis to routing of hamsub_cal, two cores) | about 3 min | once |
-| filter (.ac at three temperatures), stability, startup, preamp | 1 to 3 min each | 3 corners |
+| path (levelling run, whole path with 72-cycle calibration, 453 ns, and the model's block runs) | 16.2 to 16.6 min (about 1.5 levelling, 13.5 conversion, 1.5 block runs) | 3 corners |
+| cal (calibration and residual ramp, 228 ns) | 3.3 to 3.9 min a sample | 5 samples at 3 corners |
+| flash (rising and falling ramp across all fifteen thresholds, 507.5 ns) | 3.5 to 4.2 min a sample | 12 samples at tt |
+| thd (two 70 ns runs, levelled) | about 2 min | 3 corners |
+| encoder (212 words, one a clock) | 2.6 min | tt |
+| flow (synthesis to routing of hamsub_cal, two cores) | 2.9 min | once |
+| filter (.ac at three temperatures), stability, startup, preamp | under 0.5 min each | 3 corners |
 | logic, reset (Icarus) | seconds | once |
-| the four faults of hamsub.toml | 203 s of wall time together | once |
+| the four faults of hamsub.toml | 93 s of wall time together | once |
 
-Run CI took 6194 s (103 min) on 8 cores, with nothing else on the machine except, for its last 13 minutes, the
-three block runs of run M on cores that it had left idle. That is beyond the 75 minutes aimed for. Its
-`signoff run signoff/hamsub.toml` took 5895 s for the rows, and the fifteen calibration samples (about 290 CPU
-minutes) and the three path runs (about 190) make up two thirds of it.
+Run CI took 1484 s (24.7 min) of wall time and 170 CPU minutes, alone on the machine. `signoff run
+signoff/hamsub.toml` took 1332 s for its rows, most of it the three path runs, which run side by side with the
+calibration and flash samples.
 
-The extracted array roughly doubles the time of every bench that holds the flash: it has about 1,400 devices
-(Magic gives each finger its own) and 5,100 capacitors, against about 700 devices in the schematic. Every bench
-runs with KLU, which the extracted array needs. The path and cal decks restore trtol 7 with `set xtrtol=7` and
-use gear integration (`doc/failures/path-xtrtol-timestep.md`), and the calibration takes 104 cycles. Together
-with the shorter residual ramp and thd runs, these cut a cal sample from about 24 to 20 minutes and the path's
-conversion from about 65 to 50 minutes, but the model's block runs, the flow and the faults took back part of it.
+The three benches that make up most of CI's work were measured one run each before and after the changes of this
+release, on one 8-core machine in one session: `signoff sim signoff/hamsub.toml BENCH --corner tt -j 1`, the path
+once and the cal and flash benches with two samples each (signoff takes no single sample), started together under
+`/usr/bin/time -v`, with two to five other simulations on the machine in both cases. A sample is half of the two.
+
+| Bench, tt | Before (commit 0c4b070) | After (commit e43fa9d) | After / before |
+|---|---|---|---|
+| path | 1376.9 s | 1019.5 s | 0.74 |
+| cal, one sample | 384.8 s | 229.5 s | 0.60 |
+| flash, one sample | 297.9 s | 249.5 s | 0.84 |
+| total | 2059.5 s | 1498.5 s | 0.73 |
+
+Weighted by the runs in CI (3 path runs, 15 cal and 12 flash samples) the same figures give 13482 and 9510 CPU
+seconds, 0.71 of before. The plan's target of half is not reached. The merged netlist (484 MOS instances against
+1216 a finger each) took 42 percent off the flash bench's cost a time point and 29 percent off the cal bench's,
+but only 16 percent off the path's. The path also simulates the encoder as kit standard cells, 534
+transistors, more than the merged array's 484, and its time points cost 39 ms against 21 ms for the cal bench,
+which holds the same blocks without the encoder. The 72-cycle calibration shortened the cal run from 286 to
+228 ns and the path's conversion from 517 to 453 ns. The flash bench pays for its falling ramp with 507.5 ns
+against 384 ns, which the merged netlist more than covers.

@@ -25,7 +25,7 @@ The flash input has a full scale of 375 mVpp differential, so 1 LSB is 23.4 mV. 
 | ibias_flash | in | 20 uA into the flash bias diode |
 | ibias_trim | in | 10 uA into the trim DAC bias diode |
 | bias_code2..0 | in | filter bias code, 100 nominal |
-| trim4..0, cal_short | in | from hamsub_cal |
+| trim4..0, trim_half, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
 | d3..d0 | out | offset-binary code, two clocks after the decision (Gray code in the first rank) |
 | comp_mid | out | comparator 8 (mid-scale), to hamsub_cal |
@@ -47,63 +47,63 @@ Each figure is the worst point at its corner unless the row takes a mean. Figure
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Taken as | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | path.sndr_db | at least 21 dB | 23.22 |  |  |  | schematic, array extracted | met on the schematic | S |
-| function | path.signal_dbfs | -2.94 to -0.94 dBFS | -2.134 | -2.543 | -2.138 |  | schematic, array extracted | met on the schematic | S |
-| sndr | path.sndr_db | at least 21 dB | 23.22 | 22.49 | 23.29 |  | schematic, array extracted | met on the schematic | S |
-| thd | thd.thd_dbc | at most -30 dBc | -42.71 | -41.53 | -44.65 |  | schematic, array extracted | met on the schematic | S |
-| fc | filter.f3db_mhz | 93.75 to 156.25 MHz | 115.7 | 94.92 | 140.9 | worst over temp -20, 27, 85 | schematic, array extracted | met on the schematic | S |
-| rejection | filter.rej375_db | at least 22 dB | 28.07 | 33.26 | 23.08 | worst over temp -20, 27, 85 | schematic, array extracted | met on the schematic | S |
-| comp_offset | flash.offset_mv | at most 4 mV | 3.022 |  |  | mean of 12 samples | extracted array | met | S |
-| residual_offset | cal.residual_mv | at most 4 mV | 1.806 | 2.886 | 1.84 | worst of 5 samples | schematic, array extracted | met on the schematic | S |
-| cal_cycles | cal.cal_cycles | at most 256 cycles | 104 | 104 | 104 | worst of 5 samples | schematic, array extracted | met on the schematic | S |
+| function_tt | path.sndr_db | at least 21 dB | 23.51 |  |  |  | schematic, array extracted | met on the schematic | S |
+| function | path.signal_dbfs | -2.94 to -0.94 dBFS | -2.027 | -2.425 | -2.007 |  | schematic, array extracted | met on the schematic | S |
+| sndr | path.sndr_db | at least 21 dB | 23.51 | 22.39 | 23.65 |  | schematic, array extracted | met on the schematic | S |
+| thd | thd.thd_dbc | at most -30 dBc | -42.62 | -41.45 | -44.53 |  | schematic, array extracted | met on the schematic | S |
+| fc | filter.f3db_mhz | 93.75 to 156.25 MHz | 115.7 | 94.88 | 140.8 | worst over temp -20, 27, 85 | schematic, array extracted | met on the schematic | S |
+| rejection | filter.rej375_db | at least 22 dB | 28.06 | 33.25 | 23.08 | worst over temp -20, 27, 85 | schematic, array extracted | met on the schematic | S |
+| comp_offset | flash.offset_mv | at most 4 mV | 2.896 |  |  | mean of 12 samples | extracted array | met | S |
+| residual_offset | cal.residual_mv | at most 4 mV | 1.148 | 0.9974 | 1.249 | worst of 5 samples | schematic, array extracted | met on the schematic | S |
+| cal_cycles | cal.cal_cycles | at most 256 cycles | 72 | 72 | 72 | worst of 5 samples | schematic, array extracted | met on the schematic | S |
 | power | path.power_mw | at most 28 mW | 24.03 |  |  |  | schematic, array extracted | met on the schematic | S |
-| model | path.model_error_db | at most 1.5 dB | 0.5521 | 0.4807 | 0.4881 |  | schematic, array extracted | met on the schematic | S |
-| cmfb_stability | stability.phase_margin_deg | at least 45 deg | 58.43 | 62.79 | 56.7 |  | schematic, array extracted | met on the schematic | S |
+| model | path.model_error_db | at most 1.5 dB | 0.7109 | 0.4296 | 0.6901 |  | schematic, array extracted | met on the schematic | S |
+| cmfb_stability | stability.phase_margin_deg | at least 45 deg | 58.44 | 62.85 | 56.71 |  | schematic, array extracted | met on the schematic | S |
 | startup | startup.settle_ns | at most 200 ns | 136.1 | 62.3 | 173.3 |  | schematic, array extracted | met on the schematic | S |
 | logic_bench | logic.failures | at most 0 cases | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | logic_reset | reset.unknown_outputs | at most 0 bits | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.2188 |  |  |  | RTL and flow, no SPICE netlist | met | S |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.0729 |  |  |  | RTL and flow, no SPICE netlist | met | S |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.2745 |  |  |  | RTL and flow, no SPICE netlist | met | S |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.0909 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | flow_violations | flow.route_violations | at most 0 markers | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
-| sndr_stretch (stretch) | path.sndr_db | at least 23 dB | 23.22 | 22.49 | 23.29 |  | schematic, array extracted | missed on the schematic (stretch) | S |
-| comp_offset_stretch (stretch) | flash.offset_mv | at most 3 mV | 3.022 |  |  | mean of 12 samples | extracted array | missed (stretch) | S |
-| preamp_pole | preamp.pole_mhz | at least 170 MHz | 201 | 204 | 201.9 |  | extracted array | met | S |
-| preamp_gain_mid_tt | preamp.gain_mid | at least 5 | 5.557 |  |  |  | extracted array | met | S |
-| preamp_gain_end | preamp.gain_end | at least 3 | 5.135 | 5.156 | 4.932 |  | extracted array | met | S |
-| preamp_gain_end_tt | preamp.gain_end | at least 4 | 5.135 |  |  |  | extracted array | met | S |
+| sndr_stretch (stretch) | path.sndr_db | at least 23 dB | 23.51 | 22.39 | 23.65 |  | schematic, array extracted | missed on the schematic (stretch) | S |
+| comp_offset_stretch (stretch) | flash.offset_mv | at most 3 mV | 2.896 |  |  | mean of 12 samples | extracted array | met (stretch) | S |
+| preamp_pole | preamp.pole_mhz | at least 170 MHz | 200 | 203.1 | 200.8 |  | extracted array | met | S |
+| preamp_gain_mid_tt | preamp.gain_mid | at least 5 | 5.58 |  |  |  | extracted array | met | S |
+| preamp_gain_end | preamp.gain_end | at least 3 | 5.152 | 5.174 | 4.949 |  | extracted array | met | S |
+| preamp_gain_end_tt | preamp.gain_end | at least 4 | 5.152 |  |  |  | extracted array | met | S |
 | encoder_bubble | encoder.encoder_error_lsb | at most 1 LSB | 1 |  |  |  | schematic | met on the schematic | S |
 | startup_low_supply | startup.settle_ns | at most 200 ns | 148.3 |  | 189.1 | at vdd 1.08 | schematic, array extracted | met on the schematic | S |
 
 ## Drawn array
 
-The comparator array and its ladder (hamsub_flash) are drawn from the kit's PCells. In run A the DRC passed and the LVS passed, and the array's area is 184669 um2 (0.1847 mm2).
+The comparator array and its ladder (hamsub_flash) are drawn from the kit's PCells. In run A the DRC passed and the LVS passed, and the array's area is 185229 um2 (0.1852 mm2).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Taken as | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| array_preamp_pole | preamp.pole_mhz | at least 170 MHz | 201 | 204 | 201.9 |  | extracted array | met | A |
-| array_preamp_gain_end | preamp.gain_end | at least 3 | 5.135 | 5.156 | 4.932 |  | extracted array | met | A |
+| array_preamp_pole | preamp.pole_mhz | at least 170 MHz | 200 | 203.1 | 200.8 |  | extracted array | met | A |
+| array_preamp_gain_end | preamp.gain_end | at least 3 | 5.152 | 5.174 | 4.949 |  | extracted array | met | A |
 
 ![Drawn array, ladder at the bottom](plots/array_layout.png)
 
 ## Model
 
-These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter, trim DAC and extracted array) in build/model. The long record holds 967 cycles in 8192 samples. The spread draws 200 sets of comparator offsets at 3.02 mV sigma, the mean of comp_offset at tt in run S. In the model, noise is an estimate from .noise with the LO held and the latches in reset, because ngspice has no periodic noise analysis.
+These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter, trim DAC and extracted array) in build/model. The long record holds 967 cycles in 8192 samples. The spread draws 200 sets of comparator offsets at 2.90 mV sigma, the mean of comp_offset at tt in run S. In the model, noise is an estimate from .noise with the LO held and the latches in reset, because ngspice has no periodic noise analysis.
 
 | Figure | Unit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | dB | 22.67 | 22.97 | 22.80 | M |
-| SNDR, long record, noiseless | dB | 22.66 | 22.93 | 22.90 | M |
-| SNDR, long record, with noise | dB | 22.64 | 22.91 | 22.88 | M |
-| Tone level, long record | dBFS | -2.51 | -2.66 | -2.38 | M |
-| SNDR over comparator offset draws, mean | dB | 22.43 | 22.43 | 22.51 | M |
-| SNDR over comparator offset draws, worst | dB | 21.39 | 21.36 | 21.34 | M |
-| DNL, largest | LSB | 0.011 | 0.035 | 0.019 | M |
-| INL, largest | LSB | 0.102 | 0.174 | 0.039 | M |
-| Offset spur | dBFS | -61.10 | -41.83 | -43.55 | M |
-| DC at the flash input after calibration | mV | -0.32 | -1.36 | -2.90 | M |
-| Noise at the flash input, mixer and filter | mV rms | 0.270 | 0.252 | 0.289 | M |
-| Noise of the comparator preamp, input-referred | mV rms | 0.277 | 0.250 | 0.320 | M |
-| Filter -3 dB frequency, fitted | MHz | 119.16 | 95.54 | 135.95 | M |
+| SNDR, path record (15 of 128), noiseless | dB | 22.80 | 22.81 | 22.96 | M |
+| SNDR, long record, noiseless | dB | 22.75 | 22.85 | 22.81 | M |
+| SNDR, long record, with noise | dB | 22.72 | 22.82 | 22.79 | M |
+| Tone level, long record | dBFS | -2.36 | -2.35 | -2.32 | M |
+| SNDR over comparator offset draws, mean | dB | 22.46 | 22.49 | 22.49 | M |
+| SNDR over comparator offset draws, worst | dB | 21.35 | 21.76 | 21.38 | M |
+| DNL, largest | LSB | 0.019 | 0.016 | 0.019 | M |
+| INL, largest | LSB | 0.051 | 0.105 | 0.038 | M |
+| Offset spur | dBFS | -58.15 | -46.62 | -51.06 | M |
+| DC at the flash input after calibration | mV | -0.70 | 2.06 | -0.29 | M |
+| Noise at the flash input, mixer and filter | mV rms | 0.270 | 0.252 | 0.288 | M |
+| Noise of the comparator preamp, input-referred | mV rms | 0.276 | 0.249 | 0.319 | M |
+| Filter -3 dB frequency, fitted | MHz | 119.12 | 95.46 | 135.86 | M |
 
 ## Calibration logic
 
@@ -113,8 +113,8 @@ hamsub_cal is checked by its self-checking testbench and a reset test in Icarus,
 |---|---|---|---|---|---|
 | logic_bench | logic.failures | at most 0 cases | 0 | met | S |
 | logic_reset | reset.unknown_outputs | at most 0 bits | 0 | met | S |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.2188 | met | S |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.0729 | met | S |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.2745 | met | S |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.0909 | met | S |
 | flow_violations | flow.route_violations | at most 0 markers | 0 | met | S |
 
 ## Plots
