@@ -398,7 +398,7 @@ calibration and flash samples.
 The three benches that make up most of CI's work were measured one run each before and after the changes of this
 release, on one 8-core machine in one session: `signoff sim signoff/hamsub.toml BENCH --corner tt -j 1`, the path
 once and the cal and flash benches with two samples each (signoff takes no single sample), started together under
-`/usr/bin/time -v`, with two to five other simulations on the machine in both cases. A sample is half of the two.
+`/usr/bin/time -v`, with two to four other simulations on the machine before and five to six after. A sample is half of the two.
 
 | Bench, tt | Before (commit 0c4b070) | After (commit e43fa9d) | After / before |
 |---|---|---|---|
