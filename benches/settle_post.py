@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure.settling import SettleError, falling_edges, final_level, settle_time  # noqa: E402
-from measure.waveform import WaveformError, read_wrdata, rising_edges  # noqa: E402
+from measure.settling import SettleError, final_level, settle_time, settled_error  # noqa: E402
+from measure.waveform import WaveformError, falling_edges, read_wrdata, rising_edges  # noqa: E402
 
 COLUMNS = ["v(clk)", "vd", "v(trim4)", "v(trim3)", "v(trim0)", "v(trim_half)", "v(cal_short)"]
 
@@ -45,10 +45,8 @@ def event_times(wave, level):
 
 def late_decisions(edges, time, flash_input, start, end):
     """Clock edges after start whose sample is more than LIMIT off the settled waveform."""
-    reference_start = end - PERIOD
-    inside = edges[(edges > start) & (edges < reference_start)]
-    later = reference_start + np.mod(inside - reference_start, PERIOD)
-    error = np.interp(inside, time, flash_input) - np.interp(later, time, flash_input)
+    inside = edges[(edges > start) & (edges < end - PERIOD)]
+    error = settled_error(time, flash_input, inside, end, PERIOD)
     late = np.nonzero(np.abs(error) > LIMIT)[0]
     return (late[-1] + 1 if late.size else 0), error
 

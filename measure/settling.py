@@ -2,16 +2,21 @@
 
 import numpy as np
 
-from measure.waveform import rising_edges
 
 
 class SettleError(ValueError):
     pass
 
 
-def falling_edges(time, signal, level):
-    """Times at which a signal crosses level downward, interpolated between points."""
-    return rising_edges(time, -np.asarray(signal, dtype=float), -level)
+def settled_error(time, signal, instants, end, period):
+    """Signal at instants less the settled waveform there.
+
+    The settled waveform is the last whole period before end, repeated backward,
+    so a residue that repeats every period is not counted as error.
+    """
+    reference_start = end - period
+    reference = reference_start + np.mod(np.asarray(instants, dtype=float) - reference_start, period)
+    return np.interp(instants, time, signal) - np.interp(reference, time, signal)
 
 
 def final_level(time, signal, end, period):
@@ -41,8 +46,7 @@ def settle_time(time, signal, start, end, period, limit, hold, step=5e-12):
 
     # error against the settled waveform
     grid = np.arange(start, reference_start, step)
-    reference = reference_start + np.mod(grid - reference_start, period)
-    error = np.interp(grid, time, signal) - np.interp(reference, time, signal)
+    error = settled_error(time, signal, grid, end, period)
 
     # last point outside the limit
     outside = np.nonzero(np.abs(error) > limit)[0]

@@ -44,3 +44,8 @@ def rising_edges(time, signal, level):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     before, after = signal[index], signal[index + 1]
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, level):
+    """Times at which a signal crosses level downward, interpolated between points."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -level)
