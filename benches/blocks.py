@@ -103,8 +103,8 @@ def static_trim(code):
     return "\n".join(lines)
 
 
-def small_signal(folder):
-    """Filter response through the mixer with the LO held, and .noise at the flash input."""
+def small_signal(folder, noise=True):
+    """Filter response through the mixer with the LO held, and .noise at the flash input and the preamp's output."""
     preamp_p, preamp_n = preamp_nodes()
     circuit = f"""
 {LOADS}
@@ -122,10 +122,8 @@ Crfp rfp_ac rfp 100n
 Vrfn rfn_src 0 dc 0 ac -0.5
 Rrfn rfn_src rfn_ac 50
 Crfn rfn_ac rfn 100n
-
-* KLU gives wrong .noise results
-.options sparse
-
+"""
+    response = f"""{circuit}
 .control
 ac dec 40 1meg 2g
 let flash_re = real(v(outp) - v(outn))
@@ -135,8 +133,21 @@ let preamp_im = imag(v({preamp_p}) - v({preamp_n}))
 set wr_singlescale
 set wr_vecnames
 wrdata model_ac.txt flash_re flash_im preamp_re preamp_im
+.endc
+.end
+"""
+    simulate(header("HAMSUB model small-signal response") + response, folder, "model_ac")
+    if not noise:
+        return
+    spectra = f"""{circuit}
+* KLU gives wrong .noise results; it gives the .ac response above to 1e-7 of Sparse's
+.options sparse
+
+.control
 noise v(outp, outn) vrfp dec 10 1meg 2g
 setplot noise1
+set wr_singlescale
+set wr_vecnames
 wrdata model_noise_flash.txt onoise_spectrum
 noise v({preamp_p}, {preamp_n}) vrfp dec 10 1meg 2g
 setplot noise3
@@ -144,7 +155,7 @@ wrdata model_noise_preamp.txt onoise_spectrum
 .endc
 .end
 """
-    simulate(header("HAMSUB model small-signal runs") + circuit, folder, "model_ac")
+    simulate(header("HAMSUB model noise runs") + spectra, folder, "model_noise")
 
 
 def ramp_source():
@@ -285,7 +296,7 @@ def main():
 
     # filter response alone, for the pole check
     if sys.argv[1:] == ["small-signal"]:
-        small_signal(folder)
+        small_signal(folder, noise=False)
         response = fit.fit_filter(folder)
         print(f"real_pole_mhz = {response.real_pole_hz / 1e6:.6g}")
         print(f"pair_mhz = {response.pair_hz / 1e6:.6g}")

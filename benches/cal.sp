@@ -9,7 +9,8 @@ HAMSUB start-up calibration and residual offset
 * Reset is released at 2 ns, after the logic has taken its reset state at the
 * first clock edge. Clock edge n after release is then at 1.025 + 2n ns, and
 * calibration ends at edge 72 (145 ns). The input is zero until 162 ns and
-* then ramps the flash input from about -9 to +9 mV over 32 cycles.
+* then ramps the flash input from about -9 mV towards +9 mV at 32 cycles; the
+* run ends at 216 ns, about +6 mV, past any residual within the 4 mV limit.
 .param tstart=162n tstop=226n arf=20m
 
 * supplies and references
@@ -58,7 +59,7 @@ Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4
 * Gear damps the ringing of the stiff reference nodes when the fifteen latches
 * fire together, which stopped trapezoidal runs with xtrtol on a too-small step.
 .options method=gear
-.tran 50p 228n 0 50p
+.tran 50p 216n 0 50p
 
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.

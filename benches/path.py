@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """HAMSUB path bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,23 +12,56 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import encoder_logic  # noqa: E402
 from measure.spectrum import sample_codes, sine_fit, tone_figures  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
+from measure.waveform import breakpoints, read_wrdata, rising_edges  # noqa: E402
 from simulation import (BASEBAND, RECORD, SAMPLE_RATE, TONE_BIN, VREFN, VREFP, BenchError, environment, header,  # noqa: E402
                         level, run, sources)
 
-RESET_RELEASE = 9e-9
+# Reset is released between the first two clock edges (0.5 and 2.5 ns); the
+# calibration's own start wait covers the path's settling from the operating point.
+RESET_RELEASE = 1.5e-9
 CAL_CYCLES = 72
-SETTLE_CYCLES = 16
+# The short opens 8 cycles before cal_done, and the record starts 4 cycles after it,
+# when the half step has settled to about 10 uV at ss_cold.
+SETTLE_CYCLES = 4
+
+
+# The array's outputs as the top cell names them, t1 first
+DECISIONS = [f"xdut.t{index}" for index in range(1, 8)] + ["comp_mid"] + [f"xdut.t{index}" for index in range(9, 16)]
+CONVERT_VECTORS = ["v(clk)", "v(rst_n)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(cal_done)", "v(cal_sat)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+                   "v(trim_half)", "v(xdut.outp)", "v(xdut.outn)", "i(vvdd)", "i(vvrefp)", "i(vvrefn)"] + [f"v({net})" for net in DECISIONS]
+
+# The encoder's transistors run on the first REPLAY_CODES codes of the record (two periods of
+# the tone, every code that it reaches), from REPLAY_LEAD clock periods before it, in reset
+# for the first 0.25 ns, so that its two flop stages hold the path's own codes when the record
+# starts. Their supply current over those codes is the encoder's share of the path's power.
+REPLAY_CODES = 16
+REPLAY_LEAD = 4
+# Largest distance of the replayed inputs from the recorded waveforms: 2.5 % of the supply,
+# which moves a 50 ps edge's mid-supply crossing by about 1 ps and leaves out the latches'
+# kickback ripple on their rails.
+REPLAY_TOLERANCE = 30e-3
+
+
+def top_cell():
+    """The top cell with the encoder as logic written from its netlist."""
+    text, count = re.subn(r"(?m)^(Xencoder\b.*\s)hamsub_encoder\s*$", r"\1" + encoder_logic.NAME, (ROOT / "cells/hamsub.spice").read_text())
+    if count != 1:
+        raise BenchError("cells/hamsub.spice has no single Xencoder instance of hamsub_encoder")
+    return text + "\n" + encoder_logic.logic_netlist()
 
 
 def convert(folder, vdd, amplitude):
-    """The whole path with calibration, the tone present from the start."""
+    """The path with calibration, the tone present from the start, the encoder as logic, the array's decisions recorded."""
     logic = (ROOT / "benches/hamsub_cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
-    stop = RESET_RELEASE + (CAL_CYCLES + SETTLE_CYCLES + RECORD + 6) / SAMPLE_RATE
+    stop = RESET_RELEASE + (CAL_CYCLES + SETTLE_CYCLES + RECORD + 3) / SAMPLE_RATE
+    top = top_cell()
+    (folder / "hamsub_top.spice").write_text(top)
+    vectors = " ".join(CONVERT_VECTORS)
     circuit = f"""
-* path under test
-.include {ROOT / 'cells/hamsub.spice'}
+* path under test, the encoder as logic
+.include {folder / 'hamsub_top.spice'}
 Xdut rfp rfn lop lon clk vrefp vrefn ibias_flash ibias_trim vdd 0 0
 + trim4 trim3 trim2 trim1 trim0 trim_half cal_short rst_n d3 d2 d1 d0 comp_mid vdd 0 hamsub
 {sources(amplitude)}
@@ -44,42 +78,102 @@ Rrst rst_src rst_n 50
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.
 set xtrtol=7
-save v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half)
-+ v(xdut.outp) v(xdut.outn) i(vvdd) i(vvrefp) i(vvrefn)
+save {vectors}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(cal_done) v(cal_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half)
-+ v(xdut.outp) v(xdut.outn) i(vvdd) i(vvrefp) i(vvrefn)
+wrdata convert.txt {vectors}
 .endc
 .end
 """
-    top = (ROOT / "cells/hamsub.spice").read_text()
     run(header("HAMSUB path", folder, [circuit, top]) + circuit, folder, "convert")
-    return read_wrdata(folder / "convert.txt", ["time", "v(clk)", "v(d3)", "v(cal_done)", "v(trim_half)", "v(xdut.outp)", "i(vvdd)"])
+    return read_wrdata(folder / "convert.txt", ["time"] + CONVERT_VECTORS)
 
 
-def figures(wave, vdd, amplitude, folder):
-    """SNDR, tone level, flash-input swing and power over the 128-code record."""
+def pwl(time, value, offset):
+    """A PWL source's points for a recorded waveform from offset on, within REPLAY_TOLERANCE of it."""
+    keep = (time >= offset) & np.concatenate(([True], np.diff(time) > 0))
+    time, value = time[keep] - offset, value[keep]
+    if time[0] > 0:
+        time, value = np.concatenate(([0.0], time)), np.concatenate(([value[0]], value))
+    index = breakpoints(time, value, REPLAY_TOLERANCE)
+    return " ".join(f"{time[i]:.6e} {value[i]:.5f}" for i in index)
+
+
+def encode(folder, wave, vdd, start):
+    """The encoder's transistors on the recorded clock and decisions over the first REPLAY_CODES codes."""
     time = wave["time"]
+    edges = rising_edges(time, wave["v(clk)"], vdd / 2)
+    lead = edges[edges >= start - REPLAY_LEAD / SAMPLE_RATE]
+    if not lead.size:
+        raise BenchError("no clock edge before the record")
+    offset = lead[0] - 0.5 / SAMPLE_RATE
+    stop = start + (REPLAY_CODES + 2) / SAMPLE_RATE - offset
+    names = [f"t{index}" for index in range(1, 16)]
+    lines = [f"Vclk clk 0 pwl({pwl(time, wave['v(clk)'], offset)})",
+             f"Vrst rst_n 0 pwl(0 0 0.25n 0 0.3n {{vdd}})"]
+    lines += [f"V{name} {name} 0 pwl({pwl(time, wave[f'v({net})'], offset)})" for name, net in zip(names, DECISIONS)]
+    circuit = f"""
+* encoder under test, on the array's decisions and the clock of the path run
+Xenc {' '.join(reversed(names))} clk rst_n d3 d2 d1 d0 vdd 0 hamsub_encoder
+Vvdd vdd 0 {{vdd}}
+{chr(10).join(lines)}
+
+.tran 20p {stop:.6e} 0 50p
+.control
+save v(clk) v(d3) v(d2) v(d1) v(d0) i(vvdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata encode.txt v(clk) v(d3) v(d2) v(d1) v(d0) i(vvdd)
+.endc
+.end
+"""
+    run(blocks.header("HAMSUB path encoder") + circuit, folder, "encode")
+    codes = read_wrdata(folder / "encode.txt", ["time", "v(clk)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "i(vvdd)"])
+    codes["time"] = codes["time"] + offset
+    return codes
+
+
+def record_start(wave, vdd):
+    """When calibration ends, and when the record starts after it."""
     done = np.nonzero(wave["v(cal_done)"] > vdd / 2)[0]
     if not done.size:
         raise BenchError("cal_done never rose")
-    done_at = time[done[0]]
-    start = done_at + SETTLE_CYCLES / SAMPLE_RATE
+    done_at = wave["time"][done[0]]
+    return done[0], done_at, done_at + SETTLE_CYCLES / SAMPLE_RATE
+
+
+def mean_power(time, delivered, start, stop):
+    window = (time >= start) & (time <= stop)
+    return np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def figures(wave, encoded, vdd, amplitude, folder):
+    """SNDR, tone level, flash-input swing and power over the 128-code record."""
+    time = wave["time"]
+    done, done_at, start = record_start(wave, vdd)
+    half_period = 1 / SAMPLE_RATE / 2
     codes = sample_codes(time, [wave[f"v(d{bit})"] for bit in (3, 2, 1, 0)], wave["v(clk)"], vdd,
-                         delay=1 / SAMPLE_RATE / 2, count=RECORD, start=start)
+                         delay=half_period, count=RECORD, start=start)
+    gates = sample_codes(encoded["time"], [encoded[f"v(d{bit})"] for bit in (3, 2, 1, 0)], encoded["v(clk)"], vdd,
+                         delay=half_period, count=REPLAY_CODES, start=start)
+    differ = np.nonzero(gates != codes[:REPLAY_CODES])[0]
+    if differ.size:
+        raise BenchError(f"the encoder's transistors give {gates[differ[0]]} where its logic gives {codes[differ[0]]}, "
+                         f"code {differ[0]} of the record, and differ on {differ.size} of {REPLAY_CODES}")
     sndr, level = tone_figures(codes, TONE_BIN)
     stop = start + RECORD / SAMPLE_RATE
     window = (time >= start) & (time <= stop)
     swing, _, _ = sine_fit(time[window], (wave["v(xdut.outp)"] - wave["v(xdut.outn)"])[window], BASEBAND)
-    delivered = -(vdd * wave["i(vvdd)"] + VREFP * wave["i(vvrefp)"] + VREFN * wave["i(vvrefn)"])
-    power = np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
-    trim = sum(int(wave[f"v(trim{bit})"][done[0]] > vdd / 2) << bit for bit in range(5))
+    analog = mean_power(time, -(vdd * wave["i(vvdd)"] + VREFP * wave["i(vvrefp)"] + VREFN * wave["i(vvrefn)"]), start, stop)
+    encoder = mean_power(encoded["time"], -vdd * encoded["i(vvdd)"], start, start + REPLAY_CODES / SAMPLE_RATE)
+    trim = sum(int(wave[f"v(trim{bit})"][done] > vdd / 2) << bit for bit in range(5))
     half = int(np.interp(start, time, wave["v(trim_half)"]) > vdd / 2)
     np.savetxt(folder / "codes.txt", codes, fmt="%d", header="codes after calibration, one a clock")
-    return {"sndr_db": sndr, "signal_dbfs": level, "flash_mvpp": 2000 * swing, "power_mw": 1000 * power,
-            "rf_source_mvpp": 2000 * amplitude, "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim, "trim_half": half}
+    return {"sndr_db": sndr, "signal_dbfs": level, "flash_mvpp": 2000 * swing, "power_mw": 1000 * (analog + encoder),
+            "encoder_power_mw": 1000 * encoder, "encoder_codes_checked": REPLAY_CODES, "rf_source_mvpp": 2000 * amplitude,
+            "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim, "trim_half": half}
 
 
 def model_comparison(folder, amplitude, measured):
@@ -92,7 +186,8 @@ def main():
     folder, vdd = environment()
     amplitude = level(folder, vdd)
     wave = convert(folder, vdd, amplitude)
-    measured = figures(wave, vdd, amplitude, folder)
+    encoded = encode(folder, wave, vdd, record_start(wave, vdd)[2])
+    measured = figures(wave, encoded, vdd, amplitude, folder)
     measured.update(model_comparison(folder, amplitude, measured))
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")

@@ -20,6 +20,10 @@ BASEBAND = TONE_BIN / RECORD * SAMPLE_RATE
 RF = LO + BASEBAND
 TARGET_AMPLITUDE = 0.150
 FIRST_AMPLITUDE = 0.25
+# The levelling run fits the flash input's tone over two of its periods after 40 ns,
+# which the model's fit of the mixer reads the same way.
+LEVEL_START = 40e-9
+LEVEL_STOP = LEVEL_START + 2 / BASEBAND
 CLOCK_DELAY = 0.5e-9
 VREFP, VREFN = 0.89375, 0.70625
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -110,7 +114,7 @@ Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
 Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd outp outn ibias_trim vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 {sources(FIRST_AMPLITUDE)}
-.tran 20p 110n 0 50p
+.tran 20p {LEVEL_STOP:.6e} 0 50p
 .control
 save v(outp) v(outn)
 run
@@ -122,7 +126,7 @@ wrdata level.txt v(outp) v(outn)
 """
     run(header("HAMSUB path levelling", folder, [circuit]) + circuit, folder, "level")
     wave = read_wrdata(folder / "level.txt", ["time", "v(outp)", "v(outn)"])
-    window = wave["time"] > 40e-9
+    window = wave["time"] > LEVEL_START
     amplitude, _, _ = sine_fit(wave["time"][window], (wave["v(outp)"] - wave["v(outn)"])[window], BASEBAND)
     if not 0.01 < amplitude < 0.4:
         raise BenchError(f"levelling: {amplitude * 1000:.1f} mV at the flash input for {FIRST_AMPLITUDE * 1000:.0f} mV of RF")

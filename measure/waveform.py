@@ -49,3 +49,33 @@ def rising_edges(time, signal, level):
 def falling_edges(time, signal, level):
     """Times at which a signal crosses level downward, interpolated between points."""
     return rising_edges(time, -np.asarray(signal, dtype=float), -level)
+
+
+def breakpoints(time, value, tolerance):
+    """Indices of the samples that a piecewise-linear copy needs to stay within tolerance of every sample.
+
+    Douglas-Peucker: a span between two kept samples is split at its sample farthest from the
+    straight line between them until no sample is farther than tolerance.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise WaveformError("breakpoints need two or more samples of equal count")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("breakpoints need rising time")
+    keep = np.zeros(time.size, dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, time.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = value[first] + (value[last] - value[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        error = np.abs(value[inner] - line)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            split = first + 1 + worst
+            keep[split] = True
+            spans += [(first, split), (split, last)]
+    return np.nonzero(keep)[0]
