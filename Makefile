@@ -94,6 +94,15 @@ settle: setup flash-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml settle --corner tt,ss_cold,ff_hot --samples 0 -j $(SETTLE_JOBS) --out $(SETTLE)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep ' = ' $(SETTLE)/spec/settle/$$corner/post.log; done
 
+# The path with the encoder's transistors replayed over the whole record at three corners,
+# which must give the logic's 128 codes, outside CI
+.PHONY: encoder-check
+ENCODER_CHECK := build/encoder-check
+ENCODER_CHECK_JOBS ?= 3
+encoder-check: setup cosim flash-netlist
+	$(SIGNOFF) sim signoff/hamsub.toml path_check --corner tt,ss_cold,ff_hot -j $(ENCODER_CHECK_JOBS) --out $(ENCODER_CHECK)
+	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E '^(sndr_db|power_mw|encoder_power_mw|encoder_codes_checked) = ' $(ENCODER_CHECK)/spec/path_check/$$corner/command.log; done
+
 # Array benches on the per-finger and the merged netlist side by side, outside CI
 .PHONY: compare-netlists
 COMPARE ?= build/compare

@@ -22,8 +22,9 @@ from simulation import (BASEBAND, RECORD, SAMPLE_RATE, TONE_BIN, VREFN, VREFP, B
 # calibration's own start wait covers the path's settling from the operating point.
 RESET_RELEASE = 1.5e-9
 CAL_CYCLES = 72
-# The short opens 8 cycles before cal_done, and the record starts 4 cycles after it,
-# when the half step has settled to about 10 uV at ss_cold.
+# The short opens 8 cycles before cal_done and the record starts 4 cycles after it: 24 ns
+# for the tone's onset, where the settle bench gives 13.5 ns for a 16-code step to come
+# within 0.3 mV at ss_cold, and 8 ns for the half step, which takes 1.5 ns there.
 SETTLE_CYCLES = 4
 
 
@@ -100,15 +101,15 @@ def pwl(time, value, offset):
     return " ".join(f"{time[i]:.6e} {value[i]:.5f}" for i in index)
 
 
-def encode(folder, wave, vdd, start):
-    """The encoder's transistors on the recorded clock and decisions over the first REPLAY_CODES codes."""
+def encode(folder, wave, vdd, start, count):
+    """The encoder's transistors on the recorded clock and decisions over the first count codes of the record."""
     time = wave["time"]
     edges = rising_edges(time, wave["v(clk)"], vdd / 2)
     lead = edges[edges >= start - REPLAY_LEAD / SAMPLE_RATE]
     if not lead.size:
         raise BenchError("no clock edge before the record")
     offset = lead[0] - 0.5 / SAMPLE_RATE
-    stop = start + (REPLAY_CODES + 2) / SAMPLE_RATE - offset
+    stop = start + (count + 2) / SAMPLE_RATE - offset
     names = [f"t{index}" for index in range(1, 16)]
     lines = [f"Vclk clk 0 pwl({pwl(time, wave['v(clk)'], offset)})",
              f"Vrst rst_n 0 pwl(0 0 0.25n 0 0.3n {{vdd}})"]
@@ -149,30 +150,30 @@ def mean_power(time, delivered, start, stop):
     return np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def figures(wave, encoded, vdd, amplitude, folder):
-    """SNDR, tone level, flash-input swing and power over the 128-code record."""
+def figures(wave, encoded, count, vdd, amplitude, folder):
+    """SNDR, tone level, flash-input swing and power over the 128-code record, the encoder's transistors over count codes."""
     time = wave["time"]
     done, done_at, start = record_start(wave, vdd)
     half_period = 1 / SAMPLE_RATE / 2
     codes = sample_codes(time, [wave[f"v(d{bit})"] for bit in (3, 2, 1, 0)], wave["v(clk)"], vdd,
                          delay=half_period, count=RECORD, start=start)
     gates = sample_codes(encoded["time"], [encoded[f"v(d{bit})"] for bit in (3, 2, 1, 0)], encoded["v(clk)"], vdd,
-                         delay=half_period, count=REPLAY_CODES, start=start)
-    differ = np.nonzero(gates != codes[:REPLAY_CODES])[0]
+                         delay=half_period, count=count, start=start)
+    differ = np.nonzero(gates != codes[:count])[0]
     if differ.size:
         raise BenchError(f"the encoder's transistors give {gates[differ[0]]} where its logic gives {codes[differ[0]]}, "
-                         f"code {differ[0]} of the record, and differ on {differ.size} of {REPLAY_CODES}")
+                         f"code {differ[0]} of the record, and differ on {differ.size} of {count}")
     sndr, level = tone_figures(codes, TONE_BIN)
     stop = start + RECORD / SAMPLE_RATE
     window = (time >= start) & (time <= stop)
     swing, _, _ = sine_fit(time[window], (wave["v(xdut.outp)"] - wave["v(xdut.outn)"])[window], BASEBAND)
     analog = mean_power(time, -(vdd * wave["i(vvdd)"] + VREFP * wave["i(vvrefp)"] + VREFN * wave["i(vvrefn)"]), start, stop)
-    encoder = mean_power(encoded["time"], -vdd * encoded["i(vvdd)"], start, start + REPLAY_CODES / SAMPLE_RATE)
+    encoder = mean_power(encoded["time"], -vdd * encoded["i(vvdd)"], start, start + count / SAMPLE_RATE)
     trim = sum(int(wave[f"v(trim{bit})"][done] > vdd / 2) << bit for bit in range(5))
     half = int(np.interp(start, time, wave["v(trim_half)"]) > vdd / 2)
     np.savetxt(folder / "codes.txt", codes, fmt="%d", header="codes after calibration, one a clock")
     return {"sndr_db": sndr, "signal_dbfs": level, "flash_mvpp": 2000 * swing, "power_mw": 1000 * (analog + encoder),
-            "encoder_power_mw": 1000 * encoder, "encoder_codes_checked": REPLAY_CODES, "rf_source_mvpp": 2000 * amplitude,
+            "encoder_power_mw": 1000 * encoder, "encoder_codes_checked": count, "rf_source_mvpp": 2000 * amplitude,
             "cal_done_ns": 1e9 * (done_at - RESET_RELEASE), "trim_code": trim, "trim_half": half}
 
 
@@ -183,11 +184,15 @@ def model_comparison(folder, amplitude, measured):
 
 
 def main():
+    # "all-codes" replays the encoder's transistors over the whole record, to check the logic on it
+    if sys.argv[1:] not in ([], ["all-codes"]):
+        raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; give none or all-codes")
+    count = RECORD if sys.argv[1:] == ["all-codes"] else REPLAY_CODES
     folder, vdd = environment()
     amplitude = level(folder, vdd)
     wave = convert(folder, vdd, amplitude)
-    encoded = encode(folder, wave, vdd, record_start(wave, vdd)[2])
-    measured = figures(wave, encoded, vdd, amplitude, folder)
+    encoded = encode(folder, wave, vdd, record_start(wave, vdd)[2], count)
+    measured = figures(wave, encoded, count, vdd, amplitude, folder)
     measured.update(model_comparison(folder, amplitude, measured))
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")

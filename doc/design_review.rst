@@ -116,8 +116,9 @@ arithmetic, and each changed the plan.
      - The late decision came from the preamp's 0.5 V output level and 120 MHz pole at ss_cold, both changed
        in the new preamp. The encoder converts to Gray code before its first flip-flops, so a late comparator
        moves one bit, and then to binary in a second rank.
-     - row sndr at every corner; encoder bench (row encoder_bubble); the codes before and after in
-       ``doc/failures/path-mid-scale-sparkle.md``
+     - row sndr at every corner, whose path bench runs the encoder as logic written from its netlist over the
+       record and its transistors on the array's decisions over 16 codes, which must agree; encoder bench (row
+       encoder_bubble); the codes before and after in ``doc/failures/path-mid-scale-sparkle.md``
    * - 12
      - Gray equations alone drop the bubble correction: t1 to t7 and t9 high with t8 low reads 6.
      - medium
@@ -164,7 +165,9 @@ arithmetic, and each changed the plan.
        together. The logic waits 16 cycles after reset instead of 32, so calibration takes 104 cycles, and the
        cal deck's residual ramp and the thd runs are shorter. The model's block runs add about 6 minutes to each
        path run. Calibration has since been cut to 72 cycles, and the array is simulated through its
-       finger-merged netlist (findings 19 and 20).
+       finger-merged netlist (findings 19 and 20). The path bench runs the encoder's 534 transistors only on
+       the recorded decisions over 16 codes, and the encoder as logic in the conversion run, which took the
+       conversion run from 808.7 to 428.5 CPU seconds at tt (run E in the README).
      - CPU time of each bench and CI's wall time in the README
 
 Review after the specification was built

@@ -282,12 +282,42 @@ load, although the trim DAC and the mixer's gates have at least 8 cycles to sett
 | Cells, cell area | 126, 2043 um2 |
 | Power at the typical corner, comp_mid toggling in half the cycles, rst_n held | 0.77 mW |
 
+## Path bench
+
+`benches/path.py` makes three runs at each corner before the model's block runs. A levelling run (mixer, filter,
+trim DAC and flash, 74 ns) fits the flash input's tone over two of its periods after 40 ns and sets the RF level
+for 300 mVpp there. The conversion run simulates the top cell for 423.5 ns: the 72-cycle calibration with the
+tone present from the start, cosimulated hamsub_cal, and 128 codes from 4 cycles after cal_done. Its encoder is
+logic that `benches/encoder_logic.py` writes from `cells/hamsub_encoder.spice`: each kit cell becomes the XSPICE
+gates of its function, as the kit's Verilog model gives it, and each input pin on a port of the encoder leaves
+its capacitance from the kit's Liberty (typical) on that port, with the netlist's wire load on clk, so the latches
+and the clock drive the gates' load. The run records the fifteen decisions. The encoder run then drives the
+encoder's 534 transistors with the recorded clock and decisions (piecewise linear, within 30 mV of the record),
+from 4 cycles before the record over its first 16 codes. Their codes must equal the logic's, or the bench fails,
+and their supply current over those codes is the encoder's share of the power row.
+
+The encoder's transistors made almost half of the conversion run's CPU. Run E gives the evidence behind the split;
+`make encoder-check` repeats the check over the whole record (bench path_check, outside CI).
+
+| Run | What was run |
+|---|---|
+| E | the conversion deck that the path bench of commit 3002755 wrote at tt, run by hand with ngspice on one thread on 2026-12-22, three ways: as written, with the encoder's transistors; with the encoder as the logic above (its flip-flops then switching 130 ps after the clock, against 120 ps now); and with the encoder as its load only, followed by the encoder's transistors on the recorded decisions over all 128 codes |
+
+| Figure (run E, tt) | Encoder's transistors in the run | Encoder as logic | Load, then the transistors replayed |
+|---|---|---|---|
+| 128 codes | | the same as the transistors' | the same as the transistors' |
+| sndr, signal | 23.51 dB, -2.03 dBFS | 23.51 dB, -2.03 dBFS | 23.51 dB, -2.03 dBFS |
+| power | 24.030 mW | 23.847 mW, without the encoder | 24.031 mW, of which the encoder 0.181 mW |
+| CPU of the conversion run | 808.7 s | 428.5 s | 448.7 s |
+| CPU of the encoder run | | | 378 s within 2 mV of the record, 200 s within 30 mV; 46 s over the first 32 codes within 30 mV |
+
 ## Error model
 
 `model/` describes the path by its fitted parameters: the mixer's conversion gain, the filter's real pole and
 complex pair with a small delay, the preamp's pole, the fifteen thresholds, the DC offset at the flash input at
 trim code 15 with the trim step and the half step, and the noise at the flash input. `benches/blocks.py` makes the block runs at
-one corner (filter .ac and .noise through the mixer with the LO held, a 63 ns flash ramp over comparators 1, 8
+one corner (filter .ac and .noise through the mixer with the LO held, in two decks, since KLU gives the .ac
+response to 1e-7 of Sparse in a fifth of the time but wrong .noise results; a 63 ns flash ramp over comparators 1, 8
 and 15, a 60 ns offset run with the input shorted at trim codes 15 and 16 and then at 16 with the half unit flipped), and the path bench adds its own
 levelling run for the mixer gain. The model fills the unmeasured thresholds from the ladder's fitted offset,
 gain and bow, runs the binary search of the logic on its own offset and adds the half step, and quantises a coherent tone. Its noise is
@@ -328,6 +358,7 @@ command that simulates the flash needs that netlist first, and every make target
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
 | `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
 | `make settle` | runs the settle bench at tt, ss_cold and ff_hot and prints how fast the shorted path settles after reset and trim steps |
+| `make encoder-check` | runs the path at tt, ss_cold and ff_hot with the encoder's transistors replayed over all 128 codes (bench path_check), which must give the logic's codes, and prints SNDR and power |
 | `make model` | runs the model's block simulations at tt, ss_cold and ff_hot and prints the model's figures at each |
 | `make pole` | fits the filter's poles at tt as the model does and holds them within 5 percent of their nominal |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` and `make model` |
@@ -365,10 +396,10 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
 | tb/ | the calibration testbench with its model of the path, and the reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of hamsub_cal |
-| benches/ | the ngspice decks, the path bench, the model's block runs and simulation.py, which both of those use |
+| benches/ | the ngspice decks, the path bench, the model's block runs, simulation.py, which both of those use, and encoder_logic.py, the encoder as logic for the path bench |
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
-| tests/ | pytest tests of the measurements, the model, the finger merge and the log follower; faults/, the planted test bugs |
+| tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
 | signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
 | tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the array's netlist and its side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |

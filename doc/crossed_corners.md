@@ -38,7 +38,9 @@ Run X is `signoff run corners/crossed.toml -j 5` on the content of commit e43fa9
 half step, the rising and falling flash ramp, the reference pair at 2.27 um, the merged netlist of the drawn
 array). It took 5633 CPU seconds and 30 minutes on 8 cores that it shared with up to five other simulations. The mixer,
 filter, trim DAC and encoder are schematics, and the comparator array is extracted. The margin is the distance to
-the nearer limit.
+the nearer limit. The path, flash and cal benches have changed since run X, and it was not repeated:
+the path bench now runs the encoder as logic with its transistors on 16 codes (README, Path bench), the flash
+ramp spans +-180 mV instead of +-189 mV, and the cal run ends at 216 ns instead of 228 ns.
 
 | Bench | Figure | Limit | ss_cold_low_bcs | ff_hot_low_bcs | ff_wcs | ss_bcs | sf | fs | Least margin |
 |---|---|---|---|---|---|---|---|---|---|
