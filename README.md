@@ -301,6 +301,7 @@ The encoder's transistors made almost half of the conversion run's CPU. Run E gi
 
 | Run | What was run |
 |---|---|
+| K | `make encoder-check` on commit d0a1727, 2026-12-22, three corners side by side: the path bench with the encoder's transistors replayed over all 128 codes |
 | E | the conversion deck that the path bench of commit 3002755 wrote at tt, run by hand with ngspice on one thread on 2026-12-22, three ways: as written, with the encoder's transistors; with the encoder as the logic above (its flip-flops then switching 130 ps after the clock, against 120 ps now); and with the encoder as its load only, followed by the encoder's transistors on the recorded decisions over all 128 codes |
 
 | Figure (run E, tt) | Encoder's transistors in the run | Encoder as logic | Load, then the transistors replayed |
@@ -310,6 +311,11 @@ The encoder's transistors made almost half of the conversion run's CPU. Run E gi
 | power | 24.030 mW | 23.847 mW, without the encoder | 24.031 mW, of which the encoder 0.181 mW |
 | CPU of the conversion run | 808.7 s | 428.5 s | 448.7 s |
 | CPU of the encoder run | | | 378 s within 2 mV of the record, 200 s within 30 mV; 46 s over the first 32 codes within 30 mV |
+
+In run K the encoder's transistors gave the logic's 128 codes at every corner. sndr read 23.51, 22.39 and 23.65 dB
+at tt, ss_cold and ff_hot, as with the encoder's transistors in the conversion run (run CI of the previous release),
+and the encoder drew 0.180, 0.136 and 0.232 mW over the whole record. Over the first 16 codes, as the path bench
+takes it, it drew 0.187 mW at tt, 4 percent more, which moves the power row by 0.007 mW.
 
 ## Error model
 
@@ -426,23 +432,27 @@ Run CI took 1484 s (24.7 min) of wall time and 170 CPU minutes, alone on the mac
 signoff/hamsub.toml` took 1332 s for its rows, most of it the three path runs, which run side by side with the
 calibration and flash samples.
 
-The three benches that make up most of CI's work were measured one run each before and after the changes of this
-release, on one 8-core machine in one session: `signoff sim signoff/hamsub.toml BENCH --corner tt -j 1`, the path
-once and the cal and flash benches with two samples each (signoff takes no single sample), started together under
-`/usr/bin/time -v`, with two to four other simulations on the machine before and five to six after. A sample is half of the two.
+The three benches that make up most of CI's work were measured before and after the changes of this release, on
+one 8-core machine in one session (2026-12-22), each time with the before and after runs side by side:
+`signoff sim signoff/hamsub.toml BENCH --corner tt -j 1` under `/usr/bin/time -v` (user plus system CPU of signoff
+and its children), the path once and the cal and flash benches with two samples each, since signoff takes no
+single sample; a sample is half of the two. Before is commit 0c4b070, after is commit 45b5854. In run C1 all six
+commands ran together; in run C2 the two path runs ran with the two flash runs and then with the two cal runs, at
+most four at a time.
 
-| Bench, tt | Before (commit 0c4b070) | After (commit e43fa9d) | After / before |
-|---|---|---|---|
-| path | 1376.9 s | 1019.5 s | 0.74 |
-| cal, one sample | 384.8 s | 229.5 s | 0.60 |
-| flash, one sample | 297.9 s | 249.5 s | 0.84 |
-| total | 2059.5 s | 1498.5 s | 0.73 |
+| Bench, tt | C1 before | C1 after | C2 before | C2 after | After / before, C1 and C2 |
+|---|---|---|---|---|---|
+| path | 1810.2 s | 679.3 s | 1902.9 s | 634.4 s | 0.38, 0.33 |
+| cal, one sample | 543.9 s | 251.2 s | 539.3 s | 230.1 s | 0.46, 0.43 |
+| flash, one sample | 447.2 s | 266.1 s | 421.3 s | 245.4 s | 0.60, 0.58 |
+| total | 2801.3 s | 1196.6 s | 2863.5 s | 1109.9 s | **0.43, 0.39** |
 
-Weighted by the runs in CI (3 path runs, 15 cal and 12 flash samples) the same figures give 13482 and 9510 CPU
-seconds, 0.71 of before. The plan's target of half is not reached. The merged netlist (484 MOS instances against
-1216 a finger each) took 42 percent off the flash bench's cost a time point and 29 percent off the cal bench's,
-but only 16 percent off the path's. The path also simulates the encoder as kit standard cells, 534
-transistors, more than the merged array's 484, and its time points cost 39 ms against 21 ms for the cal bench,
-which holds the same blocks without the encoder. The 72-cycle calibration shortened the cal run from 286 to
-228 ns and the path's conversion from 517 to 453 ns. The flash bench pays for its falling ramp with 507.5 ns
-against 384 ns, which the merged netlist more than covers.
+Weighted by the runs in CI (3 path runs, 15 cal and 12 flash samples) run C2 gives 18854 and 8300 CPU seconds,
+0.44 of before. The same commands on commit 0c4b070 took 1376.9, 384.8 and 297.9 s in an earlier session on this
+machine, so the machine ran the same work about 1.4 times slower in this one; that is why only runs of one session
+are compared. What took the cost down: the merged netlist of the array (484 MOS instances against
+1216 a finger each); the 72-cycle calibration, with the path's conversion run at 423.5 ns against 517 ns and the
+cal run at 216 ns against 286 ns; in the path, the encoder as logic with its 534 transistors only on 16 codes
+(808.7 against 428.5 s for the conversion run, run E under Path bench), a levelling run of 74 ns against 110 ns
+and the model's .ac on KLU (3 s against 12 s). The flash bench's two ramps span +-180 mV in 483.5 ns, against a
+rising ramp of 384 ns before, which the merged netlist more than pays for.
