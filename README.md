@@ -33,7 +33,7 @@ so the corner figures are in parentheses. The runs are deterministic, so `signof
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 27f2976 with an empty HOME, alone on an 8-core machine: 187 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS (24 rows met, 4 faults caught) and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS (drc, lvs, pex, 3 rows, 1 fault), in 1484 s |
+| CI | `bash .ci/run` on a clean clone of commit 032628b with an empty HOME, alone on an 8-core machine: 200 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS, in 1361 s. `doc/datasheet.md` and the per-bench times below are still those of the previous release's run CI (commit 27f2976, 1484 s), which gave the same figures but comp_offset 2.90 mV |
 | M | `make model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
@@ -44,7 +44,7 @@ so the corner figures are in parentheses. The runs are deterministic, so `signof
 | thd (thd.thd_dbc) | at most -30 dBc | -42.6 | -41.5 | -44.5 | schematic, array as load |
 | fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.9, 118.4, 115.7 | 95.0, 97.1, 94.9 | 140.8, 140.1, 135.5 | schematic, array as load |
 | rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.06 | 33.25 | 23.08 | schematic, array as load |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.90 | | | extracted array |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.88 | | | extracted array |
 | residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.15 | 1.00 | 1.25 | extracted array |
 | cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | extracted array |
 | power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array |
@@ -57,7 +57,7 @@ so the corner figures are in parentheses. The runs are deterministic, so `signof
 | flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.091 | | | routed logic |
 | flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
 | sndr_stretch | at least 23 dB | 23.51 | 22.39, missed | 23.65 | extracted array |
-| comp_offset_stretch | at most 3 mV | 2.90 | | | extracted array |
+| comp_offset_stretch | at most 3 mV | 2.88 | | | extracted array |
 
 The project's own rows:
 
