@@ -78,7 +78,8 @@ def simulate(deck, folder, name):
 
 def header(title):
     """Title and includes; the block decks hold no kit cells, so kitcells.spice is left alone."""
-    return "\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""])
+    return "\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {simulation.levels()}", ""])
 
 
 def preamp_nodes():

@@ -27,6 +27,9 @@ LEVEL_STOP = LEVEL_START + 2 / BASEBAND
 CLOCK_DELAY = 0.5e-9
 VREFP, VREFN = 0.89375, 0.70625
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# Levels above the listed leaf cells, which signoff's netlist leaves out and the decks instantiate
+LEVELS = (ROOT / "cells/hamsub_filter.spice",)
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?")
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
 
 
@@ -52,6 +55,25 @@ def kit_cells(folder, texts):
         raise BenchError(f"kit cells not found: {sorted(wanted)}")
     path = folder / "kitcells.spice"
     path.write_text("* kit cells for the path bench\n" + "".join(part.split(".ends")[0] + ".ends\n" for part in found))
+    return path
+
+
+def subcircuits(path):
+    """Subcircuits of a schematic file and of the files that it includes, as (name, text)."""
+    text = path.read_text()
+    found = []
+    for include in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text):
+        found += subcircuits(path.parent / include)
+    return found + [(match[1], match[0]) for match in SUBCKT.finditer(text)]
+
+
+def levels():
+    """Write the levels above the listed cells that signoff's netlist lacks, so that a listed cell is never defined twice."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    defined = {match[1].lower() for match in SUBCKT.finditer(netlist)}
+    kept = [text for path in LEVELS for name, text in subcircuits(path) if name.lower() not in defined]
+    path = Path(os.environ["SIGNOFF_DIR"]) / "levels.spice"
+    path.write_text("* levels above the listed cells, from their schematic files\n" + "".join(kept))
     return path
 
 
@@ -102,7 +124,7 @@ def run(deck, folder, name):
 
 def header(title, folder, texts):
     return "\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".include {kit_cells(folder, texts)}"])
+                      f".include {levels()}", f".include {kit_cells(folder, texts)}"])
 
 
 def level(folder, vdd):
