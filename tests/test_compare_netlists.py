@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.compare_netlists import CompareError, agree, filter_figures, flash_figures, preamp_figures, recorded
+from tools.compare_netlists import READERS, CompareError, agree, filter_figures, flash_figures, preamp_figures, recorded
 
 CASES = Path(__file__).resolve().parent / "cases" / "compare_netlists"
 
@@ -45,11 +45,34 @@ def test_filter_each_temperature_read():
     assert found["rej375_db 85 C"] == pytest.approx(33.255)
 
 
+def test_filter_other_corner_read():
+    print("fc and rejection at ff_hot, -20 C, apart from the ss_cold runs")
+    found = filter_figures(CASES / "run", "ff_hot")
+    assert found == {"f3db_mhz -20 C": pytest.approx(140.812), "rej375_db -20 C": pytest.approx(23.0811)}
+
+
+def test_transconductor_figures_read():
+    print("thd, phase margin and untrimmed offset of the transconductor's runs")
+    assert READERS["thd"](CASES / "run", "tt") == {"thd_dbc": pytest.approx(-42.6209)}
+    assert READERS["stability"](CASES / "run", "tt") == {"phase_margin_deg": pytest.approx(58.4127)}
+    assert READERS["cal"](CASES / "run", "tt") == {"untrimmed_mv": pytest.approx(-3.2071)}
+
+
+@pytest.mark.parametrize("bench, match", [("thd", "thd_dbc"), ("cal", "untrimmed_mv")])
+def test_transconductor_missing_or_garbled_raises(bench, match):
+    print(f"{bench} run without a readable {match}")
+    with pytest.raises(CompareError, match=match):
+        READERS[bench](CASES / "cut", "tt")
+
+
 def test_missing_run_raises(tmp_path):
     print("empty run folder")
     for reader in (flash_figures, preamp_figures, filter_figures):
         with pytest.raises(CompareError):
             reader(tmp_path)
+    for bench in ("thd", "stability", "cal"):
+        with pytest.raises(CompareError):
+            READERS[bench](tmp_path, "tt")
 
 
 @pytest.mark.parametrize("bench, name, finger, merged, expected", [
@@ -70,6 +93,17 @@ def test_missing_run_raises(tmp_path):
     ("filter", "f3db_mhz 85 C", 94.92, 95.2, False),
     ("filter", "rej375_db 85 C", 33.26, 33.2, True),
     ("filter", "rej375_db 85 C", 33.26, 33.1, False),
+    ("thd", "thd_dbc", -42.62, -42.45, True),
+    ("thd", "thd_dbc", -42.62, -42.3, False),
+    ("thd", "thd_dbc", -42.3, -42.62, False),
+    ("stability", "phase_margin_deg", 58.41, 58.8, True),
+    ("stability", "phase_margin_deg", 58.41, 59.41, False),
+    ("stability", "phase_margin_deg", 59.41, 58.41, False),
+    ("cal", "untrimmed_mv", -3.207, -3.17, True),
+    ("cal", "untrimmed_mv", -3.207, -3.1, False),
+    ("cal", "untrimmed_mv", -3.1, -3.207, False),
+    # a swapped sign of the offset is no agreement
+    ("cal", "untrimmed_mv", -3.207, 3.207, False),
 ])
 def test_tolerances_both_ways(bench, name, finger, merged, expected):
     print(f"{bench} {name}: {finger} against {merged}")

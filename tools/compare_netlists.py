@@ -10,11 +10,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hamsub.toml"
-MERGED = ROOT / "build" / "merged" / "hamsub_flash.spice"
 
-# An empty flash_netlist takes the extracted key away, so signoff simulates its own extraction.
-NETLISTS = {"per-finger": ["-D", "flash_netlist="], "merged": []}
-RUNS = [("flash", "tt", ["--samples", "0"]), ("preamp", "tt", []), ("filter", "ss_cold", [])]
+# Each drawn block's netlists and the runs that compare them. An empty flash_netlist or
+# gm_netlist takes the extracted key away, so signoff simulates its own per-finger
+# extraction; an empty gm_layout leaves the unit's schematic in place.
+BLOCKS = {
+    "flash": {
+        "merged": ROOT / "build" / "merged" / "hamsub_flash.spice",
+        "make": "make flash-netlist",
+        "netlists": {"per-finger": ["-D", "flash_netlist="], "merged": []},
+        "runs": [("flash", "tt", ["--samples", "0"]), ("preamp", "tt", []), ("filter", "ss_cold", [])],
+    },
+    "gm": {
+        "merged": ROOT / "build" / "merged" / "hamsub_gm.spice",
+        "make": "make gm-netlist",
+        "netlists": {"schematic": ["-D", "gm_layout=", "-D", "gm_netlist="], "per-finger": ["-D", "gm_netlist="], "merged": []},
+        "runs": [("filter", "ss_cold", []), ("filter", "ff_hot", []), ("thd", "tt", []), ("thd", "ss_cold", []),
+                 ("stability", "tt", []), ("cal", "tt", ["--samples", "0"])],
+    },
+}
 
 # The flash bench's resolution: its falling samples lie half of a 3 mV ramp step from its rising ones
 RESOLUTION_MV = 1.5
@@ -22,6 +36,9 @@ SAMPLING_MV = 0.05
 PREAMP_RELATIVE = 0.01
 FC_MHZ = 0.2
 REJECTION_DB = 0.1
+THD_DB = 0.2
+PHASE_DEG = 0.5
+OFFSET_MV = 0.05
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 THRESHOLD = re.compile(r"^t(\d+)\s+threshold\s+(\S+)\s+mV")
@@ -46,8 +63,8 @@ def figures(path):
     return found
 
 
-def flash_figures(folder):
-    path = folder / "spec" / "flash" / "tt" / "post.log"
+def flash_figures(folder, corner="tt"):
+    path = folder / "spec" / "flash" / corner / "post.log"
     if not path.is_file():
         raise CompareError(f"{path}: missing")
     thresholds = {}
@@ -60,8 +77,8 @@ def flash_figures(folder):
     return thresholds
 
 
-def preamp_figures(folder):
-    found = figures(folder / "spec" / "preamp" / "tt" / "run.log")
+def preamp_figures(folder, corner="tt"):
+    found = figures(folder / "spec" / "preamp" / corner / "run.log")
     wanted = ("pole_mhz", "gain_mid", "gain_end")
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -69,10 +86,10 @@ def preamp_figures(folder):
     return {name: found[name] for name in wanted}
 
 
-def filter_figures(folder):
-    runs = sorted((folder / "spec" / "filter").glob("ss_cold*"))
+def filter_figures(folder, corner="ss_cold"):
+    runs = sorted((folder / "spec" / "filter").glob(f"{corner}_temp_*")) or sorted((folder / "spec" / "filter").glob(corner))
     if not runs:
-        raise CompareError(f"{folder}: no filter run at ss_cold")
+        raise CompareError(f"{folder}: no filter run at {corner}")
     result = {}
     for run in runs:
         temperature = run.name.rpartition("temp_")[2] or "nominal"
@@ -84,7 +101,21 @@ def filter_figures(folder):
     return result
 
 
-READERS = {"flash": flash_figures, "preamp": preamp_figures, "filter": filter_figures}
+def named_figures(bench, log, wanted):
+    """Reader of the named figures of one run log of a bench."""
+    def read(folder, corner):
+        found = figures(folder / "spec" / bench / corner / log)
+        missing = [name for name in wanted if name not in found]
+        if missing:
+            raise CompareError(f"{folder}: {bench} run at {corner} lacks {', '.join(missing)}")
+        return {name: found[name] for name in wanted}
+    return read
+
+
+READERS = {"flash": flash_figures, "preamp": preamp_figures, "filter": filter_figures,
+           "thd": named_figures("thd", "run.log", ("thd_dbc",)),
+           "stability": named_figures("stability", "run.log", ("phase_margin_deg",)),
+           "cal": named_figures("cal", "post.log", ("untrimmed_mv",))}
 
 
 def agree(bench, name, finger, merged):
@@ -94,25 +125,32 @@ def agree(bench, name, finger, merged):
         return abs(merged - finger) <= RESOLUTION_MV + SAMPLING_MV
     if bench == "preamp":
         return abs(merged - finger) <= PREAMP_RELATIVE * abs(finger)
+    if bench == "thd":
+        return abs(merged - finger) <= THD_DB
+    if bench == "stability":
+        return abs(merged - finger) <= PHASE_DEG
+    if bench == "cal":
+        return abs(merged - finger) <= OFFSET_MV
     if name.startswith("f3db_mhz"):
         return abs(merged - finger) <= FC_MHZ
     return abs(merged - finger) <= REJECTION_DB
 
 
-def start(netlist, bench, corner, extra, out):
+def start(block, netlist, bench, corner, extra, out):
     folder = out / f"{netlist}_{bench}_{corner}"
     (out / f"{netlist}_{bench}_{corner}.cpu").unlink(missing_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    command += extra + NETLISTS[netlist]
+    command += extra + BLOCKS[block]["netlists"][netlist]
     log = open(out / f"{netlist}_{bench}_{corner}.log", "w")
     print(f"compare: start {' '.join(command)}", flush=True)
     process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return {"netlist": netlist, "bench": bench, "corner": corner, "folder": folder, "process": process, "log": log}
 
 
-def run_all(out, jobs):
-    """Every run on both netlists, at most jobs at a time, with each run's CPU seconds."""
-    waiting = [(netlist, bench, corner, extra) for bench, corner, extra in RUNS for netlist in NETLISTS]
+def run_all(block, out, jobs):
+    """Every run on each netlist, at most jobs at a time, with each run's CPU seconds."""
+    waiting = [(block, netlist, bench, corner, extra) for bench, corner, extra in BLOCKS[block]["runs"]
+               for netlist in BLOCKS[block]["netlists"]]
     running = {}
     done = []
     while waiting or running:
@@ -137,11 +175,11 @@ def run_all(out, jobs):
     return done
 
 
-def recorded(out):
+def recorded(out, block="flash"):
     """The runs of an earlier call, read back from their folders and CPU files."""
     done = []
-    for bench, corner, _ in RUNS:
-        for netlist in NETLISTS:
+    for bench, corner, _ in BLOCKS[block]["runs"]:
+        for netlist in BLOCKS[block]["netlists"]:
             name = f"{netlist}_{bench}_{corner}"
             try:
                 cpu = float((out / f"{name}.cpu").read_text())
@@ -152,66 +190,73 @@ def recorded(out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Simulate the array on both netlists and compare")
-    parser.add_argument("--out", default=str(ROOT / "build" / "compare"), help="folder for the runs")
+    parser = argparse.ArgumentParser(description="Simulate a drawn block on its netlists and compare them")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="flash", help="the drawn block")
+    parser.add_argument("--out", help="folder for the runs (default build/compare, or build/compare-gm)")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
     parser.add_argument("--no-run", action="store_true", help="print the runs already in --out")
     arguments = parser.parse_args(argv)
-    out = Path(arguments.out).resolve()
+    block = BLOCKS[arguments.block]
+    default = "compare" if arguments.block == "flash" else f"compare-{arguments.block}"
+    out = Path(arguments.out or ROOT / "build" / default).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    if not MERGED.is_file():
-        print(f"compare: {MERGED} is missing; run make flash-netlist first", file=sys.stderr)
+    if not block["merged"].is_file():
+        print(f"compare: {block['merged']} is missing; run {block['make']} first", file=sys.stderr)
         return 1
 
     if arguments.no_run:
         try:
-            done = recorded(out)
+            done = recorded(out, arguments.block)
         except CompareError as error:
             print(f"compare: {error}", file=sys.stderr)
             return 1
     else:
-        done = run_all(out, arguments.jobs)
+        done = run_all(arguments.block, out, arguments.jobs)
     failed = [job for job in done if job["code"] != 0]
     for job in failed:
         print(f"compare: {job['netlist']} {job['bench']} {job['corner']} failed, see {out}", file=sys.stderr)
     if failed:
         return 1
 
-    # read each bench's figures on both netlists
+    # read each bench's figures on every netlist
+    netlists = list(block["netlists"])
     table = []
     cpu = {}
     misses = 0
-    for bench, corner, _ in RUNS:
+    for bench, corner, _ in block["runs"]:
         jobs = {job["netlist"]: job for job in done if job["bench"] == bench and job["corner"] == corner}
         try:
-            finger = READERS[bench](jobs["per-finger"]["folder"])
-            merged = READERS[bench](jobs["merged"]["folder"])
+            found = {netlist: READERS[bench](jobs[netlist]["folder"], corner) for netlist in netlists}
         except CompareError as error:
             print(f"compare: {error}", file=sys.stderr)
             return 1
-        if sorted(finger) != sorted(merged):
-            print(f"compare: {bench} {corner} gives other figures on the two netlists", file=sys.stderr)
+        if any(sorted(found[netlist]) != sorted(found["merged"]) for netlist in netlists):
+            print(f"compare: {bench} {corner} gives other figures on the netlists", file=sys.stderr)
             return 1
-        cpu[(bench, corner)] = (jobs["per-finger"]["cpu"], jobs["merged"]["cpu"])
-        for name in finger:
-            ok = agree(bench, name, finger[name], merged[name])
+        cpu[(bench, corner)] = [jobs[netlist]["cpu"] for netlist in netlists]
+        for name in found["merged"]:
+            finger, merged = found["per-finger"][name], found["merged"][name]
+            ok = agree(bench, name, finger, merged)
             misses += not ok
-            table.append((f"{bench} {corner}", name, finger[name], merged[name], ok))
+            table.append((f"{bench} {corner}", name, [found[netlist][name] for netlist in netlists], merged - finger, ok))
 
-    # print the table
+    # print the tables
+    titles = [netlist.capitalize() for netlist in netlists]
     print()
-    print("| Bench | Figure | Per-finger | Merged | Difference | Agrees |")
-    print("|---|---|---|---|---|---|")
-    for run, name, finger, merged, ok in table:
-        print(f"| {run} | {name} | {finger:.6g} | {merged:.6g} | {merged - finger:+.3g} | {'yes' if ok else 'NO'} |")
+    print(f"| Bench | Figure | {' | '.join(titles)} | Merged - per-finger | Agrees |")
+    print("|---|---|" + "---|" * (len(netlists) + 2))
+    for run, name, values, difference, ok in table:
+        cells = " | ".join(f"{value:.6g}" for value in values)
+        print(f"| {run} | {name} | {cells} | {difference:+.3g} | {'yes' if ok else 'NO'} |")
     print()
-    print("| Bench | CPU s per-finger | CPU s merged |")
-    print("|---|---|---|")
-    for (bench, corner), (finger, merged) in cpu.items():
-        print(f"| {bench} {corner} | {finger:.1f} | {merged:.1f} |")
+    print(f"| Bench | {' | '.join(f'CPU s {netlist}' for netlist in netlists)} |")
+    print("|---|" + "---|" * len(netlists))
+    for (bench, corner), seconds in cpu.items():
+        print(f"| {bench} {corner} | {' | '.join(f'{value:.1f}' for value in seconds)} |")
     print()
-    print(f"compare: tolerances: thresholds the bench's resolution ({RESOLUTION_MV} mV), preamp {PREAMP_RELATIVE:.0%}, "
-          f"fc {FC_MHZ} MHz, rejection {REJECTION_DB} dB")
+    print(f"compare: tolerances of merged against per-finger: thresholds the bench's resolution ({RESOLUTION_MV} mV), "
+          f"preamp {PREAMP_RELATIVE:.0%}, fc {FC_MHZ} MHz, rejection {REJECTION_DB} dB, thd {THD_DB} dB, "
+          f"phase margin {PHASE_DEG} deg, untrimmed offset {OFFSET_MV} mV")
     print(f"compare: {len(table) - misses} of {len(table)} figures agree")
     return 1 if misses else 0
 

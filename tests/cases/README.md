@@ -6,3 +6,6 @@ The folders here hold records that the tests read in place of real runs.
 folder. It is the first mismatch sample of the flash bench at tt on the merged netlist of commit adbdc85
 (`signoff sim signoff/hamsub.toml flash --corner tt`), cut down to the instants that `benches/flash_post.py`
 reads, and it reads offset_mv = 2.8338 mV, where the whole record reads 2.8339 mV.
+
+The logs under `compare_netlists/` are written by hand in the form that the benches print. The figures of the
+`run` folder are those of earlier runs, and the `cut` folder holds logs with a figure missing or garbled.
