@@ -7,5 +7,5 @@ folder. It is the first mismatch sample of the flash bench at tt on the merged n
 (`signoff sim signoff/hamsub.toml flash --corner tt`), cut down to the instants that `benches/flash_post.py`
 reads, and it reads offset_mv = 2.8338 mV, where the whole record reads 2.8339 mV.
 
-The logs under `compare_netlists/` are written by hand in the form that the benches print. The figures of the
-`run` folder are those of earlier runs, and the `cut` folder holds logs with a figure missing or garbled.
+The logs under `compare_netlists/` are written by hand in the form that the benches print, with figures near those
+of real runs in the `run` folder, and with a figure missing or garbled in the `cut` folder.
