@@ -10,12 +10,17 @@ the array and the clock carry the load of the gates. Gate delays are nominal:
 the transistor run holds the gates' timing.
 """
 
-import os
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+sys.path.insert(0, str(ROOT / "benches"))
+
+from simulation import KIT_CELLS  # noqa: E402
+
+# typical Liberty beside the kit's SPICE cells
+LIBERTY = KIT_CELLS.parents[1] / "lib" / f"{KIT_CELLS.stem}_typ_1p20V_25C.lib"
 NAME = "hamsub_encoder_logic"
 
 GATE_DELAY = 40e-12
@@ -65,7 +70,7 @@ def pin_capacitances(liberty_text, cell):
 
 def cell_pins(cell):
     """A kit cell's pins in its SPICE order."""
-    text = Path(str(LIBERTY).replace("/lib/", "/spice/").replace("_typ_1p20V_25C.lib", ".spice")).read_text()
+    text = KIT_CELLS.read_text()
     match = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)", text)
     if not match:
         raise LogicError(f"{cell} is not in the kit's SPICE library")
