@@ -150,10 +150,10 @@ def mean_power(time, delivered, start, stop):
     return np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def figures(wave, encoded, count, vdd, amplitude, folder):
+def figures(wave, encoded, count, vdd, amplitude, folder, calibration):
     """SNDR, tone level, flash-input swing and power over the 128-code record, the encoder's transistors over count codes."""
     time = wave["time"]
-    done, done_at, start = record_start(wave, vdd)
+    done, done_at, start = calibration
     half_period = 1 / SAMPLE_RATE / 2
     codes = sample_codes(time, [wave[f"v(d{bit})"] for bit in (3, 2, 1, 0)], wave["v(clk)"], vdd,
                          delay=half_period, count=RECORD, start=start)
@@ -191,8 +191,9 @@ def main():
     folder, vdd = environment()
     amplitude = level(folder, vdd)
     wave = convert(folder, vdd, amplitude)
-    encoded = encode(folder, wave, vdd, record_start(wave, vdd)[2], count)
-    measured = figures(wave, encoded, count, vdd, amplitude, folder)
+    calibration = record_start(wave, vdd)
+    encoded = encode(folder, wave, vdd, calibration[2], count)
+    measured = figures(wave, encoded, count, vdd, amplitude, folder, calibration)
     measured.update(model_comparison(folder, amplitude, measured))
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")
