@@ -160,8 +160,42 @@ parallel fingers of each drawn device into one instance with w at the finger's w
 fingers, and so it merges separate devices on the same nets with the same sizes (the halves of a split pair or of
 the clock transistor) too. Each net's drain or source area and perimeter are averaged over the fingers, so every
 net keeps its total junction. Capacitors, resistors and pre_layout=0 are kept as written, and the 60 dummies tied
-to vss are dropped as LVS drops them, which leaves 484 MOS instances. Note that the kit draws one mismatch value
-an instance, scaled by 1/sqrt(m w l), so a merged device draws the spread of its fingers together.
+to vss are dropped as LVS drops them, which leaves 484 MOS instances.
+
+The kit's model scales the threshold and mobility spread of an instance with 1/sqrt(m w l), so a merged device
+draws the same spread as its separate fingers. It draws the width and length offsets (dw_mm and dl_mm, 4 nm and
+2 nm sigma for either type) once an instance on its own w and l, and its m copies share them. A merged device
+therefore carries the whole offset of one finger, where n separate parts would have averaged theirs. Each device
+adds sqrt(2) (I/G) sqrt((4 nm/w)^2 + (2 nm/l)^2) / sqrt(n) to the offset sigma of its pair, with w the finger's
+width, n = 1 when merged, I the device's current at tt and G the transconductance that refers it to the input. G is
+the device's own gm in a pair, 6.85 mS (twice the triode conductance between the sources) for a transconductor tail
+and the transconductor's 3.0 mS for a load. I and G come from an .op at tt of the flash schematic at the preamp
+bench's bias with both inputs at 0.8 V, and of the filter bench's path (output integrator Xg7). The triode devices
+carry no current at balance, so they add no offset, only about 0.1 percent of spread in the transconductance. The
+schematics draw both offsets once on a device's whole width and length, so their figures lie within 0.06 mV of the
+merged ones.
+
+| Devices | Finger w / l, parts joined | Threshold and mobility | Width and length, merged | Width and length, separate parts | Run P, merged / separate |
+|---|---|---|---|---|---|
+| Comparator input pair (XMinp, XMinn) | 4.8 / 1.04 um, 2 halves | 1.77 mV | 0.41 mV | 0.29 mV | 0.34 / 0.22 mV |
+| Comparator reference pair (XMrefp, XMrefn) | 4.8 / 2.27 um, 4 fingers in 2 halves | 0.84 mV | 0.24 mV | 0.12 mV | 0.25 / 0.13 mV |
+| Transconductor input pair (XM1, XM2) | 8 / 1 um, 8 fingers | 0.70 mV | 0.40 mV | 0.14 mV | 0.31 / 0.10 mV |
+| Transconductor tails (XM5, XM6) | 10 / 1.2 um, 16 fingers | 0.43 mV | 0.26 mV | 0.07 mV | |
+| Transconductor main loads (XM7, XM8) | 15 / 1.5 um, 35 fingers | 0.19 mV | 0.34 mV | 0.06 mV | |
+| Transconductor common-mode loads (XM9, XM10) | 8 / 0.5 um, 12 fingers | 0.31 mV | 0.35 mV | 0.10 mV | |
+
+The table gives the input-referred offset sigma of each pair, computed from the kit's model at the schematic's
+operating points, except the last column. For the comparator the merge raises the two pairs' offset sigma from 1.99
+to 2.02 mV, which errs toward a larger comp_offset. The transconductor is simulated as a schematic, and its rows
+give what drawing and merging it would do. Its offsets are cancelled by the calibration. Run P is a hand run on
+2026-12-22 of one sg13_lv_nmos pair at its tt current, gates at 0.8 V and drains held at 0.73 V, in ngspice 45 on
+one thread with the kit's `mos_tt_mismatch` section and `.param` lines after it that set delvto_mm and factuo_mm to
+zero, so that only the width and length offsets are drawn. Each pair was run merged (w at the finger, m = n) and as
+n separate instances, with seeds 1 to 200 (`.option seed`), which fixes the sigma to about 5 percent. The offset is
+the differential gate voltage at equal drain currents. At 1 um the run reads less than the formula, because the
+kit's current moves by less than 2 nm/l. In a run without mismatch, one comparator input device made 2 nm longer
+moved its pair by 0.18 mV, where the formula gives 0.26 mV, so the computed figures are upper bounds at that
+length.
 
 The configurations name the netlist through the `extracted` key of the hamsub_flash cell (variable
 flash_netlist). signoff still matches it against the schematic and checks that it holds at least half of Magic's
