@@ -8,12 +8,14 @@ PLOTS := build/plots
 PDK_ROOT ?= /opt/pdk
 LAYOUT := build/layout/hamsub_flash.gds
 NETLIST := build/merged/hamsub_flash.spice
+GM_LAYOUT := build/layout/hamsub_gm.gds
+GM_NETLIST := build/merged/hamsub_gm.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # signoff keeps a bench's progress lines in its log, so show that log while it runs
 FOLLOW := $(PYTHON) tools/follow.py
 
-.PHONY: all setup tt cal flash-gds flash-netlist flash-layout test pytest signoff pending clean
+.PHONY: all setup tt cal flash-gds flash-netlist flash-layout gm-gds gm-netlist gm-layout test pytest signoff pending clean
 
 all: tt
 
@@ -49,13 +51,27 @@ flash-layout: flash-netlist
 	$(SIGNOFF) run signoff/hamsub_flash.toml --only drc,lvs,pex
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(LAYOUT) -rd png=$(PLOTS)/flash_array.png
 
+# Transconductor unit, drawn from the kit's PCells
+gm-gds:
+	$(KLAYOUT) -r layout/hamsub_gm.py -rd out=$(GM_LAYOUT)
+
+# Transconductor unit extracted, each device's fingers merged into one instance
+gm-netlist: gm-gds
+	$(SIGNOFF) extract -D gm_netlist= signoff/hamsub_gm.toml hamsub_gm
+	$(PYTHON) tools/merge_fingers.py build/extracted/hamsub_gm.spice $(GM_NETLIST)
+
+# Transconductor unit checked and extracted, with a picture
+gm-layout: gm-netlist
+	$(SIGNOFF) run signoff/hamsub_gm.toml --only drc,lvs,pex
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GM_LAYOUT) -rd png=$(PLOTS)/gm_unit.png -rd width=1000 -rd height=300
+
 # What CI runs
 test: setup cosim flash-netlist pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: flash-netlist
+signoff: flash-netlist gm-netlist
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # Calibration logic testbench and reset test in Icarus

@@ -240,7 +240,7 @@ def tap_column(canvas, left, bottom, top, implant):
         canvas.box(PSD, left - 30, bottom - 30, left + TAP_HEIGHT + 30, top + 30)
     for y in range(bottom + 100, top - 260, 360):
         canvas.box(CONT, left + 170, y, left + 330, y + 160)
-    canvas.box(METAL[1], left + 90, bottom + 30, left + 410, top - 30)
+    canvas.box(METAL[1], left + 30, bottom - 200, left + TAP_HEIGHT - 30, top + 200)
 
 
 def guard_ring(canvas, left, bottom, right, top, implant):
