@@ -196,6 +196,40 @@ step apart (-165.70 mV per-finger, -163.67 mV merged), because t1's threshold la
 sample. A ramp rising by 0.05 mV a cycle then put t1 between -165.51 and -165.46 mV on the per-finger netlist and
 between -165.50 and -165.45 mV on the merged one.
 
+## Drawn transconductor
+
+`layout/hamsub_gm.py` draws one hamsub_gm unit with the array's row drawer (`layout/rows.py`) and reads the
+device sizes from `cells/hamsub_gm.spice`. The nmos row holds the tails in quarters placed ABBAABBA, then the
+input pair and the triode devices, each in halves placed ABBA between dummy fingers. The pmos row holds all four
+loads in one n-well. The main loads are split in quarters of 9, 9, 9 and 8 fingers and placed ABAB and BABA on
+either side of the common-mode loads, which are placed ABBA in halves between dummies. A substrate ring surrounds
+the nmos row and an n-well ring surrounds the pmos row. The channel tracks are mirrored about the vss shield, and
+outp/outn, inp/inn and sp/sn each run as a pair over equal spans. Every port is labelled on metal 4 in the top
+cell, with the inputs and bias lines at the left edge, the outputs at the right edge and vdd and vss at both. The
+unit measures 187.5 um by 44.3 um.
+
+The 35 fingers of a main load cannot be split evenly, so the two main loads' centroids lie 6.4 nm apart, while
+the centroids of the other four pairs coincide. The script prints these distances when it runs.
+
+`make gm-layout` draws the unit, extracts it, writes its merged netlist `build/merged/hamsub_gm.spice` as for
+the array, checks it with `signoff run signoff/hamsub_gm.toml --only drc,lvs,pex` and writes
+`build/plots/gm_unit.png`. The configuration holds no row of the specification yet, so a whole `signoff run` on
+it ends with spec failed. The filter's benches still simulate the unit's schematic.
+
+| Run | What was run |
+|---|---|
+| G | `make gm-layout` on commit e408f22, then `signoff run signoff/hamsub_gm.toml --only drc,lvs,pex,faults` |
+
+| Figure (run G, drawn unit) | Value |
+|---|---|
+| DRC | no violation |
+| LVS | 10 devices and 9 ports match |
+| Area | 8303.4 um2 |
+| Wiring capacitance | 610.4 fF |
+| MOS instances, extracted (one a finger) and merged | 156 (10 of them tied dummies) and 10 |
+| Capacitors in the extracted netlist | 46 |
+| Planted triode gate slip (`tests/faults/gm_triode_gate_slip.patch`) | caught by lvs |
+
 ## Calibration logic
 
 `rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000, with its half unit off, while rst_n
@@ -360,6 +394,7 @@ command that simulates the flash needs that netlist first, and every make target
 | Command | What it does |
 |---|---|
 | `make flash-netlist` | draws the comparator array, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_flash.spice` |
+| `make gm-layout` | draws the transconductor unit, writes its merged netlist `build/merged/hamsub_gm.spice`, runs DRC, LVS and extraction on it and writes `build/plots/gm_unit.png` |
 | `make compare-netlists` | runs the array's benches on the per-finger and the merged netlist and prints them side by side, outside CI |
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
 | `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
@@ -398,7 +433,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: hamsub_mixer, hamsub_filter (with hamsub_filter_core, hamsub_gm and hamsub_cmfb), hamsub_trimdac, hamsub_flash (with hamsub_ladder and hamsub_comparator), hamsub_encoder, and the top hamsub |
-| layout/ | hamsub_flash.py, the KLayout script that draws the comparator array and its ladder |
+| layout/ | the KLayout scripts hamsub_flash.py, which draws the comparator array and its ladder, and hamsub_gm.py, which draws the transconductor unit, and rows.py, the row drawer that both use |
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
 | tb/ | the calibration testbench with its model of the path, and the reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of hamsub_cal |
@@ -406,7 +441,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
 | tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
-| signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array), the copy of the locked limits, the pending list |
+| signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
 | tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the array's netlist and its side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
 | doc/ | design review, crossed corners, notes on design failures, plots |

@@ -7,6 +7,7 @@ clean clone, drawn array extracted) and from `make model`'s block runs in that c
 | Picture | Generator | Record |
 |---|---|---|
 | flash_array.png | `tools/plot_layout.py`, run by `make flash-layout` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
+| gm_layout.png | `tools/plot_layout.py` at 1000 by 300 pixels, run by `make gm-layout`, which writes it as build/plots/gm_unit.png | build/layout/hamsub_gm.gds, drawn by `make gm-gds` on commit e408f22 |
 | spectrum_tt.png | `tools/plot_spectrum.py`, run by `make datasheet` | build/signoff/hamsub/spec/path/tt/codes.txt, the path bench at tt in the last `signoff run signoff/hamsub.toml` |
 | filter_response.png | `tools/plot_filter.py`, run by `make datasheet` | build/model/CORNER/spec/model/CORNER/model_ac.txt at tt, ss_cold and ff_hot, the model bench's .ac runs from `make model` |
 | thresholds_dnl.png | `tools/plot_thresholds.py`, run by `make datasheet` | build/signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt, the flash bench at tt, mismatch sample 1, with the model's fitted thresholds at tt |
@@ -20,6 +21,10 @@ zero and then follows the residual-offset ramp after cal_done (dashed line).
 The array picture shows the ladder on the left, the fifteen comparator rows with their nmos row, routing channel
 and pmos row, the input pair's metal 5 lines between the ladder and the comparators, and the supply, bias and
 clock columns on the right with the clock buffer at mid-height.
+
+The transconductor picture shows the pmos row inside its n-well ring at the top, the routing channel, and the
+nmos row inside its substrate ring at the bottom left, with the tails, the input pair and the triode devices
+from left to right.
 
 The last five pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
 last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
