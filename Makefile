@@ -26,12 +26,12 @@ setup:
 include rtl/cosim.mk
 
 # Whole path at typical, spectrum plot
-tt: setup cosim flash-netlist
+tt: setup cosim flash-netlist gm-netlist
 	$(FOLLOW) $(SIM).path/spec/path/tt/command.log -- $(SIGNOFF) sim signoff/hamsub.toml path --corner tt --out $(SIM).path
 	$(PYTHON) tools/plot_spectrum.py $(SIM).path/spec/path/tt/codes.txt $(PLOTS)/tt_spectrum.png
 
 # Start-up calibration at typical, trim and offset plot
-cal: setup cosim flash-netlist
+cal: setup cosim flash-netlist gm-netlist
 	$(FOLLOW) $(SIM).cal/spec/cal/tt/run.log -- $(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0 --out $(SIM).cal
 	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
@@ -66,7 +66,7 @@ gm-layout: gm-netlist
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GM_LAYOUT) -rd png=$(PLOTS)/gm_unit.png -rd width=1000 -rd height=300
 
 # What CI runs
-test: setup cosim flash-netlist pytest signoff pending
+test: setup cosim flash-netlist gm-netlist pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -89,7 +89,7 @@ flow:
 
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
-crossed: setup cosim flash-netlist
+crossed: setup cosim flash-netlist gm-netlist
 	$(SIGNOFF) run corners/crossed.toml
 
 # Error model fitted at three corners from its block runs, outside CI
@@ -99,14 +99,14 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model: $(addprefix model-,$(MODEL_CORNERS))
 	$(PYTHON) -m model $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/model/$(corner))
 
-model-%: setup flash-netlist
+model-%: setup flash-netlist gm-netlist
 	$(FOLLOW) $(MODEL)/$*/spec/model/$*/command.log -- $(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
 
 # Settling of the shorted path after reset and trim steps at three corners, outside CI
 .PHONY: settle
 SETTLE := build/settle
 SETTLE_JOBS ?= 3
-settle: setup flash-netlist
+settle: setup flash-netlist gm-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml settle --corner tt,ss_cold,ff_hot --samples 0 -j $(SETTLE_JOBS) --out $(SETTLE)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep ' = ' $(SETTLE)/spec/settle/$$corner/post.log; done
 
@@ -115,19 +115,26 @@ settle: setup flash-netlist
 .PHONY: encoder-check
 ENCODER_CHECK := build/encoder-check
 ENCODER_CHECK_JOBS ?= 3
-encoder-check: setup cosim flash-netlist
+encoder-check: setup cosim flash-netlist gm-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml path_check --corner tt,ss_cold,ff_hot -j $(ENCODER_CHECK_JOBS) --out $(ENCODER_CHECK)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E '^(sndr_db|power_mw|encoder_power_mw|encoder_codes_checked) = ' $(ENCODER_CHECK)/spec/path_check/$$corner/command.log; done
 
 # Array benches on the per-finger and the merged netlist side by side, outside CI
 .PHONY: compare-netlists
 COMPARE ?= build/compare
-compare-netlists: setup flash-netlist
+compare-netlists: setup flash-netlist gm-netlist
 	$(PYTHON) tools/compare_netlists.py --out $(COMPARE)
+
+# The filter's runs on the unit's schematic, per-finger and merged netlists side by side, outside CI
+.PHONY: compare-gm
+COMPARE_GM ?= build/compare-gm
+COMPARE_GM_JOBS ?= 6
+compare-gm: setup cosim flash-netlist gm-netlist
+	$(PYTHON) tools/compare_netlists.py --block gm --jobs $(COMPARE_GM_JOBS) --out $(COMPARE_GM)
 
 # Filter poles at typical, fitted as the model fits them and held to their nominal
 .PHONY: pole
-pole: setup flash-netlist
+pole: setup flash-netlist gm-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml pole --corner tt --out build/pole
 	$(PYTHON) -m model.pole build/pole/spec/pole/tt
 
