@@ -20,7 +20,7 @@ def fake_model(folder, sigma):
     return dict(MODEL_FIGURES, thresholds=ladder.ideal(np.arange(1, 16)))
 
 
-def fake_array(gds, target):
+def fake_array(gds, target, pixels=None, rotate=True):
     """A blank picture in place of KLayout's, since the fixture's layout file is empty."""
     figure = datasheet.plot_spectrum.plt.figure(figsize=(2, 1), dpi=50)
     figure.savefig(target)
@@ -34,6 +34,7 @@ def build(tmp_path, monkeypatch):
     shutil.copytree(CASE, folder)
     (folder / "layout").mkdir()
     (folder / "layout" / "hamsub_flash.gds").write_bytes(b"")
+    (folder / "layout" / "hamsub_gm.gds").write_bytes(b"")
     monkeypatch.setattr(datasheet, "model_figures", fake_model)
     monkeypatch.setattr(datasheet, "plot_array", fake_array)
     return folder
@@ -55,7 +56,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
 
     # every row of both configurations, once in the row tables
     lines = text.split("## Model")[0].splitlines()
-    for config in (datasheet.MAIN_CONFIG, datasheet.FLASH_CONFIG):
+    for config in (datasheet.MAIN_CONFIG, datasheet.FLASH_CONFIG, datasheet.GM_CONFIG):
         for row in datasheet.load_rows(config)[1]:
             name = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
             found = [line for line in lines if line.startswith(f"| {name} | {row['figure']} |")]
@@ -70,11 +71,16 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     residual = next(line for line in lines if line.startswith("| residual_offset |")).split(" | ")
     assert residual[3:6] == ["2.6", "2.6", "2.6"]
     assert "(5.60)" not in text and "| preamp_gain_mid_tt | preamp.gain_mid | at least 5 | 5.56 |  |  |" in text
-    assert "schematic, array extracted" in next(line for line in lines if line.startswith("| sndr |"))
+    assert "schematic, array and transconductor extracted" in next(line for line in lines if line.startswith("| sndr |"))
+    assert "| extracted array |" in next(line for line in lines if line.startswith("| comp_offset |"))
     assert "| schematic |" in next(line for line in lines if line.startswith("| cmfb_stability |"))
+    assert "schematic, array and transconductor extracted" in next(line for line in lines if line.startswith("| thd |"))
+    gm_row = next(line for line in lines if line.startswith("| gm_linearity |")).split(" | ")
+    assert gm_row[3:6] == ["0.2519", "0.1798", "0.2527"] and "extracted transconductor" in gm_row[7]
+    assert "the unit's area is 8303 um2" in text
 
     # every picture small and referenced
-    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout"):
+    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout"):
         picture = tmp_path / "doc" / "plots" / f"{name}.png"
         assert picture.exists() and picture.stat().st_size < datasheet.PLOT_LIMIT_BYTES
         assert f"(plots/{name}.png)" in text
@@ -89,9 +95,12 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     ("signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt", "signoff run signoff/hamsub.toml"),
     ("signoff/hamsub_flash/report.json", "signoff run signoff/hamsub_flash.toml"),
     ("signoff/hamsub_flash/spec/values.csv", "signoff run signoff/hamsub_flash.toml"),
+    ("signoff/hamsub_gm/report.json", "signoff run signoff/hamsub_gm.toml"),
+    ("signoff/hamsub_gm/spec/table.md", "signoff run signoff/hamsub_gm.toml"),
     ("model/ss_cold/spec/model/ss_cold/model_runs.txt", "make model"),
     ("model/ff_hot/spec/model/ff_hot/model_ac.txt", "make model"),
     ("layout/hamsub_flash.gds", "make flash-gds"),
+    ("layout/hamsub_gm.gds", "make gm-gds"),
 ])
 def test_missing_input_fails_and_names_its_command(build, tmp_path, capsys, missing, command):
     (build / missing).unlink()

@@ -30,14 +30,20 @@ from model.report import NOISE_NOTE  # noqa: E402
 
 MAIN_CONFIG = "signoff/hamsub.toml"
 FLASH_CONFIG = "signoff/hamsub_flash.toml"
+GM_CONFIG = "signoff/hamsub_gm.toml"
 MAIN_COMMAND = f"signoff run {MAIN_CONFIG}"
 FLASH_COMMAND = f"signoff run {FLASH_CONFIG}"
+GM_COMMAND = f"signoff run {GM_CONFIG}"
 MODEL_COMMAND = "make model"
 LAYOUT_COMMAND = "make flash-gds"
+GM_LAYOUT_COMMAND = "make gm-gds"
+# Drawn blocks as a bench's listing names them, and the words for them
+DRAWN = {"hamsub_flash": "array", "hamsub_gm": "transconductor"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PLOT_SIZE = (8, 5)
 PLOT_LIMIT_BYTES = 100_000
 ARRAY_PIXELS = (800, 300)
+GM_PIXELS = (1000, 300)
 SAMPLE = "tt_sample_1"
 
 
@@ -134,24 +140,21 @@ def read_report(path, command):
 
 
 def bench_netlist(run, bench, command):
-    """What the bench's runs simulated: the array extracted, as a schematic, or not at all."""
+    """The drawn blocks that every run of the bench simulated as extracted, in DRAWN's words."""
     listings = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not listings:
         raise DatasheetError(f"{run / 'spec' / bench}/*/cells.spice is missing; make it with `{command}`")
     texts = [listing.read_text(errors="replace") for listing in listings]
-    if all("hamsub_flash, extracted" in text for text in texts):
-        return "extracted"
-    if any(re.search(r"^\.subckt hamsub_flash\b", text, re.M | re.I) for text in texts):
-        return "schematic array"
-    return "no array"
+    return tuple(words for cell, words in DRAWN.items() if all(f"{cell}, extracted" in text for text in texts))
 
 
-def netlist_label(words, array):
-    """One label from values.csv's netlist column and what the bench's listing holds."""
+def netlist_label(words, extracted):
+    """One label from values.csv's netlist column and the drawn blocks that the bench's listing holds extracted."""
+    blocks = " and ".join(extracted)
     if words == {"schematic"}:
-        return {"extracted": "schematic, array extracted", "schematic array": "schematic", "no array": "schematic"}[array]
-    if array == "extracted":
-        return "extracted array"
+        return f"schematic, {blocks} extracted" if extracted else "schematic"
+    if extracted:
+        return f"extracted {blocks}"
     return ", ".join(sorted(words))
 
 
@@ -167,12 +170,12 @@ class Run:
         self.verdict = f"SIGNOFF {self.report['verdict']}"
         self.values = read_values(need(self.folder / "spec" / "values.csv", command))
         self.statuses = read_statuses(need(self.folder / "spec" / "table.md", command))
-        self.arrays = {}
+        self.drawn = {}
 
     def netlist(self, bench):
-        if bench not in self.arrays:
-            self.arrays[bench] = bench_netlist(self.folder, bench, self.command)
-        return self.arrays[bench]
+        if bench not in self.drawn:
+            self.drawn[bench] = bench_netlist(self.folder, bench, self.command)
+        return self.drawn[bench]
 
     def record(self, *parts):
         return need(self.folder.joinpath("spec", *parts), self.command)
@@ -292,18 +295,30 @@ MODEL_LINES = [
 
 # Plots
 
+def drawn_checks(run, cell):
+    """Area, DRC and LVS of a drawn block from its configuration's report."""
+    area = run.report.get("figures", {}).get(f"{cell}.area_um2")
+    if not isinstance(area, (int, float)):
+        raise DatasheetError(f"{run.folder / 'report.json'} has no {cell}.area_um2; make it with `{run.command}`")
+    checks = run.report.get("checks", {})
+    for name in ("drc", "lvs"):
+        if not isinstance(checks.get(name), dict) or "status" not in checks[name]:
+            raise DatasheetError(f"{run.folder / 'report.json'} has no {name} result; make it with `{run.command}`")
+    return area, checks["drc"]["status"], checks["lvs"]["status"]
+
+
 def check_plot(path):
     size = Path(path).stat().st_size
     if size > PLOT_LIMIT_BYTES:
         raise DatasheetError(f"{path} is {size} bytes, above {PLOT_LIMIT_BYTES}")
 
 
-def plot_array(gds, target):
-    """The drawn array through KLayout, turned on its side."""
+def plot_array(gds, target, pixels=ARRAY_PIXELS, rotate=True):
+    """A drawn block through KLayout, a tall one turned on its side."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     environment = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
     command = ["klayout", "-zz", "-r", str(ROOT / "tools/plot_layout.py"), "-rd", f"gds={gds}", "-rd", f"png={target}",
-               "-rd", f"width={ARRAY_PIXELS[0]}", "-rd", f"height={ARRAY_PIXELS[1]}", "-rd", "rotate=1"]
+               "-rd", f"width={pixels[0]}", "-rd", f"height={pixels[1]}", "-rd", f"rotate={int(rotate)}"]
     try:
         done = subprocess.run(command, env=environment, capture_output=True, text=True)
     except OSError as error:
@@ -342,22 +357,20 @@ def write(options):
     print(f"datasheet: reading runs under {build}", flush=True)
     corners, rows = load_rows(MAIN_CONFIG)
     _, flash_rows = load_rows(FLASH_CONFIG)
+    _, gm_rows = load_rows(GM_CONFIG)
     main = Run(build / "signoff/hamsub", MAIN_COMMAND, MAIN_CONFIG)
     flash = Run(build / "signoff/hamsub_flash", FLASH_COMMAND, FLASH_CONFIG)
+    gm = Run(build / "signoff/hamsub_gm", GM_COMMAND, GM_CONFIG)
     model_folders = {corner["name"]: need(build / "model" / corner["name"] / "spec/model" / corner["name"] / "model_runs.txt",
                                           MODEL_COMMAND).parent for corner in corners}
     codes = main.record("path", "tt", "codes.txt")
     cal_wave = main.record("cal", SAMPLE, "cal_wave.txt")
     ramp = main.record("flash", SAMPLE, "flash_ramp.txt")
     gds = need(build / "layout/hamsub_flash.gds", LAYOUT_COMMAND)
+    gm_gds = need(build / "layout/hamsub_gm.gds", GM_LAYOUT_COMMAND)
     ac_records = [(name, need(folder / "model_ac.txt", MODEL_COMMAND)) for name, folder in model_folders.items()]
-    area = flash.report.get("figures", {}).get("hamsub_flash.area_um2")
-    if not isinstance(area, (int, float)):
-        raise DatasheetError(f"{flash.folder / 'report.json'} has no hamsub_flash.area_um2; make it with `{FLASH_COMMAND}`")
-    checks = flash.report.get("checks", {})
-    for name in ("drc", "lvs"):
-        if not isinstance(checks.get(name), dict) or "status" not in checks[name]:
-            raise DatasheetError(f"{flash.folder / 'report.json'} has no {name} result; make it with `{FLASH_COMMAND}`")
+    area, drc, lvs = drawn_checks(flash, "hamsub_flash")
+    gm_area, gm_drc, gm_lvs = drawn_checks(gm, "hamsub_gm")
 
     # fit the model at each corner
     try:
@@ -371,7 +384,8 @@ def write(options):
 
     # draw the plots
     plots.mkdir(parents=True, exist_ok=True)
-    pictures = {name: plots / f"{name}.png" for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout")}
+    pictures = {name: plots / f"{name}.png" for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout",
+                                                          "gm_layout")}
     try:
         plot_spectrum.main(codes, pictures["spectrum_tt"], size=PLOT_SIZE)
         plot_filter.main(ac_records, pictures["filter_response"], size=PLOT_SIZE)
@@ -383,6 +397,7 @@ def write(options):
     except (WaveformError, TransitionError, ModelError, ValueError, OSError) as error:
         raise DatasheetError(f"cannot plot: {error}") from None
     plot_array(gds, pictures["array_layout"])
+    plot_array(gm_gds, pictures["gm_layout"], GM_PIXELS, rotate=False)
     for picture in pictures.values():
         check_plot(picture)
 
@@ -400,6 +415,7 @@ def write(options):
         "|---|---|---|---|",
         f"| S | `{MAIN_COMMAND}` | {main.folder} | {main.verdict} |",
         f"| A | `{FLASH_COMMAND}` | {flash.folder} | {flash.verdict} |",
+        f"| G | `{GM_COMMAND}` | {gm.folder} | {gm.verdict} |",
         f"| M | `{MODEL_COMMAND}` (`python3 -m model` on the model bench's records) | "
         + ", ".join(str(folder) for folder in model_folders.values()) + " | fitted at every corner |",
         "",
@@ -431,19 +447,27 @@ def write(options):
         "",
         "Each figure is the worst point at its corner unless the row takes a mean. Figures in parentheses were measured "
         "at a corner where the row is not judged. Stretch rows gate nothing. The netlist column says whether the row's "
-        "bench simulated schematics only, schematics with the drawn array extracted, or the extracted array alone.",
+        "bench simulated schematics only, schematics with the drawn blocks extracted, or an extracted block alone.",
         "",
         *rows_table(rows, main, corners, "S"),
         "",
         "## Drawn array",
         "",
         f"The comparator array and its ladder (hamsub_flash) are drawn from the kit's PCells. In run A the DRC "
-        f"{checks['drc']['status']}ed and the LVS {checks['lvs']['status']}ed, and the array's area is "
-        f"{area:.0f} um2 ({area / 1e6:.4f} mm2).",
+        f"{drc}ed and the LVS {lvs}ed, and the array's area is {area:.0f} um2 ({area / 1e6:.4f} mm2).",
         "",
         *rows_table(flash_rows, flash, corners, "A"),
         "",
         f"![Drawn array, ladder at the bottom]({relative['array_layout']})",
+        "",
+        "## Drawn transconductor",
+        "",
+        f"The transconductor unit (hamsub_gm) is drawn from the kit's PCells, and the filter holds seven of them. In run G "
+        f"the DRC {gm_drc}ed and the LVS {gm_lvs}ed, and the unit's area is {gm_area:.0f} um2.",
+        "",
+        *rows_table(gm_rows, gm, corners, "G"),
+        "",
+        f"![Drawn transconductor, pmos loads at the top]({relative['gm_layout']})",
         "",
         "## Model",
         "",

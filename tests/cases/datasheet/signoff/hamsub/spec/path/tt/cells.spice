@@ -1,4 +1,7 @@
 * The cells of bench path
 * hamsub_flash, extracted by Magic
+* hamsub_gm, extracted by the project
+.subckt hamsub_gm inp inn
+.ends
 .subckt hamsub_flash inp inn
 .ends
