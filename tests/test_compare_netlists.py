@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.compare_netlists import READERS, CompareError, agree, filter_figures, flash_figures, preamp_figures, recorded
+from tools.compare_netlists import READERS, CompareError, agree, filter_figures, finished, flash_figures, preamp_figures, recorded
 
 CASES = Path(__file__).resolve().parent / "cases" / "compare_netlists"
 
@@ -114,3 +114,21 @@ def test_no_run_without_records_raises(tmp_path):
     print("print mode on a folder with no finished runs")
     with pytest.raises(CompareError, match="no finished run"):
         recorded(tmp_path)
+
+
+MET = "filter ff_hot temp=-20: f3db_mhz=140.05, rej375_db=23.149\nrow rejection, met on the schematic: 23.149 dB\n"
+MISSED = "filter ff_hot temp=-20: f3db_mhz=145.69, rej375_db=21.98\nrow rejection, missed on the schematic: 21.9803 dB\n"
+VOID = "filter ff_hot temp=-20: ngspice: Error: model name is not found\nrow rejection, missed on the schematic: no value\n"
+
+
+@pytest.mark.parametrize("code, log, expected", [
+    (0, MET, True),
+    (1, MISSED, True),
+    # exit 1 with no missed row is a failure of the run itself
+    (1, MET, False),
+    (1, VOID, False),
+    (2, MISSED, False),
+])
+def test_missed_row_still_gives_figures(code, log, expected):
+    print(f"exit {code}: {log.splitlines()[-1]}")
+    assert finished(code, log) is expected

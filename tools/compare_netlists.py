@@ -41,11 +41,21 @@ PHASE_DEG = 0.5
 OFFSET_MV = 0.05
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+MISSED = re.compile(r"^row \w+, missed\b", re.M)
+TROUBLE = re.compile(r"error|void|time-?out|crash|not found", re.I)
 THRESHOLD = re.compile(r"^t(\d+)\s+threshold\s+(\S+)\s+mV")
 
 
 class CompareError(Exception):
     pass
+
+
+def finished(code, log):
+    """A run that gave its figures: signoff sim ends with 1 where a row is missed, and the
+    comparison still wants that run's figures, but never those of a run that hit an error."""
+    if code == 0:
+        return True
+    return code == 1 and MISSED.search(log) is not None and TROUBLE.search(log) is None
 
 
 def figures(path):
@@ -167,9 +177,10 @@ def run_all(block, out, jobs):
         job["code"] = os.waitstatus_to_exitcode(status)
         job["cpu"] = usage.ru_utime + usage.ru_stime
         job["process"].returncode = job["code"]
+        job["ok"] = finished(job["code"], (out / f"{job['netlist']}_{job['bench']}_{job['corner']}.log").read_text(errors="replace"))
         print(f"compare: {job['netlist']} {job['bench']} {job['corner']} ended with {job['code']} "
-              f"after {job['cpu']:.1f} CPU s", flush=True)
-        if job["code"] == 0:
+              f"after {job['cpu']:.1f} CPU s{'' if job['ok'] else ', no figures taken'}", flush=True)
+        if job["ok"]:
             (out / f"{job['netlist']}_{job['bench']}_{job['corner']}.cpu").write_text(f"{job['cpu']:.2f}\n")
         done.append(job)
     return done
@@ -185,7 +196,7 @@ def recorded(out, block="flash"):
                 cpu = float((out / f"{name}.cpu").read_text())
             except (OSError, ValueError) as error:
                 raise CompareError(f"{out}: no finished run {name}: {error}") from error
-            done.append({"netlist": netlist, "bench": bench, "corner": corner, "folder": out / name, "cpu": cpu, "code": 0})
+            done.append({"netlist": netlist, "bench": bench, "corner": corner, "folder": out / name, "cpu": cpu, "ok": True})
     return done
 
 
@@ -212,7 +223,7 @@ def main(argv=None):
             return 1
     else:
         done = run_all(arguments.block, out, arguments.jobs)
-    failed = [job for job in done if job["code"] != 0]
+    failed = [job for job in done if not job["ok"]]
     for job in failed:
         print(f"compare: {job['netlist']} {job['bench']} {job['corner']} failed, see {out}", file=sys.stderr)
     if failed:
