@@ -6,9 +6,10 @@ moves the 250 to 500 MHz band to baseband. A third-order Butterworth Gm-C lowpas
 products, and a 4-bit flash converts the result at 500 MS/s. At power-up a binary search in SystemVerilog sets a
 5-bit trim DAC at the flash input, which cancels the path offset and the mid-scale comparator offset.
 
-The flash's fifteen comparators and its rppd ladder are drawn as one array by `layout/hamsub_flash.py` from the
-kit's KLayout cells, and every bench simulates that array as extracted. The other blocks are schematics with
-estimated wire loads.
+The flash's fifteen comparators and its rppd ladder are drawn as one array by `layout/hamsub_flash.py`, and the
+filter's transconductor unit by `layout/hamsub_gm.py`, both from the kit's KLayout cells. Every bench simulates
+the array and the seven units of the filter as extracted. The other blocks, and the filter's levels around its
+units, are schematics with estimated wire loads.
 
 ```
  rfp/rfn   +--------------------+ bbp/bbn +------------------+ outp/outn +------------------+ t15..t1 +------------+
@@ -186,8 +187,9 @@ merged ones.
 
 The table gives the input-referred offset sigma of each pair, computed from the kit's model at the schematic's
 operating points, except the last column. For the comparator the merge raises the two pairs' offset sigma from 1.99
-to 2.02 mV, which errs toward a larger comp_offset. The transconductor is simulated as a schematic, and its rows
-give what drawing and merging it would do. Its offsets are cancelled by the calibration. Run P is a hand run on
+to 2.02 mV, which errs toward a larger comp_offset. The transconductor is simulated through its merged netlist, so each
+calibration sample draws the merged column's width and length offsets, most of them on the main loads (0.34 mV
+against 0.06 mV). That errs toward a larger untrimmed offset, which the calibration cancels. Run P is a hand run on
 2026-12-22 of one sg13_lv_nmos pair at its tt current, gates at 0.8 V and drains held at 0.73 V, in ngspice 45 on
 one thread with the kit's `mos_tt_mismatch` section and `.param` lines after it that set delvto_mm and factuo_mm to
 zero, so that only the width and length offsets are drawn. Each pair was run merged (w at the finger, m = n) and as
@@ -240,29 +242,76 @@ either side of the common-mode loads, which are placed ABBA in halves between du
 the nmos row and an n-well ring surrounds the pmos row. The channel tracks are mirrored about the vss shield, and
 outp/outn, inp/inn and sp/sn each run as a pair over equal spans. Every port is labelled on metal 4 in the top
 cell, with the inputs and bias lines at the left edge, the outputs at the right edge and vdd and vss at both. The
-unit measures 187.5 um by 44.3 um.
+unit measures 187.5 um by 44.3 um (8303 um2), and the filter's seven units about 0.058 mm2.
 
 The 35 fingers of a main load cannot be split evenly, so the two main loads' centroids lie 6.4 nm apart, while
 the centroids of the other four pairs coincide. The script prints these distances when it runs.
 
-`make gm-layout` draws the unit, extracts it, writes its merged netlist `build/merged/hamsub_gm.spice` as for
-the array, checks it with `signoff run signoff/hamsub_gm.toml --only drc,lvs,pex` and writes
-`build/plots/gm_unit.png`. The configuration holds no row of the specification yet, so a whole `signoff run` on
-it ends with spec failed. The filter's benches still simulate the unit's schematic.
+`signoff/hamsub_gm.toml` checks the unit alone: DRC, LVS, extraction, the planted triode gate slip
+(`tests/faults/gm_triode_gate_slip.patch`, which puts XM4's gate on inp and is caught by lvs) and the row
+gm_linearity. Its bench `benches/gm.sp` biases one unit from bench currents into copies of the filter's bias
+diodes, at the filter's currents at tt and code 100, holds both outputs at vcm and sweeps the differential input
+from 0 to +80 mV and to -80 mV. The row takes the largest deviation of the large-signal gm, (Iout(vd) - Iout(0)) / vd,
+from the small-signal gm at vd = 0, and holds it to the 1 percent that the unit is designed for.
+
+Every configuration that simulates the filter names the unit's merged netlist `build/merged/hamsub_gm.spice`
+through the `extracted` key of its hamsub_gm cell (variables gm_layout and gm_netlist), and `make gm-netlist`
+writes it as `make flash-netlist` writes the array's. hamsub_gm is the listed leaf, and hamsub_filter,
+hamsub_filter_core and hamsub_cmfb are included by the decks, because a listed parent hides its child's layout.
+The command benches include those levels from `levels.spice`, which `benches/simulation.py` writes from the
+schematic files without the subcircuits that signoff's netlist already holds. The filter core's estimated wire
+loads between the units stay, since the filter level is not drawn. Magic's extraction of one unit holds 156 MOS
+instances, 10 of them dummies tied to vss, and the merge leaves 10, one a device, with 46 capacitors. The seven
+units therefore add 70 MOS instances to a bench, as many as the schematic had, where per-finger extraction would
+add 1022.
+
+### The filter on the drawn units
+
+`make compare-gm` runs the filter, thd, stability and cal benches on three netlists of the unit, at most six at a
+time: the schematic (`-D gm_layout= -D gm_netlist=`), signoff's per-finger extraction (`-D gm_netlist=`) and the
+merged netlist. It prints the figures side by side and holds the merged netlist to the per-finger one within fc
+0.2 MHz, rejection 0.1 dB, thd 0.2 dB, phase margin 0.5 deg and untrimmed offset 0.05 mV. The array is extracted
+and merged in every run, and the cal run has no mismatch.
 
 | Run | What was run |
 |---|---|
-| G | `make gm-layout` on commit e408f22, then `signoff run signoff/hamsub_gm.toml --only drc,lvs,pex,faults` |
+| R0 | `make compare-gm` on commit 96f78a3, the drawn unit with the filter's capacitors as they were |
+| R1 | `make compare-gm` on commit 705c51f, the filter's capacitors re-centred on the drawn unit |
 
-| Figure (run G, drawn unit) | Value |
-|---|---|
-| DRC | no violation |
-| LVS | 10 devices and 9 ports match |
-| Area | 8303.4 um2 |
-| Wiring capacitance | 610.4 fF |
-| MOS instances, extracted (one a finger) and merged | 156 (10 of them tied dummies) and 10 |
-| Capacitors in the extracted netlist | 46 |
-| Planted triode gate slip (`tests/faults/gm_triode_gate_slip.patch`) | caught by lvs |
+The drawn unit adds wiring capacitance on its ports (474.7 fF on each output against 414.5 fF on the schematic,
+424.3 fF on each input against 396.4 fF, from an .ac run of the unit alone at tt), so fc fell by about 3.7
+percent in run R0 and missed its lower limit at ss_cold. Each node's cmim capacitors are now smaller by what its
+units add (three outputs and two inputs on n1 and on n2, one of each on the output node), so every node keeps its
+total capacitance (`doc/failures/filter-drawn-unit-capacitance.md`). The schematic unit in run R1 shows what the
+smaller capacitors alone would do.
+
+| Figure (filter, thd and stability with the unit's netlist named) | R0 schematic | R0 merged | R1 merged | R1 schematic |
+|---|---|---|---|---|
+| fc at ss_cold, -20 / 27 / 85 C | 94.99 / 97.12 / 94.88 MHz | 91.51 / 93.54 / 91.40 MHz | 94.99 / 97.11 / 94.90 MHz | 98.68 / 101.05 / 98.58 MHz |
+| rejection at ss_cold, -20 / 27 / 85 C | 34.18 / 33.41 / 33.25 dB | 35.35 / 34.58 / 34.39 dB | 34.12 / 33.37 / 33.21 dB | 32.89 / 32.14 / 32.03 dB |
+| fc at ff_hot, -20 / 27 / 85 C | 140.77 / 140.15 / 135.49 MHz | 135.45 / 134.87 / 130.43 MHz | 140.05 / 139.43 / 134.85 MHz | 145.69 / 145.08 / 140.27 MHz |
+| rejection at ff_hot, -20 / 27 / 85 C | 23.08 / 23.18 / 23.78 dB | 24.20 / 24.31 / 24.91 dB | 23.15 / 23.26 / 23.87 dB | 21.98 / 22.09 / 22.71 dB |
+| thd at tt, ss_cold | -42.62, -41.45 dBc | -42.35, -41.26 dBc | -42.50, -41.09 dBc | -42.79, -41.33 dBc |
+| cmfb_stability at tt | 58.44 deg | 59.32 deg | 58.76 deg | 57.90 deg |
+| untrimmed offset of the cal bench at tt | 0.408 mV | 0.408 mV | 0.408 mV | 0.408 mV |
+
+With the re-centred capacitors fc keeps 1.15 MHz to its lower limit at ss_cold and 85 C, and the rejection keeps
+1.15 dB at ff_hot and -20 C, where the schematic unit kept 1.13 MHz and 1.08 dB. Both margins grew a little
+because the extracted wiring does not follow the capacitor corners. In both runs every figure of the merged
+netlist agreed with the per-finger one to within 0.0001 of its printed value. The
+schematic unit with the re-centred capacitors would miss the rejection row at ff_hot, so the capacitors are sized
+for the drawn unit only. Without mismatch the untrimmed offset is the same on every netlist
+to within 0.001 mV.
+
+| CPU of one run (R1) | Schematic | Per-finger | Merged |
+|---|---|---|---|
+| filter at ss_cold, ff_hot | 16.2, 13.6 s | 24.4, 25.2 s | 16.3, 18.8 s |
+| thd at tt, ss_cold | 126.7, 128.6 s | 307.1, 299.2 s | 138.6, 121.9 s |
+| stability at tt | 30.2 s | 62.0 s | 34.7 s |
+| cal at tt, no mismatch | 175.3 s | 418.0 s | 183.2 s |
+
+The runs shared the 8-core machine with up to seven others, so the CPU figures compare netlists within the same
+run only.
 
 ## Calibration logic
 

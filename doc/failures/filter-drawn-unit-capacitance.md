@@ -4,9 +4,9 @@
 
 With the seven transconductor units simulated through the merged netlist of the drawn unit, and the node
 capacitors of the schematic filter left as they were, fc at ss_cold and 85 C fell from 94.88 to 91.40 MHz, below
-the row's 93.75 MHz, and fc at ss_cold and -20 C to 91.51 MHz. At ff_hot and -20 C it fell from 140.81 to
+the row's 93.75 MHz, and fc at ss_cold and -20 C to 91.51 MHz. At ff_hot and -20 C it fell from 140.77 to
 135.45 MHz, and the rejection rose from 23.08 to 24.20 dB. The figures come from `make compare-gm` on commit
-96f78a3 (run R in the README, schematic and merged netlists of the unit, the array extracted in both).
+96f78a3 (run R0 in the README, schematic and merged netlists of the unit, the array extracted in both).
 
 ## Cause
 
@@ -21,7 +21,7 @@ gained 88 fF from one output and one input.
 
 Each node's cmim capacitors are reduced by what the drawn units add to it (XC4 and XC5 from 38 to 35.87 um a
 side, XC6 and XC7 from 41.7 to 39.77 um, XC8 and XC9 from 20.8 to 19.34 um), so every node keeps its total
-capacitance and the Butterworth ratios stay as they were. The same run on commit 705c51f then gives fc of
+capacitance and the Butterworth ratios stay as they were. Run R1, the same on commit 705c51f, then gives fc of
 94.90 MHz at ss_cold and 85 C and 23.15 dB of rejection at ff_hot and -20 C, so both ends keep at least the margin
 that the schematic unit had (1.13 MHz and 1.08 dB). The extracted wiring does not follow the capacitor corners,
 which is why both margins grew a little.
