@@ -197,7 +197,7 @@ changed the plan.
        writes each device's fingers as w per finger and m fingers with each net's junction areas averaged. It was
        adopted only once the flash thresholds, the preamp's pole and gains and fc at ss_cold matched the
        per-finger netlist side by side.
-     - ``make compare-netlists`` (run F in the README: flash and preamp at tt, filter at ss_cold on both
+     - ``make compare-netlists`` (run N in the README: flash and preamp at tt, filter at ss_cold on both
        netlists); ``tests/test_merge_fingers.py``; rows fc, preamp_pole and comp_offset on the merged netlist
    * - 20
      - Drawing the transconductor undoes the saving: hamsub_gm has 146 fingers, so seven units extracted finger
@@ -205,8 +205,9 @@ changed the plan.
      - high
      - Every drawn block goes through the same finger-merged netlist, about ten instances a unit, and CPU is
        measured with the drawn blocks included.
-     - not yet run: the transconductor is still a schematic. ``tools/merge_fingers.py`` works on any flat
-       extraction, and the CPU table in the README covers today's blocks
+     - ``make compare-gm`` (runs R0 and R1 in the README: filter, thd, stability and cal on the unit's
+       schematic, per-finger and merged netlists, with 10 merged instances a unit against 156); the CPU table U
+       of the README (filter, thd and path before and after the drawn unit, side by side); run CI
    * - 21
      - The tuning mode's window: gm rises at most as the square root of the current, so code 111 lifts fc by about
        17 percent, to 111 to 114 MHz at ss_cold, and the top code raises every overdrive where ss_cold has 55 to

@@ -313,6 +313,25 @@ to within 0.001 mV.
 The runs shared the 8-core machine with up to seven others, so the CPU figures compare netlists within the same
 run only.
 
+### Cost
+
+The three benches below were timed on one 8-core machine in one session (2026-12-22) as `signoff sim
+signoff/hamsub.toml BENCH --corner CORNER -j 1` under `/usr/bin/time -v`, user plus system CPU of signoff and its
+children. Run U0 timed commit b67a263 alone, three commands together, before the unit was drawn, while other
+builds ran beside them. In run U1 the same commands on commit b67a263 (before) and on commit fb77475 (after, the
+drawn unit merged and the capacitors re-centred) ran side by side, six at a time on a machine that was otherwise idle but for a 15-second test run.
+
+| Bench | U0 before | U1 before | U1 after | After / before, U1 |
+|---|---|---|---|---|
+| filter at ss_cold | 16.8 s | 13.0 s | 14.1 s | 1.08 |
+| thd at tt | 129.6 s | 135.2 s | 141.1 s | 1.04 |
+| path at tt | 544.8 s | 555.8 s | 556.5 s | 1.00 |
+| total | 691.1 s | 704.1 s | 711.7 s | **1.01** |
+
+The drawn unit costs about one percent more CPU on these benches, because the merged netlist holds as many MOS
+instances as the schematic and adds only the 46 wiring capacitors of each unit. The path at tt gave the same 128
+codes on both (sndr 23.51 dB, power 24.035 mW), and thd at tt read -42.50 dBc against -42.62 dBc.
+
 ## Calibration logic
 
 `rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000, with its half unit off, while rst_n
@@ -478,7 +497,9 @@ command that simulates the flash needs that netlist first, and every make target
 |---|---|
 | `make flash-netlist` | draws the comparator array, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_flash.spice` |
 | `make gm-layout` | draws the transconductor unit, writes its merged netlist `build/merged/hamsub_gm.spice`, runs DRC, LVS and extraction on it and writes `build/plots/gm_unit.png` |
+| `make gm-netlist` | draws the transconductor unit, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_gm.spice` |
 | `make compare-netlists` | runs the array's benches on the per-finger and the merged netlist and prints them side by side, outside CI |
+| `make compare-gm` | runs the filter's benches on the unit's schematic, per-finger and merged netlists and prints them side by side, outside CI |
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
 | `make flow` | takes hamsub_cal through the kit's OpenROAD flow and times the routed design |
 | `make settle` | runs the settle bench at tt, ss_cold and ff_hot and prints how fast the shorted path settles after reset and trim steps |
@@ -526,7 +547,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
 | signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
-| tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the array's netlist and its side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
+| tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the drawn blocks' netlists and their side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
 | doc/ | design review, crossed corners, notes on design failures, plots |
 
 ## Run time
