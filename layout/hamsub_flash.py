@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import METAL, Canvas, Library, build_row, check_covers, read_subckt, snap  # noqa: E402
+from rows import METAL, Canvas, build_row, check_covers, read_subckt, snap, write_top  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
@@ -193,15 +193,4 @@ def build_array(layout, library):
     return top
 
 
-def main():
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    library = Library(layout)
-    top = build_array(layout, library)
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    top_only = pya.SaveLayoutOptions()
-    layout.write(OUT, top_only)
-    print(f"hamsub_flash: wrote {OUT}, {top.bbox().width() / 1000:.1f} um by {top.bbox().height() / 1000:.1f} um")
-
-
-main()
+write_top(build_array, "hamsub_flash", OUT)

@@ -3,10 +3,8 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import Canvas, Library, build_row, check_covers, read_subckt  # noqa: E402
+from rows import Canvas, build_row, check_covers, read_subckt, write_top  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
@@ -82,14 +80,4 @@ def build_gm(layout, library):
     return cell
 
 
-def main():
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    library = Library(layout)
-    top = build_gm(layout, library)
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    layout.write(OUT, pya.SaveLayoutOptions())
-    print(f"hamsub_gm: wrote {OUT}, {top.bbox().width() / 1000:.1f} um by {top.bbox().height() / 1000:.1f} um")
-
-
-main()
+write_top(build_gm, "hamsub_gm", OUT)

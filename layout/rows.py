@@ -1,5 +1,6 @@
 # Device rows from the IHP PCells
 
+import os
 import re
 
 import pya
@@ -459,3 +460,13 @@ def check_covers(devices, order, kinds):
     wanted = {name for name, device in devices.items() if device["kind"] in kinds}
     if placed != wanted:
         raise ValueError(f"row order misses {sorted(wanted - placed)} or names {sorted(placed - wanted)}")
+
+
+def write_top(build, name, out):
+    """Draw one top cell from the kit's PCells and write it alone."""
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top = build(layout, Library(layout))
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out, pya.SaveLayoutOptions())
+    print(f"{name}: wrote {out}, {top.bbox().width() / 1000:.1f} um by {top.bbox().height() / 1000:.1f} um")
