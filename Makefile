@@ -10,7 +10,9 @@ LAYOUT := build/layout/hamsub_flash.gds
 NETLIST := build/merged/hamsub_flash.spice
 GM_LAYOUT := build/layout/hamsub_gm.gds
 GM_NETLIST := build/merged/hamsub_gm.spice
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a fixed file in /tmp as it loads, so two KLayout runs
+# that start together under make -j break each other; hold them to one at a time.
+KLAYOUT := flock /tmp/hamsub-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # signoff keeps a bench's progress lines in its log, so show that log while it runs
 FOLLOW := $(PYTHON) tools/follow.py

@@ -471,8 +471,8 @@ def write(options):
         "",
         "## Model",
         "",
-        f"These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter, trim DAC "
-        f"and extracted array) in {model_root}. The long record holds {model_main.LONG_CYCLES} cycles in "
+        f"These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter on its "
+        f"extracted transconductor units, trim DAC and extracted array) in {model_root}. The long record holds {model_main.LONG_CYCLES} cycles in "
         f"{model_main.LONG_RECORD} samples. The spread draws {model_main.DRAWS} sets of comparator offsets at "
         f"{sigma * 1e3:.2f} mV sigma, the mean of comp_offset at tt in run S. In the model, {NOISE_NOTE}, "
         f"because ngspice has no periodic noise analysis.",

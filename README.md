@@ -25,57 +25,59 @@ units, are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from run CI. The comparator array and its ladder are simulated as extracted from the
-drawn layout (capacitance only), through the finger-merged netlist described under Drawn array, in every bench
-that holds the flash. The mixer, filter, trim DAC and encoder are schematics with estimated wire loads, and the
-rows that judge only them say schematic. Rows with samples draw fixed-seed mismatch. Power is a row at tt only,
-so the corner figures are in parentheses. The runs are deterministic, so `signoff sim` gives the same figures.
-`doc/datasheet.md` gives the same table, written by `make datasheet` from the records of run CI and run M.
+Every figure below comes from run CI. The comparator array and its ladder, and the filter's seven transconductor
+units, are simulated as extracted from their drawn layouts (capacitance only), through the finger-merged netlists
+described under Drawn array and Drawn transconductor, in every bench that holds them. The mixer, the filter's
+levels around its units, the trim DAC and the encoder are schematics with estimated wire loads. Rows with samples
+draw fixed-seed mismatch. Power is a row at tt only, so the corner figures are in parentheses. The runs are
+deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives the same table, written by
+`make datasheet` from the records of run CI and run M.
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 032628b with an empty HOME, alone on an 8-core machine: 200 Python tests passed, `signoff run signoff/hamsub.toml` ended SIGNOFF PASS and `signoff run signoff/hamsub_flash.toml` ended SIGNOFF PASS, in 1361 s. `doc/datasheet.md` and the per-bench times below are still those of the previous release's run CI (commit 27f2976, 1484 s), which gave the same figures but comp_offset 2.90 mV |
+| CI | `bash .ci/run` on a clean clone of commit 2ebe4e1 with an empty HOME, alone on an 8-core machine: 222 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml and signoff/hamsub_gm.toml, in 1194 s |
 | M | `make model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.51 | | | extracted array |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.03 | -2.43 | -2.01 | extracted array |
-| sndr (path.sndr_db) | at least 21 dB | 23.51 | 22.39 | 23.65 | extracted array |
-| thd (thd.thd_dbc) | at most -30 dBc | -42.6 | -41.5 | -44.5 | schematic, array as load |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.9, 118.4, 115.7 | 95.0, 97.1, 94.9 | 140.8, 140.1, 135.5 | schematic, array as load |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.06 | 33.25 | 23.08 | schematic, array as load |
-| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.88 | | | extracted array |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.15 | 1.00 | 1.25 | extracted array |
-| cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | extracted array |
-| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | extracted array |
-| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.43 | 0.69 | model against the extracted array |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.4 | 62.8 | 56.7 | schematic |
-| startup (startup.settle_ns) | at most 200 ns | 136.1 | 62.3 | 173.3 | schematic |
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.51 | | | array and units extracted |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.03 | -2.44 | -2.02 | array and units extracted |
+| sndr (path.sndr_db) | at least 21 dB | 23.51 | 22.43 | 23.61 | array and units extracted |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.5 | -41.1 | -44.5 | array and units extracted |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.6, 118.1, 115.4 | 95.0, 97.1, 94.9 | 140.0, 139.4, 134.8 | array and units extracted |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.08 | 33.21 | 23.15 | array and units extracted |
+| comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.88 | | | array extracted |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.15 | 2.17 | 0.64 | array and units extracted |
+| cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | array and units extracted |
+| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | array and units extracted |
+| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.39 | 0.64 | model against the path with array and units extracted |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.8 | 63.0 | 57.1 | units extracted, array as load |
+| startup (startup.settle_ns) | at most 200 ns | 136.3 | 63.3 | 173.5 | units extracted |
 | logic_bench (logic.failures) | 0 cases | 0 of 37 | | | RTL |
 | logic_reset (reset.unknown_outputs) | 0 bits | 0 | | | RTL |
 | flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.275 | | | routed logic |
 | flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.091 | | | routed logic |
 | flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
-| sndr_stretch | at least 23 dB | 23.51 | 22.39, missed | 23.65 | extracted array |
-| comp_offset_stretch | at most 3 mV | 2.88 | | | extracted array |
+| sndr_stretch | at least 23 dB | 23.51 | 22.43, missed | 23.61 | array and units extracted |
+| comp_offset_stretch | at most 3 mV | 2.88 | | | array extracted |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 200.0 | 203.1 | 200.8 | extracted array |
-| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.58 | | | extracted array |
-| preamp_gain_end (preamp.gain_end) | at least 3 | 5.15 | 5.17 | 4.95 | extracted array |
-| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.15 | | | extracted array |
+| preamp_pole (preamp.pole_mhz) | at least 170 MHz | 200.0 | 203.1 | 200.8 | array extracted |
+| preamp_gain_mid_tt (preamp.gain_mid) | at least 5, tt | 5.58 | | | array extracted |
+| preamp_gain_end (preamp.gain_end) | at least 3 | 5.15 | 5.17 | 4.95 | array extracted |
+| preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.15 | | | array extracted |
 | encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | | | schematic |
-| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.3 | | 189.1 | schematic |
-| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | extracted array |
+| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.5 | | 189.1 | units extracted |
+| array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | array extracted |
+| gm_linearity (hamsub_gm.toml, gm.gm_error_pct) | at most 1 % | 0.252 | 0.180 | 0.253 | unit extracted |
 
-The tone level leaves 0.91 dB to the function row's lower limit at tt, 0.93 dB at ff_hot and 0.51 dB at ss_cold.
-The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.78, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
-comp_offset meets its limit and its 3 mV stretch row, by 0.10 mV. The filter keeps 1.1 MHz to the low end of the
-fc window (ss_cold, 85 C) and 1.08 dB of rejection at ff_hot, -20 C. The flow's slacks are taken with OpenRCX
+The tone level leaves 0.91 dB to the function row's lower limit at tt, 0.92 dB at ff_hot and 0.50 dB at ss_cold.
+The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.56, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
+comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 1.15 MHz to the low end of the
+fc window (ss_cold, 85 C) and 1.15 dB of rejection at ff_hot, -20 C. The flow's slacks are taken with OpenRCX
 wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
 
 The residual offset of each calibration sample in run CI, before the half step (uncentred_mv) and after it
@@ -83,38 +85,41 @@ The residual offset of each calibration sample in run CI, before the half step (
 
 | Corner | uncentred_mv, samples 1 to 5 | residual_mv, samples 1 to 5 | half_step_mv | step_mv |
 |---|---|---|---|---|
-| tt | 0.68, 0.71, 0.62, 1.91, 1.27 | 0.09, 0.07, 0.15, 1.15, 0.51 | 0.76 to 0.78 | 1.53 to 1.81 |
-| ss_cold | 1.90, 1.90, 1.85, 1.88, 1.88 | 0.97, 0.95, 0.94, 0.98, 1.00 | 0.88 to 0.94 | 1.84 to 2.23 |
-| ff_hot | 1.90, 1.95, 1.83, 0.64, 1.85 | 1.21, 1.25, 1.14, 0.04, 1.16 | 0.68 to 0.70 | 1.37 to 1.44 |
+| tt | 1.91, 1.29, 1.21, 1.26, 1.26 | 1.15, 0.52, 0.46, 0.50, 0.48 | 0.75 to 0.78 | 1.55 to 1.81 |
+| ss_cold | 1.21, 3.10, 1.17, 2.50, 1.87 | 0.33, 2.17, 0.29, 1.60, 0.96 | 0.88 to 0.93 | 1.82 to 2.22 |
+| ff_hot | 1.29, 1.34, 0.62, 1.25, 0.69 | 0.61, 0.64, 0.06, 0.57, 0.01 | 0.68 to 0.70 | 1.40 to 1.60 |
 
-Before this calibration (104 cycles, 8 votes, no half step) the worst of the five samples read 1.81, 2.89 and
-1.84 mV at tt, ss_cold and ff_hot in the previous clean-clone run. Most uncentred residuals at ss_cold and
-ff_hot lie near one whole step, not spread between zero and one step, because comparator 8 keeps its last
-decision over a band of about half a millivolt there (`doc/failures/cal-centring-memory.md`), so the half step
-leaves them near half a step.
+The samples draw other offsets than before the transconductor was drawn, because the merged units are other
+instances with their own mismatch, so their untrimmed offsets (-3.3 to 3.7 mV) and residuals differ from the
+previous release's. Two samples at ss_cold end the search more than one step below the threshold (3.10 mV against
+a step of 1.84 mV, and 2.50 mV against 2.22 mV), so the half step leaves 2.17 and 1.60 mV, inside the row's 4 mV.
+Comparator 8 keeps its last decision over a band of about half a millivolt at ss_cold, and the rising residual
+ramp reads it from the other side (`doc/failures/cal-centring-memory.md`, open). Before this calibration (104
+cycles, 8 votes, no half step) the worst of the five samples of the schematic units read 1.81, 2.89 and 1.84 mV at
+tt, ss_cold and ff_hot.
 
-Each planted fault of `signoff/hamsub.toml` was caught in run CI: the filter's output capacitors sized without
-the flash input (fc, and `make pole`, whose fitted pair moves by 22 percent), the swapped CMFB sense polarity
-(cmfb_stability reads -180 deg), and the flipped vote comparison (logic_bench). The ladder tap slip of
-`signoff/hamsub_flash.toml` was caught by lvs.
+Each planted fault was caught in run CI: in `signoff/hamsub.toml` the filter's output capacitors sized without
+the flash input (fc, and `make pole`, whose fitted pair moves), the swapped CMFB sense polarity (cmfb_stability),
+and the flipped vote comparison (logic_bench); the ladder tap slip of `signoff/hamsub_flash.toml` and the triode
+gate slip of `signoff/hamsub_gm.toml`, each by lvs.
 
 The model of run M, fitted at each corner (noise is an estimate from .noise with the LO held and the latches in
 reset):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | 22.80 dB | 22.81 dB | 22.96 dB |
+| SNDR, path record (15 of 128), noiseless | 22.80 dB | 22.82 dB | 22.97 dB |
 | SNDR, 8192 samples, noiseless / with noise | 22.75 / 22.72 dB | 22.85 / 22.82 dB | 22.81 / 22.79 dB |
-| SNDR over 200 draws of comparator offsets at 2.90 mV, mean / worst | 22.46 / 21.35 dB | 22.49 / 21.76 dB | 22.49 / 21.38 dB |
+| SNDR over 200 draws of comparator offsets at 2.88 mV, mean / worst | 22.47 / 21.39 dB | 22.50 / 21.75 dB | 22.50 / 21.37 dB |
 | DNL / INL, largest | 0.019 / 0.051 LSB | 0.016 / 0.105 LSB | 0.019 / 0.038 LSB |
-| Residual before / after the half step | -0.54 / 0.23 mV | -0.06 / 0.88 mV | -0.17 / 0.53 mV |
-| Offset spur | -58.1 dBFS | -46.6 dBFS | -51.1 dBFS |
-| Filter -3 dB frequency, fitted | 119.1 MHz | 95.5 MHz | 135.9 MHz |
+| Residual before / after the half step | -0.54 / 0.23 mV | -0.06 / 0.88 mV | -0.17 / 0.52 mV |
+| Offset spur | -58.2 dBFS | -46.6 dBFS | -51.1 dBFS |
+| Filter -3 dB frequency, fitted | 118.9 MHz | 95.5 MHz | 135.2 MHz |
 
 The model's offset spur comes from its own calibration of the nominal path, which settles one trim code away
-from the transistor path's at ss_cold (code 17 against 16), so it is an estimate within one trim step (1.9 mV
-there). The model's search has no comparator memory, so its residual before the half step lies between zero and
-one step below the threshold, as the search intends.
+from the transistor path's at ss_cold (code 17 against 16) and at ff_hot (15 against 16), so it is an estimate
+within one trim step (1.9 and 1.4 mV there). The model's search has no comparator memory, so its residual before
+the half step lies between zero and one step below the threshold, as the search intends.
 
 `signoff/pending`, which CI prints, holds no row and no part. Each design failure met so far has a note in
 `doc/failures/` with its cause and its fix, `doc/crossed_corners.md` gives the crossed corners, and
@@ -553,26 +558,27 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 ## Run time
 
 Time of each bench's runs in run CI, from the file times of its run folders (ngspice on one thread, KLU), with up
-to eight runs sharing the 8 cores. The array is simulated through its merged netlist.
+to eight runs sharing the 8 cores. The array and the transconductor units are simulated through their merged
+netlists.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| path (levelling run, whole path with 72-cycle calibration, 453 ns, and the model's block runs) | 16.2 to 16.6 min (about 1.5 levelling, 13.5 conversion, 1.5 block runs) | 3 corners |
-| cal (calibration and residual ramp, 228 ns) | 3.3 to 3.9 min a sample | 5 samples at 3 corners |
-| flash (rising and falling ramp across all fifteen thresholds, 507.5 ns) | 3.5 to 4.2 min a sample | 12 samples at tt |
-| thd (two 70 ns runs, levelled) | about 2 min | 3 corners |
-| encoder (212 words, one a clock) | 2.6 min | tt |
-| flow (synthesis to routing of hamsub_cal, two cores) | 2.9 min | once |
-| filter (.ac at three temperatures), stability, startup, preamp | under 0.5 min each | 3 corners |
+| path (levelling run, whole path with 72-cycle calibration, 423.5 ns, the encoder's transistors over 16 codes, and the model's block runs) | 9.6 min | 3 corners |
+| cal (calibration and residual ramp, 216 ns) | 2.6 to 3.3 min a sample | 5 samples at 3 corners |
+| flash (rising and falling ramp across all fifteen thresholds, 483.5 ns) | 3.3 to 4.2 min a sample | 12 samples at tt |
+| thd (two 70 ns runs, levelled) | 2.0 min | 3 corners |
+| encoder (212 words, one a clock) | 2.5 min | tt |
+| flow (synthesis to routing of hamsub_cal, two cores) | 2.6 min | once |
+| filter (.ac at three temperatures), stability, startup, preamp, gm | under 0.5 min each | 3 corners |
 | logic, reset (Icarus) | seconds | once |
-| the four faults of hamsub.toml | 93 s of wall time together | once |
+| the faults of hamsub.toml, hamsub_flash.toml and hamsub_gm.toml | 42 s, 7 s and 4 s of wall time | once |
 
-Run CI took 1484 s (24.7 min) of wall time and 170 CPU minutes, alone on the machine. `signoff run
-signoff/hamsub.toml` took 1332 s for its rows, most of it the three path runs, which run side by side with the
-calibration and flash samples.
+Run CI took 1194 s (19.9 min) of wall time, alone on the machine. `signoff run signoff/hamsub.toml` took 1092 s for
+its rows, most of it the three path runs, which run side by side with the calibration and flash samples. The CPU
+of the benches that the drawn transconductor touches is under Drawn transconductor (run U1, one percent more).
 
-The three benches that make up most of CI's work were measured before and after the changes of this release, on
-one 8-core machine in one session (2026-12-22), each time with the before and after runs side by side:
+The three benches that make up most of CI's work were measured before and after the changes of the previous release, on
+one 8-core machine in one earlier session (2026-12-22), each time with the before and after runs side by side:
 `signoff sim signoff/hamsub.toml BENCH --corner tt -j 1` under `/usr/bin/time -v` (user plus system CPU of signoff
 and its children), the path once and the cal and flash benches with two samples each, since signoff takes no
 single sample; a sample is half of the two. Before is commit 0c4b070, after is commit 45b5854. In run C1 all six

@@ -1,20 +1,21 @@
 # Plots
 
-These pictures are generated, and each is written again by the command in its row. The five pictures of the
-datasheet were written by `make datasheet` from the records of the CI run of commit 9596e50 (`bash .ci/run` on a
-clean clone, drawn array extracted) and from `make model`'s block runs in that clone.
+These pictures are generated, and each is written again by the command in its row. The six pictures of the
+datasheet were written by `make datasheet` from the records of run CI in the README (`bash .ci/run` on a clean
+clone of commit 2ebe4e1, drawn array and transconductor units extracted) and from `make model`'s block runs in that
+clone (run M).
 
 | Picture | Generator | Record |
 |---|---|---|
 | flash_array.png | `tools/plot_layout.py`, run by `make flash-layout` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
-| gm_layout.png | `tools/plot_layout.py` at 1000 by 300 pixels, run by `make gm-layout`, which writes it as build/plots/gm_unit.png | build/layout/hamsub_gm.gds, drawn by `make gm-gds` on commit e408f22 |
 | spectrum_tt.png | `tools/plot_spectrum.py`, run by `make datasheet` | build/signoff/hamsub/spec/path/tt/codes.txt, the path bench at tt in the last `signoff run signoff/hamsub.toml` |
 | filter_response.png | `tools/plot_filter.py`, run by `make datasheet` | build/model/CORNER/spec/model/CORNER/model_ac.txt at tt, ss_cold and ff_hot, the model bench's .ac runs from `make model` |
 | thresholds_dnl.png | `tools/plot_thresholds.py`, run by `make datasheet` | build/signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt, the flash bench at tt, mismatch sample 1, with the model's fitted thresholds at tt |
 | cal_trace.png | `tools/plot_cal.py`, run by `make datasheet` | build/signoff/hamsub/spec/cal/tt_sample_1/cal_wave.txt, the cal bench at tt, mismatch sample 1 |
 | array_layout.png | `tools/plot_layout.py` (turned on its side), run by `make datasheet` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
+| gm_layout.png | `tools/plot_layout.py` at 1000 by 300 pixels, run by `make datasheet` (and by `make gm-layout` as build/plots/gm_unit.png) | build/layout/hamsub_gm.gds, drawn by `make gm-gds` |
 
-The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.22 dB at -2.13 dBFS. The calibration
+The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.51 dB at -2.03 dBFS. The calibration
 trace shows the trim code through the binary search and the flash-input voltage, which settles within one step of
 zero and then follows the residual-offset ramp after cal_done (dashed line).
 
@@ -26,5 +27,5 @@ The transconductor picture shows the pmos row inside its n-well ring at the top,
 nmos row inside its substrate ring at the bottom left, with the tails, the input pair and the triode devices
 from left to right.
 
-The last five pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
+The last six pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
 last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
