@@ -9,3 +9,6 @@ reads, and it reads offset_mv = 2.8338 mV, where the whole record reads 2.8339 m
 
 The logs under `compare_netlists/` are written by hand in the form that the benches print, with figures near those
 of real runs in the `run` folder, and with a figure missing or garbled in the `cut` folder.
+
+The `hamsub_gm` records under `datasheet/signoff/` are written by hand in the form of signoff's records, with the
+figures of the unit's row from a run of `signoff run signoff/hamsub_gm.toml`.
