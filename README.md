@@ -35,7 +35,7 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 2ebe4e1 with an empty HOME, alone on an 8-core machine: 222 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml and signoff/hamsub_gm.toml, in 1194 s |
+| CI | `bash .ci/run` on a clean clone of commit 2ebe4e1 with an empty HOME, alone on an 8-core machine: 222 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml and signoff/hamsub_gm.toml, in 1194 s. The same run on commit b728866, which adds the layouts' shared top-cell writer, the KLayout lock, a test and these documents, passed 226 tests and gave the same values.csv in all three configurations, in 1303 s |
 | M | `make model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
