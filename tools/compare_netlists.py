@@ -87,15 +87,6 @@ def flash_figures(folder, corner="tt"):
     return thresholds
 
 
-def preamp_figures(folder, corner="tt"):
-    found = figures(folder / "spec" / "preamp" / corner / "run.log")
-    wanted = ("pole_mhz", "gain_mid", "gain_end")
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise CompareError(f"{folder}: preamp run lacks {', '.join(missing)}")
-    return {name: found[name] for name in wanted}
-
-
 def filter_figures(folder, corner="ss_cold"):
     runs = sorted((folder / "spec" / "filter").glob(f"{corner}_temp_*")) or sorted((folder / "spec" / "filter").glob(corner))
     if not runs:
@@ -113,13 +104,16 @@ def filter_figures(folder, corner="ss_cold"):
 
 def named_figures(bench, log, wanted):
     """Reader of the named figures of one run log of a bench."""
-    def read(folder, corner):
+    def read(folder, corner="tt"):
         found = figures(folder / "spec" / bench / corner / log)
         missing = [name for name in wanted if name not in found]
         if missing:
             raise CompareError(f"{folder}: {bench} run at {corner} lacks {', '.join(missing)}")
         return {name: found[name] for name in wanted}
     return read
+
+
+preamp_figures = named_figures("preamp", "run.log", ("pole_mhz", "gain_mid", "gain_end"))
 
 
 READERS = {"flash": flash_figures, "preamp": preamp_figures, "filter": filter_figures,
