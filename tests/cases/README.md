@@ -12,3 +12,7 @@ of real runs in the `run` folder, and with a figure missing or garbled in the `c
 
 The `hamsub_gm` records under `datasheet/signoff/` are written by hand in the form of signoff's records, with the
 figures of the unit's row from a run of `signoff run signoff/hamsub_gm.toml`.
+
+The files under `crossed_table/` are written by hand in the form of signoff's values.csv and of a configuration,
+with figures near those of the crossed-corner runs, one figure missing in `cut.csv` and one garbled in
+`garbled.csv`.
