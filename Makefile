@@ -10,6 +10,8 @@ LAYOUT := build/layout/hamsub_flash.gds
 NETLIST := build/merged/hamsub_flash.spice
 GM_LAYOUT := build/layout/hamsub_gm.gds
 GM_NETLIST := build/merged/hamsub_gm.spice
+TRIMDAC_LAYOUT := build/layout/hamsub_trimdac.gds
+TRIMDAC_NETLIST := build/merged/hamsub_trimdac.spice
 # The kit's PCell library writes a fixed file in /tmp as it loads, so two KLayout runs
 # that start together under make -j break each other; hold them to one at a time.
 KLAYOUT := flock /tmp/hamsub-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -17,7 +19,7 @@ KLAYOUT := flock /tmp/hamsub-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g
 # signoff keeps a bench's progress lines in its log, so show that log while it runs
 FOLLOW := $(PYTHON) tools/follow.py
 
-.PHONY: all setup tt cal flash-gds flash-netlist flash-layout gm-gds gm-netlist gm-layout test pytest signoff pending clean
+.PHONY: all setup tt cal flash-gds flash-netlist flash-layout gm-gds gm-netlist gm-layout trimdac-gds trimdac-netlist trimdac-layout test pytest signoff pending clean
 
 all: tt
 
@@ -28,12 +30,12 @@ setup:
 include rtl/cosim.mk
 
 # Whole path at typical, spectrum plot
-tt: setup cosim flash-netlist gm-netlist
+tt: setup cosim flash-netlist gm-netlist trimdac-netlist
 	$(FOLLOW) $(SIM).path/spec/path/tt/command.log -- $(SIGNOFF) sim signoff/hamsub.toml path --corner tt --out $(SIM).path
 	$(PYTHON) tools/plot_spectrum.py $(SIM).path/spec/path/tt/codes.txt $(PLOTS)/tt_spectrum.png
 
 # Start-up calibration at typical, trim and offset plot
-cal: setup cosim flash-netlist gm-netlist
+cal: setup cosim flash-netlist gm-netlist trimdac-netlist
 	$(FOLLOW) $(SIM).cal/spec/cal/tt/run.log -- $(SIGNOFF) sim signoff/hamsub.toml cal --corner tt --samples 0 --out $(SIM).cal
 	$(PYTHON) tools/plot_cal.py $(SIM).cal/spec/cal/tt/cal_wave.txt $(PLOTS)/cal.png
 
@@ -67,13 +69,27 @@ gm-layout: gm-netlist
 	$(SIGNOFF) run signoff/hamsub_gm.toml --only drc,lvs,pex
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GM_LAYOUT) -rd png=$(PLOTS)/gm_unit.png -rd width=1000 -rd height=300
 
+# Trim DAC, drawn from the kit's PCells
+trimdac-gds:
+	$(KLAYOUT) -r layout/hamsub_trimdac.py -rd out=$(TRIMDAC_LAYOUT)
+
+# Trim DAC extracted, each unit group merged into one instance
+trimdac-netlist: trimdac-gds
+	$(SIGNOFF) extract -D trimdac_netlist= signoff/hamsub_trimdac.toml hamsub_trimdac
+	$(PYTHON) tools/merge_fingers.py build/extracted/hamsub_trimdac.spice $(TRIMDAC_NETLIST)
+
+# Trim DAC checked and extracted, with the picture in doc/plots
+trimdac-layout: trimdac-netlist
+	$(SIGNOFF) run signoff/hamsub_trimdac.toml --only drc,lvs,pex
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(TRIMDAC_LAYOUT) -rd png=doc/plots/trimdac_layout.png -rd width=800 -rd height=500
+
 # What CI runs
-test: setup cosim flash-netlist gm-netlist pytest signoff pending
+test: setup cosim flash-netlist gm-netlist trimdac-netlist pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: flash-netlist gm-netlist
+signoff: flash-netlist gm-netlist trimdac-netlist
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # Calibration logic testbench and reset test in Icarus
@@ -91,7 +107,7 @@ flow:
 
 # Short benches at the crossed corners and the whole path slow and hot, outside CI
 .PHONY: crossed
-crossed: setup cosim flash-netlist gm-netlist
+crossed: setup cosim flash-netlist gm-netlist trimdac-netlist
 	$(SIGNOFF) run corners/crossed.toml
 
 # Error model fitted at three corners from its block runs, outside CI
@@ -101,14 +117,14 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model: $(addprefix model-,$(MODEL_CORNERS))
 	$(PYTHON) -m model $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/model/$(corner))
 
-model-%: setup flash-netlist gm-netlist
+model-%: setup flash-netlist gm-netlist trimdac-netlist
 	$(FOLLOW) $(MODEL)/$*/spec/model/$*/command.log -- $(SIGNOFF) sim signoff/hamsub.toml model --corner $* --out $(MODEL)/$*
 
 # Settling of the shorted path after reset and trim steps at three corners, outside CI
 .PHONY: settle
 SETTLE := build/settle
 SETTLE_JOBS ?= 3
-settle: setup flash-netlist gm-netlist
+settle: setup flash-netlist gm-netlist trimdac-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml settle --corner tt,ss_cold,ff_hot --samples 0 -j $(SETTLE_JOBS) --out $(SETTLE)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep ' = ' $(SETTLE)/spec/settle/$$corner/post.log; done
 
@@ -117,26 +133,26 @@ settle: setup flash-netlist gm-netlist
 .PHONY: encoder-check
 ENCODER_CHECK := build/encoder-check
 ENCODER_CHECK_JOBS ?= 3
-encoder-check: setup cosim flash-netlist gm-netlist
+encoder-check: setup cosim flash-netlist gm-netlist trimdac-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml path_check --corner tt,ss_cold,ff_hot -j $(ENCODER_CHECK_JOBS) --out $(ENCODER_CHECK)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E '^(sndr_db|power_mw|encoder_power_mw|encoder_codes_checked) = ' $(ENCODER_CHECK)/spec/path_check/$$corner/command.log; done
 
 # Array benches on the per-finger and the merged netlist side by side, outside CI
 .PHONY: compare-netlists
 COMPARE ?= build/compare
-compare-netlists: setup flash-netlist gm-netlist
+compare-netlists: setup flash-netlist gm-netlist trimdac-netlist
 	$(PYTHON) tools/compare_netlists.py --out $(COMPARE)
 
 # The filter's runs on the unit's schematic, per-finger and merged netlists side by side, outside CI
 .PHONY: compare-gm
 COMPARE_GM ?= build/compare-gm
 COMPARE_GM_JOBS ?= 6
-compare-gm: setup cosim flash-netlist gm-netlist
+compare-gm: setup cosim flash-netlist gm-netlist trimdac-netlist
 	$(PYTHON) tools/compare_netlists.py --block gm --jobs $(COMPARE_GM_JOBS) --out $(COMPARE_GM)
 
 # Filter poles at typical, fitted as the model fits them and held to their nominal
 .PHONY: pole
-pole: setup flash-netlist gm-netlist
+pole: setup flash-netlist gm-netlist trimdac-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml pole --corner tt --out build/pole
 	$(PYTHON) -m model.pole build/pole/spec/pole/tt
 

@@ -13,7 +13,6 @@ XMD3 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks fo
 XMD4 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
 XMD5 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same unit as the sinks for a 5:1 ratio
 XCB ibias vss cap_cmim w=10u l=10u $ 150 fF with the diode's 1/gm filters switching kick-back
-XCw1 ibias vss cparasitic c=10f
 
 * Steered sinks
 * The on switch is a cascode rather than a closed switch, because its gate is
@@ -38,7 +37,6 @@ XMS4_15 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1
 XMS4_16 tail4 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMN4 outn trim4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.19 V above the sinks' vdsat at ss_cold
 XMP4 outp trimb4 tail4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ keeps tail4 0.19 V above the sinks' vdsat at ss_cold
-XCwt4 tail4 vss cparasitic c=10f
 
 * Bit 3, 8 units
 XMS3_1 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
@@ -51,29 +49,25 @@ XMS3_7 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.
 XMS3_8 tail3 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMN3 outn trim3 tail3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same current density as the MSB switch
 XMP3 outp trimb3 tail3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same current density as the MSB switch
-XCwt3 tail3 vss cparasitic c=6f
 
 * Bit 2, 4 units
 XMS2_1 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS2_2 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS2_3 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS2_4 tail2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
-XMN2 outn trim2 tail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XMP2 outp trimb2 tail2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XCwt2 tail2 vss cparasitic c=4f
+XMN2 outn trim2 tail2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
+XMP2 outp trimb2 tail2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
 
 * Bit 1, 2 units
 XMS1_1 tail1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
 XMS1_2 tail1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
-XMN1 outn trim1 tail1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XMP1 outp trimb1 tail1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XCwt1 tail1 vss cparasitic c=3f
+XMN1 outn trim1 tail1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
+XMP1 outp trimb1 tail1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
 
 * Bit 0, 1 unit
 XMS0_1 tail0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 4 um2 at gm/Id 8 for 1.8 percent current sigma
-XMN0 outn trim0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XMP0 outp trimb0 tail0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XCwt0 tail0 vss cparasitic c=2f
+XMN0 outn trim0 tail0 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
+XMP0 outp trimb0 tail0 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
 
 * Half unit
 * Two unit sinks in series carry 1 uA from the same unit device as the bits, so
@@ -83,12 +77,7 @@ XCwt0 tail0 vss cparasitic c=2f
 * code would by a whole one.
 XMSH_1 tailh ibias stackh vss sg13_lv_nmos w=1u l=4u ng=1 $ series pair acts as one 1u/8u sink, 8 um2 for 1.3 percent current sigma
 XMSH_2 stackh ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ series pair acts as one 1u/8u sink, 8 um2 for 1.3 percent current sigma
-XMNH outn trim_half tailh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XMPH outp trim_halfb tailh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow for little drain load on the output
-XCwth tailh vss cparasitic c=2f
-
-* Output wiring
-XCw2 outp vss cparasitic c=10f
-XCw3 outn vss cparasitic c=10f
+XMNH outn trim_half tailh vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
+XMPH outp trim_halfb tailh vss sg13_lv_nmos w=1u l=0.13u ng=1 $ narrowest finger that takes a source and a drain bar, for little drain load on the output
 
 .ends

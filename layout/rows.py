@@ -63,7 +63,7 @@ def read_subckt(path, name):
             devices.append({"name": words[0], "kind": "rppd", "a": nodes[0], "c": nodes[1],
                             "w": microns(params["w"]), "l": microns(params["l"])})
         elif model != "cparasitic":
-            devices.append({"name": words[0], "kind": "instance", "nodes": nodes, "model": model})
+            devices.append({"name": words[0], "kind": "instance", "nodes": nodes, "model": model, "params": params})
     return ports, devices
 
 
@@ -270,7 +270,8 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     flipped left to right, so that the two halves of a latch see the same wiring.
 
     With guard, a closed substrate ring surrounds the nmos row and a closed well ring the
-    pmos row, in place of the two tap strips. A list in placed receives each entry's row,
+    pmos row, in place of the two tap strips. An empty order_p leaves out the pmos row,
+    its well and the vdd track. A list in placed receives each entry's row,
     left edge and finger count.
     """
     cell = layout.create_cell(name)
@@ -309,7 +310,7 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     for entry in order_p:
         device, _, _ = row_entry(devices, entry, "vdd")
         nets |= {device["d"], device["g"], device["s"]}
-    nets |= {"vdd", "vss"}
+    nets |= {"vdd", "vss"} if order_p else {"vss"}
     if order is None:
         paired = [net for pair in pairs for net in pair]
         others = sorted(nets - set(paired) - ({shield} if pairs else set()))
@@ -368,13 +369,18 @@ def build_row(layout, library, name, devices, order_n, order_p, left_ports=(), r
     # taps along each row or rings around them, tied into the channel at the row's end
     if guard:
         guard_ring(canvas, start - 1100, -1100, end_n + 500, top_n + 800, True)
-        guard_ring(canvas, start - 1100, channel_top + 200, end_p + 500, top_p + 1100, False)
-        canvas.box(NWELL, start - 1500, channel_top - 200, end_p + 900, top_p + 1100 + 400)
     else:
         tap_strip(canvas, start - 600, end_n, -1100, True)
+    ties = [(straps_n, "vss", end_n - 400, -850)]
+    if order_p and guard:
+        guard_ring(canvas, start - 1100, channel_top + 200, end_p + 500, top_p + 1100, False)
+        canvas.box(NWELL, start - 1500, channel_top - 200, end_p + 900, top_p + 1100 + 400)
+    elif order_p:
         tap_strip(canvas, start - 600, end_p, top_p + 600, False)
         canvas.box(NWELL, start - 1000, channel_top - 200, end_p + 400, top_p + 1100 + 400)
-    for straps, net, x, y in ((straps_n, "vss", end_n - 400, -850), (straps_p, "vdd", end_p - 400, top_p + 850)):
+    if order_p:
+        ties.append((straps_p, "vdd", end_p - 400, top_p + 850))
+    for straps, net, x, y in ties:
         straps.append(Terminal(net, x, y))
         canvas.via(1, x, y)
         canvas.pad(2, x, y)
