@@ -90,7 +90,7 @@ def via_stack(canvas, x, y, low, high):
 
 
 def build_dac(layout, library):
-    """Unit array with dummies, steering switches below left, bias capacitor below right, inside two rings."""
+    """Unit array with dummies, steering switches and bias capacitor below it, inside two rings."""
     ports, devices = read_subckt(os.path.join(CELLS, "hamsub_trimdac.spice"), "hamsub_trimdac")
     devices = {device["name"]: device for device in devices}
     grid = assign(devices)
@@ -99,15 +99,13 @@ def build_dac(layout, library):
     top = layout.create_cell("hamsub_trimdac")
     canvas = Canvas(layout, top)
 
-    # switch row, tails out at its right edge
-    switch, switch_width, switch_height, switch_tracks = build_row(
-        layout, library, "hamsub_trimdac_switches", devices, SWITCHES, [], SWITCH_PORTS, SWITCH_TAILS,
-        pairs=[("outp", "outn")])
-    top.insert(pya.CellInstArray(switch.cell_index(), pya.Trans(0, 0)))
-
-    # bus columns between the switches and the array
-    bus_x = {net: switch_width + 1000 + index * BUS_PITCH for index, net in enumerate(BUS_LEFT)}
+    # bus columns left of the array, switch row below it with every track out at its left edge
+    bus_x = {net: 1000 + index * BUS_PITCH for index, net in enumerate(BUS_LEFT)}
     array_x = bus_x[BUS_LEFT[-1]] + 1500
+    switch, _, switch_height, switch_tracks = build_row(
+        layout, library, "hamsub_trimdac_switches", devices, SWITCHES, [], SWITCH_PORTS + SWITCH_TAILS,
+        pairs=[("outp", "outn")])
+    top.insert(pya.CellInstArray(switch.cell_index(), pya.Trans(array_x, 0)))
 
     # unit rows with a row of dummies below and above
     rows = [[dummy] * (len(ARRAY[0]) + 2)]
@@ -154,7 +152,7 @@ def build_dac(layout, library):
                 canvas.box(METAL[4], x - BUS_HALF, tracks[net] - 100, array_x + 300, tracks[net] + 100)
                 canvas.via(4, x, tracks[net])
         if net in switch_tracks:
-            canvas.box(METAL[4], switch_width - 300, switch_tracks[net] - 100, x + BUS_HALF, switch_tracks[net] + 100)
+            canvas.box(METAL[4], x - BUS_HALF, switch_tracks[net] - 100, array_x + 300, switch_tracks[net] + 100)
             canvas.via(4, x, switch_tracks[net])
 
     # right bus: bias and ground, down to the capacitor
@@ -198,7 +196,7 @@ def build_dac(layout, library):
 
     # port labels
     for net in SWITCH_PORTS:
-        canvas.label(4, net, 300, switch_tracks[net])
+        canvas.label(4, net, array_x + 300, switch_tracks[net])
     canvas.label(5, "ibias", right_x["ibias"], column_top["right ibias"])
     canvas.label(5, "vss", bus_x["vss"], column_top["vss"])
     canvas.label(1, "vdd", left - outer + 250, (bottom + upper) // 2)
