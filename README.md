@@ -6,10 +6,10 @@ moves the 250 to 500 MHz band to baseband. A third-order Butterworth Gm-C lowpas
 products, and a 4-bit flash converts the result at 500 MS/s. At power-up a binary search in SystemVerilog sets a
 5-bit trim DAC at the flash input, which cancels the path offset and the mid-scale comparator offset.
 
-The flash's fifteen comparators and its rppd ladder are drawn as one array by `layout/hamsub_flash.py`, and the
-filter's transconductor unit by `layout/hamsub_gm.py`, both from the kit's KLayout cells. Every bench simulates
-the array and the seven units of the filter as extracted. The other blocks, and the filter's levels around its
-units, are schematics with estimated wire loads.
+The flash's fifteen comparators and its rppd ladder are drawn as one array by `layout/hamsub_flash.py`, the
+filter's transconductor unit by `layout/hamsub_gm.py` and the trim DAC by `layout/hamsub_trimdac.py`, all from the
+kit's KLayout cells. Every bench simulates the array, the seven units of the filter and the trim DAC as extracted.
+The other blocks, and the filter's levels around its units, are schematics with estimated wire loads.
 
 ```
  rfp/rfn   +--------------------+ bbp/bbn +------------------+ outp/outn +------------------+ t15..t1 +------------+
@@ -337,6 +337,162 @@ The drawn unit costs about one percent more CPU on these benches, because the me
 instances as the schematic and adds only the 46 wiring capacitors of each unit. The path at tt gave the same 128
 codes on both (sndr 23.51 dB, power 24.035 mW), and thd at tt read -42.50 dBc against -42.62 dBc.
 
+## Drawn trim DAC
+
+`layout/hamsub_trimdac.py` draws hamsub_trimdac with the row drawer and reads every size from
+`cells/hamsub_trimdac.spice`. The 31 unit sinks of the five bits, the half unit's two series devices and the five
+reference diodes, all 1 um by 4 um, sit in one array of three rows of thirteen units. A dummy unit closes each
+row at both ends, and a row of dummies runs below and above, so every unit sees the same neighbours. Each unit
+row is one cell of the row drawer with its own routing channel (one metal 4 track a net) and no pmos row. The
+map below is the script's own, top row first, with the half unit's upper device (drain tailh) as H, its lower
+device (drain stackh) as S, the diodes as D and the one inner dummy as d.
+
+| Row | Units, left to right |
+|---|---|
+| top | 4 3 D 4 1 4 H 4 3 4 D 2 3 |
+| middle | 4 3 4 2 4 d 0 D 4 2 4 3 4 |
+| bottom | 3 2 D 4 3 4 S 4 1 4 D 3 4 |
+
+Bit 0 takes the centre, and every other bit and the half unit's pair is point-symmetric about it, so a linear
+gradient moves no step. Five diodes and one dummy cannot both be symmetric, so the odd diode sits one column
+right of the centre. That scales every bit alike and leaves the steps alone. The script prints each group's
+centroid against the centre of the 39 places when it runs:
+
+| Group | Units | Centroid, x and y |
+|---|---|---|
+| bit 4 | 16 | 0.0, 0.0 nm |
+| bit 3 | 8 | 0.0, 0.0 nm |
+| bit 2 | 4 | 0.0, 0.0 nm |
+| bit 1 | 2 | 0.0, 0.0 nm |
+| bit 0 | 1 | 0.0, 0.0 nm |
+| half unit (H and S) | 2 | 0.0, 0.0 nm |
+| reference diodes | 5 | +1207.0, 0.0 nm (a fifth of the 6.035 um column pitch) |
+
+The twelve steering switches sit in one row below the array, with outp and outn on tracks of equal span about a
+vss shield, and the 10 um by 10 um cmim below the array's right end. Metal 5 columns left of the array carry vss,
+tail4 to tail0, tailh and stackh between the unit rows and the switch row, and two columns on the right carry
+ibias and vss to the capacitor, whose top plate reaches the ibias column through a top via. A substrate ring on
+vss surrounds the block, and an n-well ring on vdd surrounds that, which is vdd's only use in the DAC. The inputs
+and outputs are labelled on metal 4 at the switch row's left edge, ibias and vss on metal 5 and vdd on the well
+ring's metal 1. The DAC measures 112.7 um by 85.0 um (9587 um2, signoff's hamsub_trimdac.area_um2).
+
+The switches of bits 2, 1 and 0 and of the half unit are drawn 1 um wide, against 0.5 um in the schematic
+before, because the row drawer needs 0.89 um of finger for its source and drain bars
+(`doc/failures/trimdac-narrow-switches.md`). Extracted, outp carries 14.8 fF of wiring and outn 17.4 fF, where
+the schematic estimated 10 fF on each.
+
+### Step row
+
+`signoff/hamsub_trimdac.toml` checks the DAC alone: DRC, LVS, extraction, the planted unit slip and the row
+trimdac_step. Its bench `benches/trimdac.sp` feeds ibias with 10 uA, loads each output with 500 ohm to vcm = 0.8 V,
+which stands for 1/gm of the filter's output transconductor (1.8 to 2.3 mS), and puts 0.5 pF on each output for
+the flash input. A .control loop sets each of the 32 codes, with the half unit off and then on, and runs an .op
+for each. The mean step is the rise of outp - outn from code 0 to code 31 over 31. The row's figure
+(trimdac.step_error) is the largest of the 31 code steps' errors and of the half step's error against half a mean
+step, in mean steps, over all 32 codes. Its limit of 0.5 keeps every step positive, so the DAC stays monotonic, and
+leaves the search no gap wider than 1.5 steps. The row draws 10 fixed-seed mismatch samples at each of tt,
+ss_cold and ff_hot, so it lists its corners, and the bench also prints each bit and the half unit in mean units.
+
+| Run | What was run |
+|---|---|
+| T | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-netlist`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught |
+| T0 | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` on commit 33dd00d, nominal devices |
+
+| Figure, drawn DAC merged | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| step_error, worst of 10 samples (run T, limit 0.5) | 0.220 | 0.246 | 0.188 |
+| step_error, nominal devices (run T0) | 0.090 | 0.115 | 0.055 |
+| step_mv, 10 samples (run T) | 2.035 to 2.075 | 1.946 to 1.991 | 2.095 to 2.129 |
+| bit4_units, 10 samples (run T) | 15.890 to 16.099 | 15.877 to 16.110 | 15.908 to 16.094 |
+| bit3_units, 10 samples (run T) | 7.900 to 8.051 | 7.883 to 8.056 | 7.916 to 8.047 |
+| bit2_units, 10 samples (run T) | 3.959 to 4.071 | 3.956 to 4.086 | 3.962 to 4.056 |
+| bit1_units, 10 samples (run T) | 1.961 to 2.074 | 1.956 to 2.086 | 1.963 to 2.060 |
+| bit0_units, 10 samples (run T) | 0.999 to 1.034 | 1.001 to 1.041 | 0.994 to 1.024 |
+| half_units, 10 samples (run T) | 0.490 to 0.506 | 0.495 to 0.515 | 0.486 to 0.499 |
+
+The worst step error in every sample is a code step, and the half step stays within 0.015 of half a mean step.
+Without mismatch the steps already differ by up to 0.115 of a step at ss_cold, because the bits' tails sit at
+different voltages behind switches of different current density, and bit 0 reads about 1.02 units. The step at
+the 500 ohm load is not the path's, since the filter's own output conductance differs from 1/gm (the cal bench reads
+1.59 mV at tt). The whole run T took 33.9 s of user CPU and 40 s of wall time, 36 s of it in the spec check's 30
+bench runs. One bench run takes under 1 s of CPU on the merged netlist.
+
+The planted fault `tests/faults/trimdac_unit_slip.patch` ties the drain of XMS3_8, one unit of bit 3, to tail2
+in the script, so bit 3 draws seven units and bit 2 five. It is built with `make trimdac-gds` and caught by lvs.
+
+### Merged netlist and mismatch
+
+Every configuration names the DAC's merged netlist `build/merged/hamsub_trimdac.spice` through the `extracted`
+key of its hamsub_trimdac cell (variables trimdac_layout and trimdac_netlist), and `make trimdac-netlist` writes
+it as the array's is written. Every `signoff` command that simulates the DAC needs that netlist first, and every
+make target that simulates it makes it. Magic's extraction holds 87 MOS instances, 37 of them dummies tied to
+vss. The merge drops the dummies and joins the units of each bit, and the five diodes, into one instance each, so the 16 units of
+bit 4 become one instance with m = 16 and the netlist holds 20 MOS instances and 209 capacitors.
+
+The kit's model scales the threshold and mobility spread of a merged instance with 1/sqrt(m w l), as for separate
+units, but draws the width and length offsets once for the whole instance. For one unit at tt (gm/Id of 8.56 at
+2 uA, from an .op of one unit diode) the threshold spread gives 1.67 percent of current, the mobility 0.25 percent
+and the width and length offsets 0.40 and 0.05 percent, 1.74 percent in all. The bench divides by the mean step,
+so a bit's figure in mean units carries its own error less the share of the whole. The table gives the sigma of
+each bit over fixed-seed runs at tt on signoff's per-finger extraction and on the merged netlist, beside what the
+model's spreads give for separate units and for one merged instance a bit.
+
+| Run | What was run |
+|---|---|
+| K | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt --samples 100 -j 1`, once with `-D trimdac_netlist=` (per-finger) and once without (merged), on commit 33dd00d; the sigma is the one that signoff prints over the 100 samples |
+
+| Bit | Units | Sigma per-finger (run K) | Sigma merged (run K) | Model, separate units | Model, one merged instance |
+|---|---|---|---|---|---|
+| 4 | 16 | 0.049 | 0.058 | 0.048 | 0.060 |
+| 3 | 8 | 0.048 | 0.051 | 0.042 | 0.051 |
+| 2 | 4 | 0.030 | 0.034 | 0.032 | 0.036 |
+| 1 | 2 | 0.023 | 0.022 | 0.024 | 0.025 |
+| 0 | 1 | 0.018 | 0.016 | 0.017 | 0.017 |
+| half unit | 2 in series | 0.0066 | 0.0065 | | |
+
+Sigmas are in mean units. The model's columns take the spreads above with each bit's share of the 31 units,
+sigma = sqrt(n^2 (1 - n/31)^2 V(n) + sum over the other bits of n^2 (m/31)^2 V(m)), with V(n) the variance of a bit of
+n units: 1.74 percent squared over n for separate units, and 1.69 percent squared over n plus 0.40 percent squared
+for one merged instance. With 100 samples a sigma is known to about 7 percent. The first runs of 30 samples
+(same commands with `--samples 30`) gave 0.058 / 0.059 on bit 4 and 0.044 / 0.051 on bit 3, per-finger / merged.
+
+The merge raises the spread of bit 4 by about a quarter and of bit 3 by a fifth, because each bit's 16 or 8
+units then share one width offset of 0.4 percent. The step at the MSB transition is bit 4 less bits 3 to 0, and
+the steps at bit 3's transitions are bit 3 less the bits below, so a wider spread of the upper bits widens them,
+and the merged netlist errs toward a larger step_error, the safe side for the row. Over run K the sigma of
+step_error was 0.054 per-finger and 0.060 merged, and its worst of 100 samples 0.271 and 0.267, so at 100 samples
+the difference in the worst sample is below the sampling spread. The merged netlist took 65 s of user CPU for the
+100 samples and the per-finger one 186 s.
+
+### The path on the drawn DAC
+
+Every bench that holds the DAC simulates it through its merged netlist. The cal bench (tt, no mismatch) and the
+filter bench (ss_cold) were run before and after, each as `signoff sim signoff/hamsub.toml BENCH --corner CORNER
+-j 1` under `/usr/bin/time -v`, cal with `--samples 0`: on commit 40bbc70 (the schematic DAC with 0.5 um switches
+and its estimated wire loads), on commit 33dd00d with `-D trimdac_layout= -D trimdac_netlist=` (the schematic DAC
+with 1 um switches and no wire loads), and on commit 33dd00d (the drawn DAC, merged). The array and the
+transconductor units are extracted and merged in every run.
+
+| Figure | Schematic, 0.5 um switches (40bbc70) | Schematic, 1 um switches (33dd00d) | Drawn, merged (33dd00d) |
+|---|---|---|---|
+| step_mv, tt | 1.5775 | 1.5882 | 1.5881 |
+| half_step_mv, tt | 0.7626 | 0.7641 | 0.7621 |
+| untrimmed_mv, tt | 0.4077 | 0.3542 | 0.3542 |
+| uncentred_mv, tt | 0.6539 | 0.6554 | 0.6747 |
+| residual_mv, tt | 0.1087 | 0.1087 | 0.0874 |
+| fc at ss_cold, -20 / 27 / 85 C | 94.987 / 97.108 / 94.897 MHz | 95.147 / 97.284 / 95.064 MHz | 94.764 / 96.847 / 94.626 MHz |
+| rejection at ss_cold, -20 / 27 / 85 C | 34.118 / 33.370 / 33.215 dB | 34.088 / 33.340 / 33.186 dB | 34.149 / 33.401 / 33.246 dB |
+| CPU, cal at tt | 206.4 s | 175.8 s | 184.3 s |
+| CPU, filter at ss_cold | 13.6 s | 13.5 s | 17.2 s |
+
+The wider switches and the removed wire loads move the untrimmed offset by 0.05 mV and the step by 0.7 percent. The drawn DAC adds 15 and
+17 fF of wiring to outp and outn against the schematic's 10 fF estimate, so fc at ss_cold falls by 0.27 MHz at
+85 C against the first column and keeps 0.88 MHz to its lower limit of 93.75 MHz, where it kept 1.15 MHz. The
+rejection rises by 0.03 dB. The cal run settles on the same code, and its residual moves by 0.02 mV. CPU is user
+plus system time of signoff and its children, taken beside simulations of other work on the 8-core machine, so
+the figures compare only roughly. The merged DAC adds 20 MOS instances and 209 capacitors to a bench, against 50
+MOS instances in the schematic.
+
 ## Calibration logic
 
 `rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000, with its half unit off, while rst_n
@@ -503,6 +659,8 @@ command that simulates the flash needs that netlist first, and every make target
 | `make flash-netlist` | draws the comparator array, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_flash.spice` |
 | `make gm-layout` | draws the transconductor unit, writes its merged netlist `build/merged/hamsub_gm.spice`, runs DRC, LVS and extraction on it and writes `build/plots/gm_unit.png` |
 | `make gm-netlist` | draws the transconductor unit, extracts it with `signoff extract` and merges each device's fingers into `build/merged/hamsub_gm.spice` |
+| `make trimdac-layout` | draws the trim DAC, writes its merged netlist `build/merged/hamsub_trimdac.spice`, runs DRC, LVS and extraction on it and writes `doc/plots/trimdac_layout.png` |
+| `make trimdac-netlist` | draws the trim DAC, extracts it with `signoff extract` and merges each bit's units into `build/merged/hamsub_trimdac.spice` |
 | `make compare-netlists` | runs the array's benches on the per-finger and the merged netlist and prints them side by side, outside CI |
 | `make compare-gm` | runs the filter's benches on the unit's schematic, per-finger and merged netlists and prints them side by side, outside CI |
 | `make logic` | runs the calibration testbench and the reset test of hamsub_cal in Icarus Verilog |
@@ -542,7 +700,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: hamsub_mixer, hamsub_filter (with hamsub_filter_core, hamsub_gm and hamsub_cmfb), hamsub_trimdac, hamsub_flash (with hamsub_ladder and hamsub_comparator), hamsub_encoder, and the top hamsub |
-| layout/ | the KLayout scripts hamsub_flash.py, which draws the comparator array and its ladder, and hamsub_gm.py, which draws the transconductor unit, and rows.py, the row drawer that both use |
+| layout/ | the KLayout scripts hamsub_flash.py, which draws the comparator array and its ladder, hamsub_gm.py, which draws the transconductor unit, hamsub_trimdac.py, which draws the trim DAC, and rows.py, the row drawer that all three use |
 | rtl/ | hamsub_cal.sv, its cosimulation wrapper and build rules |
 | tb/ | the calibration testbench with its model of the path, and the reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of hamsub_cal |
@@ -550,7 +708,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
 | tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
-| signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor), the copy of the locked limits, the pending list |
+| signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor, hamsub_trimdac.toml for the drawn trim DAC), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
 | tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the drawn blocks' netlists and their side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
 | doc/ | design review, crossed corners, notes on design failures, plots |

@@ -22,6 +22,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | path-tt-timestep.md | path bench at tt with the adopted preamp | made, without xtrtol |
 | flash-trap-timestep.md | flash bench | made |
 | trimdac-step.md | trim DAC | made |
+| trimdac-narrow-switches.md | trim DAC layout | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
 | cal-centring-memory.md | comparator 8 seen by the calibration | open |

@@ -8,6 +8,7 @@ clone (run M).
 | Picture | Generator | Record |
 |---|---|---|
 | flash_array.png | `tools/plot_layout.py`, run by `make flash-layout` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
+| trimdac_layout.png | `tools/plot_layout.py` at 800 by 500 pixels, run by `make trimdac-layout` | build/layout/hamsub_trimdac.gds, drawn by `make trimdac-gds` |
 | spectrum_tt.png | `tools/plot_spectrum.py`, run by `make datasheet` | build/signoff/hamsub/spec/path/tt/codes.txt, the path bench at tt in the last `signoff run signoff/hamsub.toml` |
 | filter_response.png | `tools/plot_filter.py`, run by `make datasheet` | build/model/CORNER/spec/model/CORNER/model_ac.txt at tt, ss_cold and ff_hot, the model bench's .ac runs from `make model` |
 | thresholds_dnl.png | `tools/plot_thresholds.py`, run by `make datasheet` | build/signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt, the flash bench at tt, mismatch sample 1, with the model's fitted thresholds at tt |
@@ -26,6 +27,10 @@ clock columns on the right with the clock buffer at mid-height.
 The transconductor picture shows the pmos row inside its n-well ring at the top, the routing channel, and the
 nmos row inside its substrate ring at the bottom left, with the tails, the input pair and the triode devices
 from left to right.
+
+The trim DAC picture shows the unit array with its dummy rows at the top, the metal 5 bus columns at its left
+and right, the switch row below the array at the left and the bias capacitor below it at the right, inside the
+substrate and n-well rings.
 
 The last six pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
 last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
