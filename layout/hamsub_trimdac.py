@@ -56,9 +56,10 @@ def assign(devices):
         if letter:
             pools.setdefault(letter, []).append(name)
     wanted = {letter: sum(row.count(letter) for row in ARRAY) for letter in GROUPS}
-    for letter, names in pools.items():
-        if len(names) != wanted[letter]:
-            raise ValueError(f"{GROUPS[letter]}: {len(names)} units in the schematic, {wanted[letter]} in the array")
+    for letter, net in GROUPS.items():
+        found = len(pools.get(letter, []))
+        if found != wanted[letter]:
+            raise ValueError(f"{net}: {found} units in the schematic, {wanted[letter]} in the array")
     grid = []
     for row in ARRAY:
         grid.append([pools[letter].pop(0) if letter in GROUPS else None for letter in row])
