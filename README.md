@@ -395,7 +395,7 @@ ss_cold and ff_hot, so it lists its corners, and the bench also prints each bit 
 
 | Run | What was run |
 |---|---|
-| T | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-netlist`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught |
+| T | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-layout`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught by lvs (bit 3 at 7 units of W=1, bit 2 at 5). The same command on commit 07ec8a3 gave the same figures |
 | T0 | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` on commit 33dd00d, nominal devices |
 
 | Figure, drawn DAC merged | tt | ss_cold | ff_hot |
