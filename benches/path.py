@@ -15,8 +15,8 @@ import blocks  # noqa: E402
 import encoder_logic  # noqa: E402
 from measure.spectrum import sample_codes, sine_fit, tone_figures  # noqa: E402
 from measure.waveform import breakpoints, read_wrdata, rising_edges  # noqa: E402
-from simulation import (BASEBAND, RECORD, SAMPLE_RATE, TONE_BIN, VREFN, VREFP, BenchError, environment, header,  # noqa: E402
-                        level, run, sources)
+from simulation import (RECORD, SAMPLE_RATE, VREFN, VREFP, BenchError, environment, header, level, run,  # noqa: E402
+                        setting, sources)
 
 # Reset is released between the first two clock edges (0.5 and 2.5 ns); the
 # calibration's own start wait covers the path's settling from the operating point.
@@ -53,7 +53,7 @@ def top_cell():
     return text + "\n" + encoder_logic.logic_netlist()
 
 
-def convert(folder, vdd, amplitude):
+def convert(folder, vdd, amplitude, chosen):
     """The path with calibration, the tone present from the start, the encoder as logic, the array's decisions recorded."""
     logic = (ROOT / "benches/hamsub_cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
     stop = RESET_RELEASE + (CAL_CYCLES + SETTLE_CYCLES + RECORD + 3) / SAMPLE_RATE
@@ -63,9 +63,9 @@ def convert(folder, vdd, amplitude):
     circuit = f"""
 * path under test, the encoder as logic
 .include {folder / 'hamsub_top.spice'}
-Xdut rfp rfn lop lon clk vrefp vrefn ibias_flash ibias_trim vdd 0 0
+Xdut rfp rfn lop lon clk vrefp vrefn ibias_flash ibias_trim {chosen.code_pins}
 + trim4 trim3 trim2 trim1 trim0 trim_half cal_short rst_n d3 d2 d1 d0 comp_mid vdd 0 hamsub
-{sources(amplitude)}
+{sources(amplitude, chosen.rf)}
 * reset released between clock edges
 Vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})
 Rrst rst_src rst_n 50
@@ -150,7 +150,7 @@ def mean_power(time, delivered, start, stop):
     return np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def figures(wave, encoded, count, vdd, amplitude, folder, calibration):
+def figures(wave, encoded, count, vdd, amplitude, folder, calibration, chosen):
     """SNDR, tone level, flash-input swing and power over the 128-code record, the encoder's transistors over count codes."""
     time = wave["time"]
     done, done_at, start = calibration
@@ -163,10 +163,10 @@ def figures(wave, encoded, count, vdd, amplitude, folder, calibration):
     if differ.size:
         raise BenchError(f"the encoder's transistors give {gates[differ[0]]} where its logic gives {codes[differ[0]]}, "
                          f"code {differ[0]} of the record, and differ on {differ.size} of {count}")
-    sndr, level = tone_figures(codes, TONE_BIN)
+    sndr, level = tone_figures(codes, chosen.tone_bin)
     stop = start + RECORD / SAMPLE_RATE
     window = (time >= start) & (time <= stop)
-    swing, _, _ = sine_fit(time[window], (wave["v(xdut.outp)"] - wave["v(xdut.outn)"])[window], BASEBAND)
+    swing, _, _ = sine_fit(time[window], (wave["v(xdut.outp)"] - wave["v(xdut.outn)"])[window], chosen.baseband)
     analog = mean_power(time, -(vdd * wave["i(vvdd)"] + VREFP * wave["i(vvrefp)"] + VREFN * wave["i(vvrefn)"]), start, stop)
     encoder = mean_power(encoded["time"], -vdd * encoded["i(vvdd)"], start, start + count / SAMPLE_RATE)
     trim = sum(int(wave[f"v(trim{bit})"][done] > vdd / 2) << bit for bit in range(5))
@@ -189,12 +189,19 @@ def main():
         raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; give none or all-codes")
     count = RECORD if sys.argv[1:] == ["all-codes"] else REPLAY_CODES
     folder, vdd = environment()
-    amplitude = level(folder, vdd)
-    wave = convert(folder, vdd, amplitude)
+    chosen = setting()
+    print(f"path: bias code {chosen.bias_code:03b}, tone at bin {chosen.tone_bin} ({chosen.baseband / 1e6:.5f} MHz)", flush=True)
+    amplitude = level(folder, vdd, chosen)
+    wave = convert(folder, vdd, amplitude, chosen)
     calibration = record_start(wave, vdd)
     encoded = encode(folder, wave, vdd, calibration[2], count)
-    measured = figures(wave, encoded, count, vdd, amplitude, folder, calibration)
-    measured.update(model_comparison(folder, amplitude, measured))
+    measured = figures(wave, encoded, count, vdd, amplitude, folder, calibration, chosen)
+
+    # The model is fitted on code 100 at bin 15 only, so another code or bin has no model figures.
+    if chosen.nominal:
+        measured.update(model_comparison(folder, amplitude, measured))
+    else:
+        print("path: no model comparison, since the model is fitted on bias code 100 at bin 15", flush=True)
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")
 

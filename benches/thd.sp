@@ -1,6 +1,7 @@
 Mixer and filter distortion at 30 MHz baseband
 
 .param amp = 0.14
+.param bias_code = 4
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -32,9 +33,11 @@ Ccn rsn rfn 100n
 * path
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm code2 code1 code0 vdd 0 hamsub_filter
-Vcode2 code2 0 {vdd}
-Vcode1 code1 0 0
-Vcode0 code0 0 0
+
+* bias code pins from the code's bits
+Vcode2 code2 0 {vdd*floor(bias_code/4)}
+Vcode1 code1 0 {vdd*(floor(bias_code/2) - 2*floor(bias_code/4))}
+Vcode0 code0 0 {vdd*(bias_code - 2*floor(bias_code/2))}
 
 * trim DAC at mid code 10000 and the flash as load
 Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
