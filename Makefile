@@ -112,6 +112,15 @@ settle: setup flash-netlist gm-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml settle --corner tt,ss_cold,ff_hot --samples 0 -j $(SETTLE_JOBS) --out $(SETTLE)
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep ' = ' $(SETTLE)/spec/settle/$$corner/post.log; done
 
+# Filter fc and rejection on the eight bias codes at three corners and three temperatures,
+# with the tuning mode's chosen codes, outside CI
+.PHONY: tune
+TUNE := build/tune
+TUNE_JOBS ?= 3
+tune: setup flash-netlist gm-netlist
+	$(SIGNOFF) sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j $(TUNE_JOBS) --out $(TUNE)
+	$(PYTHON) tools/tune.py --run $(TUNE)
+
 # The path with the encoder's transistors replayed over the whole record at three corners,
 # which must give the logic's 128 codes, outside CI
 .PHONY: encoder-check

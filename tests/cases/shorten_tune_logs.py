@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Tune bench logs cut down to the lines that tools/tune.py reads
+
+Writes the fixture tests/cases/tune/spec/tune/*/run.log from the run folder of `make tune`:
+
+    python3 tests/cases/shorten_tune_logs.py build/tune tests/cases/tune
+"""
+
+import re
+import sys
+from pathlib import Path
+
+KEEP = re.compile(r"^(Circuit: |Doing analysis at TEMP = |(f3db_mhz|rej375_db)_code\d+ = )")
+
+
+def main(source, target):
+    logs = sorted(Path(source).glob("spec/tune/*/run.log"))
+    if not logs:
+        sys.exit(f"shorten_tune_logs: no run.log under {source}/spec/tune")
+
+    # keep the circuit titles, the analysis temperatures and the figures
+    for log in logs:
+        lines = [line for line in log.read_text(errors="replace").splitlines() if KEEP.match(line)]
+        place = Path(target) / log.relative_to(source)
+        place.parent.mkdir(parents=True, exist_ok=True)
+        place.write_text("\n".join(lines) + "\n")
+        print(f"shorten_tune_logs: {log} to {len(lines)} lines in {place}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: shorten_tune_logs.py RUN FIXTURE")
+    main(*sys.argv[1:])
