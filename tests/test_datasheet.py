@@ -12,6 +12,7 @@ import datasheet  # noqa: E402
 from model import ladder  # noqa: E402
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
+TUNE_CASE = Path(__file__).parent / "cases" / "tune"
 MODEL_FIGURES = {key: 1.0 for _, key, _ in datasheet.MODEL_LINES}
 
 
@@ -32,6 +33,7 @@ def build(tmp_path, monkeypatch):
     """A copy of the fixture's runs with an empty layout file, and the model and KLayout stubbed."""
     folder = tmp_path / "build"
     shutil.copytree(CASE, folder)
+    shutil.copytree(TUNE_CASE, folder / "tune")
     (folder / "layout").mkdir()
     (folder / "layout" / "hamsub_flash.gds").write_bytes(b"")
     (folder / "layout" / "hamsub_gm.gds").write_bytes(b"")
@@ -79,8 +81,14 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     assert gm_row[3:6] == ["0.2519", "0.1798", "0.2527"] and "extracted transconductor" in gm_row[7]
     assert "the unit's area is 8303 um2" in text
 
+    # the tune run's table, chosen codes and window
+    tuning = text.split("## Tuning mode")[1].split("## Model")[0]
+    assert "| 111 | 11/8 |" in tuning and "**115.5 / 28.5**" in tuning
+    assert "The chosen codes are 101 at tt, 111 at ss_cold, 011 at ff_hot." in tuning
+    assert "within 107.3 MHz (ss_cold, 85 C) and 129.8 MHz (ff_hot, -20 C)" in tuning
+
     # every picture small and referenced
-    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout"):
+    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout", "tune_fc"):
         picture = tmp_path / "doc" / "plots" / f"{name}.png"
         assert picture.exists() and picture.stat().st_size < datasheet.PLOT_LIMIT_BYTES
         assert f"(plots/{name}.png)" in text
@@ -101,6 +109,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     ("model/ff_hot/spec/model/ff_hot/model_ac.txt", "make model"),
     ("layout/hamsub_flash.gds", "make flash-gds"),
     ("layout/hamsub_gm.gds", "make gm-gds"),
+    ("tune/spec/tune/ff_hot_temp_85.0/run.log", "make tune"),
 ])
 def test_missing_input_fails_and_names_its_command(build, tmp_path, capsys, missing, command):
     (build / missing).unlink()

@@ -21,6 +21,8 @@ import plot_cal  # noqa: E402
 import plot_filter  # noqa: E402
 import plot_spectrum  # noqa: E402
 import plot_thresholds  # noqa: E402
+import plot_tune  # noqa: E402
+import tune  # noqa: E402
 from measure.transitions import TransitionError  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
 from model import __main__ as model_main  # noqa: E402
@@ -35,6 +37,7 @@ MAIN_COMMAND = f"signoff run {MAIN_CONFIG}"
 FLASH_COMMAND = f"signoff run {FLASH_CONFIG}"
 GM_COMMAND = f"signoff run {GM_CONFIG}"
 MODEL_COMMAND = "make model"
+TUNE_COMMAND = "make tune"
 LAYOUT_COMMAND = "make flash-gds"
 GM_LAYOUT_COMMAND = "make gm-gds"
 # Drawn blocks as a bench's listing names them, and the words for them
@@ -328,6 +331,38 @@ def plot_array(gds, target, pixels=ARRAY_PIXELS, rotate=True):
     print(done.stdout.strip(), flush=True)
 
 
+# Tuning mode
+
+def tuning_section(sweep, picture):
+    """fc and rejection against bias code at every corner and temperature, the chosen codes and their window."""
+    chosen = tune.chosen_codes(sweep)
+    reach = tune.window(sweep, chosen)
+    misses = tune.target_misses(reach)
+    low, high = tune.TARGET_MHZ * (1 - tune.TARGET_SPAN), tune.TARGET_MHZ * (1 + tune.TARGET_SPAN)
+    choice = ", ".join(f"{code:03b} at {corner}" for corner, code in chosen.items())
+    return [
+        "## Tuning mode",
+        "",
+        "The filter's static bias code (bias_code2..0) scales its bias current from 4/8 to 11/8 of the unit in eighths, "
+        "and the specification's rows are judged at code 100. You can choose one code per part, at 27 C, to centre fc "
+        f"near {tune.TARGET_MHZ:g} MHz, and hold it over temperature. The table gives fc in MHz and the rejection at "
+        "375 MHz in dB of every code from run T (the filter bench's circuit: mixer, filter on its extracted "
+        "transconductor units, trim DAC at mid code and the extracted array as load, .ac). The code nearest "
+        f"{tune.TARGET_MHZ:g} MHz at 27 C is in bold.",
+        "",
+        *tune.table(sweep, chosen),
+        "",
+        f"The chosen codes are {choice}. On them fc stays within {reach['fc_low'][0]:.1f} MHz "
+        f"({reach['fc_low'][1]}, {reach['fc_low'][2]:g} C) and {reach['fc_high'][0]:.1f} MHz "
+        f"({reach['fc_high'][1]}, {reach['fc_high'][2]:g} C), with at least {reach['rejection'][0]:.2f} dB of rejection "
+        f"({reach['rejection'][1]}, {reach['rejection'][2]:g} C). Against {low:.0f} to {high:.0f} MHz with "
+        f"{tune.REJECTION_DB:g} dB of rejection this is " + ("reached." if not misses else "missed: " + "; ".join(misses) + "."),
+        "",
+        f"![fc against bias code]({picture})",
+        "",
+    ]
+
+
 # Document
 
 def ports_table():
@@ -371,6 +406,11 @@ def write(options):
     ac_records = [(name, need(folder / "model_ac.txt", MODEL_COMMAND)) for name, folder in model_folders.items()]
     area, drc, lvs = drawn_checks(flash, "hamsub_flash")
     gm_area, gm_drc, gm_lvs = drawn_checks(gm, "hamsub_gm")
+    tune_run = build / "tune"
+    try:
+        sweep = tune.read_sweep(tune_run)
+    except tune.TuneError as error:
+        raise DatasheetError(str(error)) from None
 
     # fit the model at each corner
     try:
@@ -385,7 +425,7 @@ def write(options):
     # draw the plots
     plots.mkdir(parents=True, exist_ok=True)
     pictures = {name: plots / f"{name}.png" for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout",
-                                                          "gm_layout")}
+                                                          "gm_layout", "tune_fc")}
     try:
         plot_spectrum.main(codes, pictures["spectrum_tt"], size=PLOT_SIZE)
         plot_filter.main(ac_records, pictures["filter_response"], size=PLOT_SIZE)
@@ -394,6 +434,7 @@ def write(options):
                               ("model fit, tt, nominal devices", model[corners[0]["name"]]["thresholds"])],
                              pictures["thresholds_dnl"], size=PLOT_SIZE)
         plot_cal.main(cal_wave, pictures["cal_trace"], "start-up calibration at tt, mismatch sample 1", size=PLOT_SIZE)
+        plot_tune.main(sweep, pictures["tune_fc"], size=PLOT_SIZE)
     except (WaveformError, TransitionError, ModelError, ValueError, OSError) as error:
         raise DatasheetError(f"cannot plot: {error}") from None
     plot_array(gds, pictures["array_layout"])
@@ -418,6 +459,8 @@ def write(options):
         f"| G | `{GM_COMMAND}` | {gm.folder} | {gm.verdict} |",
         f"| M | `{MODEL_COMMAND}` (`python3 -m model` on the model bench's records) | "
         + ", ".join(str(folder) for folder in model_folders.values()) + " | fitted at every corner |",
+        f"| T | `{TUNE_COMMAND}` (the tune bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C) | {tune_run} | "
+        f"{len(tune.CODES)} codes at {len(sweep)} points |",
         "",
         "## Design",
         "",
@@ -469,6 +512,7 @@ def write(options):
         "",
         f"![Drawn transconductor, pmos loads at the top]({relative['gm_layout']})",
         "",
+        *tuning_section(sweep, relative["tune_fc"]),
         "## Model",
         "",
         f"These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter on its "

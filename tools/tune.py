@@ -76,9 +76,9 @@ def read_sweep(root):
         corner, temperature = match[1], float(match[2])
         if corner not in CORNERS or temperature not in TEMPERATURES:
             continue
-        if run_temperature(folder) != temperature:
-            raise TuneError(f"{folder}: the run was simulated at {run_temperature(folder):g} C, not {temperature:g} C")
         sweep[corner, temperature] = read_run(folder)
+        if (simulated := run_temperature(folder)) != temperature:
+            raise TuneError(f"{folder}: the run was simulated at {simulated:g} C, not {temperature:g} C")
     missing = [f"{corner} at {temperature:g} C" for corner in CORNERS for temperature in TEMPERATURES if (corner, temperature) not in sweep]
     if missing:
         raise TuneError(f"{runs} has no run for {', '.join(missing)}; make it with `{COMMAND}`")

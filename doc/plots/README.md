@@ -14,6 +14,7 @@ clone (run M).
 | cal_trace.png | `tools/plot_cal.py`, run by `make datasheet` | build/signoff/hamsub/spec/cal/tt_sample_1/cal_wave.txt, the cal bench at tt, mismatch sample 1 |
 | array_layout.png | `tools/plot_layout.py` (turned on its side), run by `make datasheet` | build/layout/hamsub_flash.gds, drawn by `make flash-gds` |
 | gm_layout.png | `tools/plot_layout.py` at 1000 by 300 pixels, run by `make datasheet` (and by `make gm-layout` as build/plots/gm_unit.png) | build/layout/hamsub_gm.gds, drawn by `make gm-gds` |
+| tune_fc.png | `tools/plot_tune.py`, run by `make datasheet` | build/tune/spec/tune/CORNER_temp_TEMP/run.log, the tune bench at tt, ss_cold and ff_hot and at -20, 27 and 85 C from `make tune` |
 
 The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.51 dB at -2.03 dBFS. The calibration
 trace shows the trim code through the binary search and the flash-input voltage, which settles within one step of
@@ -23,9 +24,15 @@ The array picture shows the ladder on the left, the fifteen comparator rows with
 and pmos row, the input pair's metal 5 lines between the ladder and the comparators, and the supply, bias and
 clock columns on the right with the clock buffer at mid-height.
 
+The tuning picture was written by `python3 tools/plot_tune.py build/tune doc/plots/tune_fc.png`, as `make datasheet`
+writes it, from `make tune` on commit 40292de (drawn array and transconductor units extracted, the other blocks
+schematic). It gives fc against bias code at each corner and temperature, with the window of 110 to 140 MHz
+shaded and the code chosen at 27 C circled. The datasheet itself has not yet been written with it, because it is
+written from the records of a whole CI run.
+
 The transconductor picture shows the pmos row inside its n-well ring at the top, the routing channel, and the
 nmos row inside its substrate ring at the bottom left, with the tails, the input pair and the triode devices
 from left to right.
 
-The last six pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
+The last seven pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
 last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
