@@ -38,6 +38,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | flow-figure-names.md | calibration logic flow, report script | made |
 | model-noise-save.md | model bench | made |
 | model-filter-fit.md | model, filter fit | made |
+| filter-tuning-reach.md | filter bias codes at ss_cold and 85 C | open, window stated |
 | filter-drawn-unit-capacitance.md | filter with the drawn transconductor | made |
 | model-ramp-lag.md | model, flash thresholds | made, residual within one step |
 | flash-bench-ramp-lag.md | flash bench | made, 1.3 times the CPU |
