@@ -1,5 +1,7 @@
 """Tuning mode table, chosen codes and window"""
 
+import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -121,3 +123,15 @@ def test_wrong_temperature_fails(run, capsys):
     log.write_text(log.read_text().replace("TEMP = 85.000000", "TEMP = 27.000000"))
     assert tune.main(["--run", str(run)]) == 1
     assert "not 85 C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("deck", ["benches/tune.sp", "benches/thd.sp"])
+def test_deck_code_pins_follow_the_code(deck):
+    text = (Path(__file__).resolve().parents[1] / deck).read_text()
+    sources = dict(re.findall(r"(?m)^Vcode(\d) code\d 0 \{(.*)\}$", text))
+    assert sorted(sources) == ["0", "1", "2"]
+    assert re.search(r"(?m)^\.param bias_code = 4$", text)
+    for code in tune.CODES:
+        for bit, expression in sources.items():
+            level = eval(expression, {"floor": math.floor, "vdd": 1.2, "bias_code": code})
+            assert level == pytest.approx(1.2 * (code >> int(bit) & 1)), (code, bit)
