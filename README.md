@@ -458,6 +458,90 @@ at tt, ss_cold and ff_hot, as with the encoder's transistors in the conversion r
 and the encoder drew 0.180, 0.136 and 0.232 mW over the whole record. Over the first 16 codes, as the path bench
 takes it, it drew 0.187 mW at tt, 4 percent more, which moves the power row by 0.007 mW.
 
+## Tuning mode
+
+The filter's bias code (bias_code2..0) is static. It scales the mirror legs that bias every transconductor: a
+fixed 4/8 leg and switched legs of 4/8, 2/8 and 1/8 of the unit current, so the codes run from 4/8 (000) to 11/8
+(111) in eighths and code 100 is the unit current. Every row of the specification is judged at code 100. gm rises
+at most as the square root of the current, so each step of the code moves fc by 3 to 15 percent. You can choose one code per
+part, at 27 C, to bring fc nearest 125 MHz, and hold it over temperature.
+
+`make tune` runs the tune bench (`benches/tune.sp`, the filter bench's circuit: mixer, filter on its extracted
+units, trim DAC at mid code and the extracted array as load, .ac) over the eight codes at tt, ss_cold and ff_hot,
+each at -20, 27 and 85 C, and `tools/tune.py` prints the table, the chosen codes and the window that they reach.
+No row reads the bench, and CI does not run it. Run T below made this table, in fc (MHz) and rejection at 375 MHz
+(dB), with the chosen code of each corner in bold.
+
+| Run | What was run |
+|---|---|
+| T | the simulation of `make tune` on the bench of commit 40292de, 2026-12-22 (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j 3 --out build/tune`), then `python3 tools/tune.py --run build/tune`, array and units extracted, mixer, filter levels and trim DAC schematic; 207 s of CPU (user plus system under `/usr/bin/time -v`) and 75 s of wall time for the nine runs, while other benches ran on the machine |
+
+| Code | Current | tt -20 C | tt 27 C | tt 85 C | ss_cold -20 C | ss_cold 27 C | ss_cold 85 C | ff_hot -20 C | ff_hot 27 C | ff_hot 85 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 000 | 4/8 | 76.5 / 39.3 | 79.5 / 38.6 | 79.9 / 38.3 | 61.5 / 45.8 | 64.7 / 44.5 | 65.8 / 43.6 | 92.4 / 33.5 | 95.0 / 33.2 | 94.1 / 33.3 |
+| 001 | 5/8 | 88.1 / 35.8 | 90.5 / 35.1 | 90.2 / 35.1 | 71.2 / 42.1 | 74.2 / 40.8 | 74.6 / 40.2 | 106.7 / 30.1 | 107.7 / 29.9 | 106.0 / 30.2 |
+| 010 | 6/8 | 98.3 / 32.9 | 100.5 / 32.3 | 99.4 / 32.4 | 79.9 / 38.9 | 82.5 / 37.9 | 82.2 / 37.5 | 118.7 / 27.4 | 119.3 / 27.3 | 116.5 / 27.7 |
+| 011 | 7/8 | 107.8 / 30.4 | 109.6 / 30.0 | 107.8 / 30.2 | 87.8 / 36.3 | 90.2 / 35.4 | 89.0 / 35.2 | **129.8 / 25.1** | **129.7 / 25.1** | **126.2 / 25.7** |
+| 100 | 8/8 | 116.6 / 28.3 | 118.1 / 28.1 | 115.4 / 28.4 | 95.0 / 34.1 | 97.1 / 33.4 | 94.9 / 33.2 | 140.0 / 23.1 | 139.4 / 23.3 | 134.8 / 23.9 |
+| 101 | 9/8 | **125.1 / 26.5** | **126.2 / 26.4** | **122.5 / 26.7** | 101.8 / 32.2 | 103.7 / 31.6 | 100.2 / 31.5 | 149.8 / 21.5 | 148.5 / 21.7 | 143.1 / 22.3 |
+| 110 | 10/8 | 133.2 / 24.9 | 133.7 / 24.8 | 129.0 / 25.2 | 108.2 / 30.5 | 109.7 / 29.9 | 104.4 / 29.9 | 159.0 / 20.0 | 157.0 / 20.2 | 150.7 / 20.8 |
+| 111 | 11/8 | 140.9 / 23.5 | 140.8 / 23.5 | 134.8 / 23.8 | **114.4 / 29.0** | **115.5 / 28.5** | **107.3 / 28.7** | 167.6 / 18.6 | 164.9 / 19.0 | 157.6 / 19.6 |
+
+Code 100 gives the figures of the fc and rejection rows in run CI to within 0.1 MHz and 0.01 dB. The chosen codes
+are 101 at tt (126.2 MHz), 111 at ss_cold (115.5 MHz) and 011 at ff_hot (129.7 MHz). On them fc stays within
+107.3 MHz (ss_cold, 85 C) and 129.8 MHz (ff_hot, -20 C), with at least 25.08 dB of rejection (ff_hot, -20 C). The
+window of 125 MHz +-12 percent (110 to 140 MHz) with 22 dB of rejection is met everywhere except at ss_cold and
+85 C, where the top code gives 107.3 MHz. There the filter runs out of headroom at 1.08 V, so more current no
+longer raises fc, and wider legs (up to 15/8) reached no more than 108.7 MHz
+(`doc/failures/filter-tuning-reach.md`). The legs are therefore unchanged. `doc/plots/tune_fc.png` shows the
+table. `make datasheet` gives the table and the plot from the recorded run, but the committed datasheet was
+written from run CI before the tune bench existed and does not hold them yet.
+
+![fc against bias code](doc/plots/tune_fc.png)
+
+### Linearity and the path on the chosen codes
+
+The thd and path benches take the code as a parameter, and the path bench also the tone's bin of its 128-point
+record: `--at bias_code=N` reaches a deck as `.param bias_code` and the path bench as SIGNOFF_BIAS_CODE, and
+`--at tone_bin=B` (an odd bin) reaches the path bench as SIGNOFF_TONE_BIN. Without them both benches run at code
+100 and bin 15 (58.59375 MHz), as every row does, and write the same decks as before. The levelling run uses the
+same code and bin, so the flash sees 300 mVpp in each case. The model is fitted on code 100 at bin 15 only, so
+with another code or bin the path bench prints no model_error_db, and `signoff sim` reports the model row as not
+measured.
+
+| Run | What was run |
+|---|---|
+| P | on commit a52a883, 2026-12-22, at most three at a time and beside other benches on the machine: `signoff sim signoff/hamsub.toml path --corner CORNER --samples 0` with `--at bias_code=7` (ss_cold) or `--at bias_code=3` (ff_hot) or neither, each with and without `--at tone_bin=31`, and `signoff sim signoff/hamsub.toml thd --corner CORNER --samples 0` with and without the same code; array and units extracted, mixer, filter levels, trim DAC and encoder schematic |
+
+| Figure (run P) | ss_cold, 100 | ss_cold, 111 | ff_hot, 100 | ff_hot, 011 |
+|---|---|---|---|---|
+| thd_dbc, 30 MHz | -41.09 | -40.35 | -44.50 | -43.88 |
+| sndr_db, bin 15 (58.59375 MHz) | 22.43 | 22.21 | 23.61 | 23.52 |
+| signal_dbfs, bin 15 | -2.44 | -2.42 | -2.02 | -2.05 |
+| flash_mvpp, bin 15 | 297.6 | 297.2 | 298.9 | 298.8 |
+| rf_source_mvpp, bin 15 | 625.9 | 626.9 | 647.4 | 647.0 |
+| power_mw, bin 15 | 16.39 | 19.20 | 35.29 | 32.76 |
+| trim code and half step, bin 15 | 16, 1 | 16, 1 | 16, 1 | 16, 1 |
+| sndr_db, bin 31 (121.09375 MHz) | 20.96 | 21.73 | 23.28 | 23.28 |
+| signal_dbfs, bin 31 | -3.94 | -3.61 | -2.98 | -3.00 |
+| flash_mvpp, bin 31 | 282.3 | 290.2 | 296.9 | 296.2 |
+| rf_source_mvpp, bin 31 | 1321.2 | 944.9 | 806.6 | 856.5 |
+| power_mw, bin 31 | 16.49 | 19.33 | 35.47 | 32.93 |
+| trim code and half step, bin 31 | 15, 1 | 16, 1 | 16, 1 | 16, 1 |
+
+On code 100 the runs give the figures of run CI (sndr 22.43 and 23.61 dB, thd -41.1 and -44.5 dBc, power 16.4
+and 35.3 mW, model_error_db 0.39 and 0.64 dB), so the default code and bin are unchanged. At ss_cold the top code
+costs 0.74 dB of thd, 0.22 dB of sndr at bin 15 and 2.8 mW, and its figures stay inside the specification's
+limits for thd, sndr and tone level. At bin 31 it needs 0.72 times the RF drive of code 100 for the same swing at
+the flash, because fc moves from 97 to 115 MHz, and gives 0.77 dB more sndr. Note that at bin 31 on code 100 at
+ss_cold the path reads 20.96 dB, below the 21 dB that the specification asks at bin 15. At ff_hot code 011 saves
+2.5 mW and changes sndr by at most 0.09 dB. At bin 31 the flash's swing over the 128 codes falls short of the
+levelling run's 300 mVpp by more as the RF drive grows (18 mVpp at 1321 mVpp of drive, 10 at 945, 3 to 4 at 807
+and 857), and the cause of that shortfall was not separated.
+
+Each path run took 437 to 511 s of CPU (user plus system under `/usr/bin/time -v`, the model's block runs
+included on code 100) and each thd run 120 to 154 s.
+
 ## Error model
 
 `model/` describes the path by its fitted parameters: the mixer's conversion gain, the filter's real pole and
@@ -511,7 +595,8 @@ command that simulates the flash needs that netlist first, and every make target
 | `make encoder-check` | runs the path at tt, ss_cold and ff_hot with the encoder's transistors replayed over all 128 codes (bench path_check), which must give the logic's codes, and prints SNDR and power |
 | `make model` | runs the model's block simulations at tt, ss_cold and ff_hot and prints the model's figures at each |
 | `make pole` | fits the filter's poles at tt as the model does and holds them within 5 percent of their nominal |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` and `make model` |
+| `make tune` | runs the filter over the eight bias codes at tt, ss_cold and ff_hot and at -20, 27 and 85 C (bench tune, outside CI) and prints fc and rejection, each corner's chosen code and the window that they reach |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run`, `make model` and `make tune` |
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and KLU,
 Verilator, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout 0.30 with the IHP kit's PCell library under `$PDK_ROOT`, GNU make and Python 3.11. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
@@ -527,7 +612,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | vrefp, vrefn | in | 0.89375 V and 0.70625 V from sources of at most 2 ohm |
 | ibias_flash | in | 20 uA into the flash bias diode |
 | ibias_trim | in | 10 uA into the trim DAC bias diode |
-| bias_code2..0 | in | filter bias code, 100 nominal |
+| bias_code2..0 | in | filter bias code, 100 nominal, chosen once per part in the tuning mode |
 | trim4..0, trim_half, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
 | d3..d0 | out | offset-binary code, two clocks after the decision (Gray code in the first rank) |
@@ -552,7 +637,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
 | signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
-| tools/ | plots of the spectrum, the calibration and the layout, the datasheet writer, the finger merge of the drawn blocks' netlists and their side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
+| tools/ | plots of the spectrum, the calibration, the layout and fc against bias code, the datasheet writer, tune.py, which tabulates the tune bench and chooses each corner's code, the finger merge of the drawn blocks' netlists and their side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
 | doc/ | design review, crossed corners, notes on design failures, plots |
 
 ## Run time
