@@ -62,7 +62,7 @@ Iflash vdd fibias 20u
 .ac dec 40 1meg 2g
 
 .control
-* Sweep the eight codes; each run takes its own DC gain as reference.
+* Sweep the eight codes, each against its own DC gain
 foreach code 0 1 2 3 4 5 6 7
   alterparam bias_code = $code
   reset

@@ -634,7 +634,7 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 | benches/ | the ngspice decks, the path bench, the model's block runs, simulation.py, which both of those use, and encoder_logic.py, the encoder as logic for the path bench |
 | measure/ | Python measurements: spectrum, thresholds, residual offset |
 | model/ | the error model of the path |
-| tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
+| tests/ | pytest tests of the measurements, the model, the finger merge, the log follower, the tuning table and the path bench's code and bin, the encoder's logic (through the encoder bench's 256 cases in ngspice) and the path bench's replayed waveforms; faults/, the planted test bugs |
 | signoff/ | the configurations that CI runs (hamsub.toml for the path, hamsub_flash.toml for the drawn array, hamsub_gm.toml for the drawn transconductor), the copy of the locked limits, the pending list |
 | corners/ | crossed.toml, the crossed corners, which `make crossed` runs outside CI |
 | tools/ | plots of the spectrum, the calibration, the layout and fc against bias code, the datasheet writer, tune.py, which tabulates the tune bench and chooses each corner's code, the finger merge of the drawn blocks' netlists and their side-by-side check, and follow.py, which shows a bench's log while `signoff sim` runs |
