@@ -67,7 +67,7 @@ def whole_number(name, text, lowest, highest):
         value = float(text)
     except ValueError:
         raise BenchError(f"{name} = {text!r} is not a number") from None
-    if value != int(value) or not lowest <= value <= highest:
+    if value % 1 or not lowest <= value <= highest:
         raise BenchError(f"{name} = {text} is not a whole number from {lowest} to {highest}")
     return int(value)
 

@@ -60,6 +60,8 @@ def test_the_tone_bin_sets_the_baseband_and_rf():
     ("SIGNOFF_BIAS_CODE", "8", "from 0 to 7"),
     ("SIGNOFF_BIAS_CODE", "-1", "from 0 to 7"),
     ("SIGNOFF_BIAS_CODE", "2.5", "not a whole number"),
+    ("SIGNOFF_BIAS_CODE", "nan", "not a whole number"),
+    ("SIGNOFF_TONE_BIN", "inf", "not a whole number"),
     ("SIGNOFF_TONE_BIN", "", "not a number"),
     ("SIGNOFF_TONE_BIN", "64", "from 1 to 63"),
     ("SIGNOFF_TONE_BIN", "30", "is even"),
