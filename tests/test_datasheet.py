@@ -86,6 +86,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     assert "| 111 | 11/8 |" in tuning and "**115.5 / 28.5**" in tuning
     assert "The chosen codes are 101 at tt, 111 at ss_cold, 011 at ff_hot." in tuning
     assert "within 107.3 MHz (ss_cold, 85 C) and 129.8 MHz (ff_hot, -20 C)" in tuning
+    assert "on the schematic, array and transconductor extracted netlist" in tuning
 
     # every picture small and referenced
     for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout", "tune_fc"):
@@ -151,3 +152,12 @@ def test_missing_listing_fails(build, tmp_path, capsys):
     error = capsys.readouterr().err
     assert code == 1 and not out.exists()
     assert "spec/stability/*/cells.spice" in error and "`signoff run signoff/hamsub.toml`" in error
+
+
+def test_missing_tune_listings_fail(build, tmp_path, capsys):
+    for listing in (build / "tune/spec/tune").glob("*/cells.spice"):
+        listing.unlink()
+    code, out = run(build, tmp_path)
+    error = capsys.readouterr().err
+    assert code == 1 and not out.exists()
+    assert "spec/tune/*/cells.spice" in error and "`make tune`" in error

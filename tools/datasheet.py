@@ -333,7 +333,7 @@ def plot_array(gds, target, pixels=ARRAY_PIXELS, rotate=True):
 
 # Tuning mode
 
-def tuning_section(sweep, picture):
+def tuning_section(sweep, netlist, picture):
     """fc and rejection against bias code at every corner and temperature, the chosen codes and their window."""
     chosen = tune.chosen_codes(sweep)
     reach = tune.window(sweep, chosen)
@@ -346,9 +346,8 @@ def tuning_section(sweep, picture):
         "The filter's static bias code (bias_code2..0) scales its bias current from 4/8 to 11/8 of the unit in eighths, "
         "and the specification's rows are judged at code 100. You can choose one code per part, at 27 C, to centre fc "
         f"near {tune.TARGET_MHZ:g} MHz, and hold it over temperature. The table gives fc in MHz and the rejection at "
-        "375 MHz in dB of every code from run T (the filter bench's circuit: mixer, filter on its extracted "
-        "transconductor units, trim DAC at mid code and the extracted array as load, .ac). The code nearest "
-        f"{tune.TARGET_MHZ:g} MHz at 27 C is in bold.",
+        "375 MHz in dB of every code from run T, the filter bench's circuit (mixer, filter, trim DAC at mid code and "
+        f"the array as load, .ac) on the {netlist} netlist. The code nearest {tune.TARGET_MHZ:g} MHz at 27 C is in bold.",
         "",
         *tune.table(sweep, chosen),
         "",
@@ -411,6 +410,7 @@ def write(options):
         sweep = tune.read_sweep(tune_run)
     except tune.TuneError as error:
         raise DatasheetError(str(error)) from None
+    tune_netlist = netlist_label({"schematic"}, bench_netlist(tune_run, "tune", TUNE_COMMAND))
 
     # fit the model at each corner
     try:
@@ -512,7 +512,7 @@ def write(options):
         "",
         f"![Drawn transconductor, pmos loads at the top]({relative['gm_layout']})",
         "",
-        *tuning_section(sweep, relative["tune_fc"]),
+        *tuning_section(sweep, tune_netlist, relative["tune_fc"]),
         "## Model",
         "",
         f"These are model figures, fitted at each corner to the block runs of the model bench (mixer, filter on its "

@@ -1,0 +1,3 @@
+* The cells of bench tune
+* hamsub_flash, extracted by the project
+* hamsub_gm, extracted by the project

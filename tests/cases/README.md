@@ -13,6 +13,8 @@ of real runs in the `run` folder, and with a figure missing or garbled in the `c
 The `hamsub_gm` records under `datasheet/signoff/` are written by hand in the form of signoff's records, with the
 figures of the unit's row from a run of `signoff run signoff/hamsub_gm.toml`.
 
-The logs under `tune/` are written by `shorten_tune_logs.py` in this folder from the run of `make tune` on commit
-40292de (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0`), cut
-down to the circuit titles, the analysis temperatures and the figures that `tools/tune.py` reads.
+The records under `tune/` are written by `shorten_tune_logs.py` in this folder from the run of `make tune` on
+commit 2f0a58e (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0`),
+cut down to the circuit titles, analysis temperatures and figures of each run.log that `tools/tune.py` reads, and to
+the title and the extracted cells' names of each cells.spice, which the datasheet reads. Its figures equal those of
+the same run on commit 40292de.
