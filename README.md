@@ -539,8 +539,28 @@ ss_cold the path reads 20.96 dB, below the 21 dB that the specification asks at 
 levelling run's 300 mVpp by more as the RF drive grows (18 mVpp at 1321 mVpp of drive, 10 at 945, 3 to 4 at 807
 and 857), and the cause of that shortfall was not separated.
 
-Each path run took 437 to 511 s of CPU (user plus system under `/usr/bin/time -v`, the model's block runs
-included on code 100) and each thd run 120 to 154 s.
+The headroom at ss_cold is least when it is hot (see the tuning table above), so thd and the path at bin 15 were
+also run there at 85 C (run P85: `signoff sim signoff/hamsub.toml BENCH --corner ss_cold --at temp=85 --at
+bias_code=4,7 --samples 0` for thd and path, on commit f98c5fa, whose benches differ from run P's only in refusing a
+bias code or tone bin that is not finite).
+
+| Figure (run P85, ss_cold at 85 C) | 100 | 111 |
+|---|---|---|
+| thd_dbc, 30 MHz (output level) | -41.39 (297.0 mVpp) | -38.93 (290.3 mVpp) |
+| sndr_db, bin 15 | 22.94 | 23.23 |
+| signal_dbfs, bin 15 | -2.69 | -2.79 |
+| flash_mvpp, bin 15 | 293.7 | 286.1 |
+| rf_source_mvpp, bin 15 | 715.9 | 804.0 |
+| power_mw, bin 15 | 20.60 | 24.36 |
+| trim code and half step, bin 15 | 16, 1 | 16, 1 |
+
+On code 111 at 85 C the filter's gain at 30 MHz is 1.1 dB lower than on code 100, so the thd bench's single
+rescaling leaves the output at 290.3 mVpp, and thd is 2.5 dB worse (-38.93 dBc), still 8.9 dB inside the
+specification's -30 dBc. The path needs 1.12 times the RF drive and gives 0.28 dB more sndr.
+
+Each path run of run P took 437 to 511 s of CPU (user plus system under `/usr/bin/time -v`, the model's block
+runs included on code 100) and each thd run 120 to 154 s. The two path runs of run P85 took 944 s together and the
+two thd runs 239 s.
 
 ## Error model
 
