@@ -8,9 +8,9 @@ over tt, ss_cold and ff_hot at -20, 27 and 85 C, with at least 25.08 dB of rejec
 -12 percent (110 MHz) at ss_cold and 85 C, where code 111 (11/8 of the unit current) gives 107.30 MHz against
 115.49 MHz at 27 C. At that point fc grows less with each code than at the other temperatures (code 110 gives
 104.37 MHz and code 111 only 2.9 MHz more), and the filter's DC gain through the mixer falls from -2.42 dB on code
-000 to -3.02 dB on code 100 and -3.94 dB on code 111, where at ss_cold and -20 C it stays within -2.03 to -2.32 dB. On code 111 at ss_cold and 85 C, thd reads -38.93 dBc
-against -41.39 dBc on code 100, and the path gives 23.23 against 22.94 dB of sndr at bin 15 (run P85 under Tuning
-mode in the README, on commit f98c5fa).
+000 to -3.02 dB on code 100 and -3.94 dB on code 111, where at ss_cold and -20 C it stays within -2.03 to -2.32 dB.
+On code 111 at ss_cold and 85 C, thd reads -38.93 dBc against -41.39 dBc on code 100, and the path gives 23.23
+against 22.94 dB of sndr at bin 15 (run P85 under Tuning mode in the README, on commit f98c5fa).
 
 ## Cause
 
