@@ -133,7 +133,7 @@ settle: setup flash-netlist gm-netlist trimdac-netlist
 .PHONY: tune
 TUNE := build/tune
 TUNE_JOBS ?= 3
-tune: setup flash-netlist gm-netlist
+tune: setup flash-netlist gm-netlist trimdac-netlist
 	$(SIGNOFF) sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j $(TUNE_JOBS) --out $(TUNE)
 	$(PYTHON) tools/tune.py --run $(TUNE)
 
