@@ -37,6 +37,7 @@ def build(tmp_path, monkeypatch):
     (folder / "layout").mkdir()
     (folder / "layout" / "hamsub_flash.gds").write_bytes(b"")
     (folder / "layout" / "hamsub_gm.gds").write_bytes(b"")
+    (folder / "layout" / "hamsub_trimdac.gds").write_bytes(b"")
     monkeypatch.setattr(datasheet, "model_figures", fake_model)
     monkeypatch.setattr(datasheet, "plot_array", fake_array)
     return folder
@@ -58,7 +59,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
 
     # every row of both configurations, once in the row tables
     lines = text.split("## Model")[0].splitlines()
-    for config in (datasheet.MAIN_CONFIG, datasheet.FLASH_CONFIG, datasheet.GM_CONFIG):
+    for config in (datasheet.MAIN_CONFIG, datasheet.FLASH_CONFIG, datasheet.GM_CONFIG, datasheet.DAC_CONFIG):
         for row in datasheet.load_rows(config)[1]:
             name = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
             found = [line for line in lines if line.startswith(f"| {name} | {row['figure']} |")]
@@ -80,6 +81,9 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     gm_row = next(line for line in lines if line.startswith("| gm_linearity |")).split(" | ")
     assert gm_row[3:6] == ["0.2519", "0.1798", "0.2527"] and "extracted transconductor" in gm_row[7]
     assert "the unit's area is 8303 um2" in text
+    dac_row = next(line for line in lines if line.startswith("| trimdac_step |")).split(" | ")
+    assert dac_row[3:6] == ["0.2197", "0.2457", "0.1855"] and "extracted trim DAC" in dac_row[7]
+    assert "its area is 9587 um2" in text
 
     # the tune run's table, chosen codes and window
     tuning = text.split("## Tuning mode")[1].split("## Model")[0]
@@ -89,7 +93,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     assert "on the schematic, array and transconductor extracted netlist" in tuning
 
     # every picture small and referenced
-    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout", "tune_fc"):
+    for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout", "gm_layout", "trimdac_layout", "tune_fc"):
         picture = tmp_path / "doc" / "plots" / f"{name}.png"
         assert picture.exists() and picture.stat().st_size < datasheet.PLOT_LIMIT_BYTES
         assert f"(plots/{name}.png)" in text
@@ -110,6 +114,8 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     ("model/ff_hot/spec/model/ff_hot/model_ac.txt", "make model"),
     ("layout/hamsub_flash.gds", "make flash-gds"),
     ("layout/hamsub_gm.gds", "make gm-gds"),
+    ("signoff/hamsub_trimdac/report.json", "signoff run signoff/hamsub_trimdac.toml"),
+    ("layout/hamsub_trimdac.gds", "make trimdac-gds"),
     ("tune/spec/tune/ff_hot_temp_85.0/run.log", "make tune"),
 ])
 def test_missing_input_fails_and_names_its_command(build, tmp_path, capsys, missing, command):

@@ -33,20 +33,24 @@ from model.report import NOISE_NOTE  # noqa: E402
 MAIN_CONFIG = "signoff/hamsub.toml"
 FLASH_CONFIG = "signoff/hamsub_flash.toml"
 GM_CONFIG = "signoff/hamsub_gm.toml"
+DAC_CONFIG = "signoff/hamsub_trimdac.toml"
 MAIN_COMMAND = f"signoff run {MAIN_CONFIG}"
 FLASH_COMMAND = f"signoff run {FLASH_CONFIG}"
 GM_COMMAND = f"signoff run {GM_CONFIG}"
+DAC_COMMAND = f"signoff run {DAC_CONFIG}"
 MODEL_COMMAND = "make model"
 TUNE_COMMAND = "make tune"
 LAYOUT_COMMAND = "make flash-gds"
 GM_LAYOUT_COMMAND = "make gm-gds"
+DAC_LAYOUT_COMMAND = "make trimdac-gds"
 # Drawn blocks as a bench's listing names them, and the words for them
-DRAWN = {"hamsub_flash": "array", "hamsub_gm": "transconductor"}
+DRAWN = {"hamsub_flash": "array", "hamsub_gm": "transconductor", "hamsub_trimdac": "trim DAC"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PLOT_SIZE = (8, 5)
 PLOT_LIMIT_BYTES = 100_000
 ARRAY_PIXELS = (800, 300)
 GM_PIXELS = (1000, 300)
+DAC_PIXELS = (800, 500)
 SAMPLE = "tt_sample_1"
 
 
@@ -392,9 +396,11 @@ def write(options):
     corners, rows = load_rows(MAIN_CONFIG)
     _, flash_rows = load_rows(FLASH_CONFIG)
     _, gm_rows = load_rows(GM_CONFIG)
+    _, dac_rows = load_rows(DAC_CONFIG)
     main = Run(build / "signoff/hamsub", MAIN_COMMAND, MAIN_CONFIG)
     flash = Run(build / "signoff/hamsub_flash", FLASH_COMMAND, FLASH_CONFIG)
     gm = Run(build / "signoff/hamsub_gm", GM_COMMAND, GM_CONFIG)
+    dac = Run(build / "signoff/hamsub_trimdac", DAC_COMMAND, DAC_CONFIG)
     model_folders = {corner["name"]: need(build / "model" / corner["name"] / "spec/model" / corner["name"] / "model_runs.txt",
                                           MODEL_COMMAND).parent for corner in corners}
     codes = main.record("path", "tt", "codes.txt")
@@ -402,9 +408,11 @@ def write(options):
     ramp = main.record("flash", SAMPLE, "flash_ramp.txt")
     gds = need(build / "layout/hamsub_flash.gds", LAYOUT_COMMAND)
     gm_gds = need(build / "layout/hamsub_gm.gds", GM_LAYOUT_COMMAND)
+    dac_gds = need(build / "layout/hamsub_trimdac.gds", DAC_LAYOUT_COMMAND)
     ac_records = [(name, need(folder / "model_ac.txt", MODEL_COMMAND)) for name, folder in model_folders.items()]
     area, drc, lvs = drawn_checks(flash, "hamsub_flash")
     gm_area, gm_drc, gm_lvs = drawn_checks(gm, "hamsub_gm")
+    dac_area, dac_drc, dac_lvs = drawn_checks(dac, "hamsub_trimdac")
     tune_run = build / "tune"
     try:
         sweep = tune.read_sweep(tune_run)
@@ -425,7 +433,7 @@ def write(options):
     # draw the plots
     plots.mkdir(parents=True, exist_ok=True)
     pictures = {name: plots / f"{name}.png" for name in ("spectrum_tt", "filter_response", "thresholds_dnl", "cal_trace", "array_layout",
-                                                          "gm_layout", "tune_fc")}
+                                                          "gm_layout", "trimdac_layout", "tune_fc")}
     try:
         plot_spectrum.main(codes, pictures["spectrum_tt"], size=PLOT_SIZE)
         plot_filter.main(ac_records, pictures["filter_response"], size=PLOT_SIZE)
@@ -439,6 +447,7 @@ def write(options):
         raise DatasheetError(f"cannot plot: {error}") from None
     plot_array(gds, pictures["array_layout"])
     plot_array(gm_gds, pictures["gm_layout"], GM_PIXELS, rotate=False)
+    plot_array(dac_gds, pictures["trimdac_layout"], DAC_PIXELS, rotate=False)
     for picture in pictures.values():
         check_plot(picture)
 
@@ -457,6 +466,7 @@ def write(options):
         f"| S | `{MAIN_COMMAND}` | {main.folder} | {main.verdict} |",
         f"| A | `{FLASH_COMMAND}` | {flash.folder} | {flash.verdict} |",
         f"| G | `{GM_COMMAND}` | {gm.folder} | {gm.verdict} |",
+        f"| D | `{DAC_COMMAND}` | {dac.folder} | {dac.verdict} |",
         f"| M | `{MODEL_COMMAND}` (`python3 -m model` on the model bench's records) | "
         + ", ".join(str(folder) for folder in model_folders.values()) + " | fitted at every corner |",
         f"| T | `{TUNE_COMMAND}` (the tune bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C) | {tune_run} | "
@@ -511,6 +521,16 @@ def write(options):
         *rows_table(gm_rows, gm, corners, "G"),
         "",
         f"![Drawn transconductor, pmos loads at the top]({relative['gm_layout']})",
+        "",
+        "## Drawn trim DAC",
+        "",
+        f"The trim DAC (hamsub_trimdac) is drawn from the kit's PCells, its unit sinks, half unit and reference diodes in one "
+        f"common-centroid array. In run D the DRC {dac_drc}ed and the LVS {dac_lvs}ed, and its area is {dac_area:.0f} um2. "
+        f"Its row takes the largest error of the 31 code steps and of the half step, in mean steps.",
+        "",
+        *rows_table(dac_rows, dac, corners, "D"),
+        "",
+        f"![Drawn trim DAC, switches and capacitor below the array]({relative['trimdac_layout']})",
         "",
         *tuning_section(sweep, tune_netlist, relative["tune_fc"]),
         "## Model",

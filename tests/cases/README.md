@@ -11,7 +11,9 @@ The logs under `compare_netlists/` are written by hand in the form that the benc
 of real runs in the `run` folder, and with a figure missing or garbled in the `cut` folder.
 
 The `hamsub_gm` records under `datasheet/signoff/` are written by hand in the form of signoff's records, with the
-figures of the unit's row from a run of `signoff run signoff/hamsub_gm.toml`.
+figures of the unit's row from a run of `signoff run signoff/hamsub_gm.toml`. The `hamsub_trimdac` records there are
+written the same way, with two of the ten samples at each corner and the area from a run of
+`signoff run signoff/hamsub_trimdac.toml` on commit c95a917.
 
 The files under `crossed_table/` are written by hand in the form of signoff's values.csv and of a configuration,
 with figures near those of the crossed-corner runs, one figure missing in `cut.csv` and one garbled in
