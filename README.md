@@ -630,25 +630,25 @@ No row reads the bench, and CI does not run it. Run T below made this table, in 
 
 | Run | What was run |
 |---|---|
-| T | the simulation of `make tune` on the bench of commit 40292de, 2026-12-22 (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j 3 --out build/tune`), then `python3 tools/tune.py --run build/tune`, array and units extracted, mixer, filter levels and trim DAC schematic; 207 s of CPU (user plus system under `/usr/bin/time -v`) and 75 s of wall time for the nine runs, while other benches ran on the machine |
+| T | `make tune` on commit df26acb, 2026-12-22 (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j 3 --out build/tune`, then `python3 tools/tune.py --run build/tune`), array, transconductor units and trim DAC extracted, mixer and filter levels schematic; 229 s of CPU (user plus system of the whole make target, which also draws and extracts the three blocks) and 103 s of wall time, while other benches ran on the machine |
 
 | Code | Current | tt -20 C | tt 27 C | tt 85 C | ss_cold -20 C | ss_cold 27 C | ss_cold 85 C | ff_hot -20 C | ff_hot 27 C | ff_hot 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 000 | 4/8 | 76.5 / 39.3 | 79.5 / 38.6 | 79.9 / 38.3 | 61.5 / 45.8 | 64.7 / 44.5 | 65.8 / 43.6 | 92.4 / 33.5 | 95.0 / 33.2 | 94.1 / 33.3 |
-| 001 | 5/8 | 88.1 / 35.8 | 90.5 / 35.1 | 90.2 / 35.1 | 71.2 / 42.1 | 74.2 / 40.8 | 74.6 / 40.2 | 106.7 / 30.1 | 107.7 / 29.9 | 106.0 / 30.2 |
-| 010 | 6/8 | 98.3 / 32.9 | 100.5 / 32.3 | 99.4 / 32.4 | 79.9 / 38.9 | 82.5 / 37.9 | 82.2 / 37.5 | 118.7 / 27.4 | 119.3 / 27.3 | 116.5 / 27.7 |
-| 011 | 7/8 | 107.8 / 30.4 | 109.6 / 30.0 | 107.8 / 30.2 | 87.8 / 36.3 | 90.2 / 35.4 | 89.0 / 35.2 | **129.8 / 25.1** | **129.7 / 25.1** | **126.2 / 25.7** |
-| 100 | 8/8 | 116.6 / 28.3 | 118.1 / 28.1 | 115.4 / 28.4 | 95.0 / 34.1 | 97.1 / 33.4 | 94.9 / 33.2 | 140.0 / 23.1 | 139.4 / 23.3 | 134.8 / 23.9 |
-| 101 | 9/8 | **125.1 / 26.5** | **126.2 / 26.4** | **122.5 / 26.7** | 101.8 / 32.2 | 103.7 / 31.6 | 100.2 / 31.5 | 149.8 / 21.5 | 148.5 / 21.7 | 143.1 / 22.3 |
-| 110 | 10/8 | 133.2 / 24.9 | 133.7 / 24.8 | 129.0 / 25.2 | 108.2 / 30.5 | 109.7 / 29.9 | 104.4 / 29.9 | 159.0 / 20.0 | 157.0 / 20.2 | 150.7 / 20.8 |
-| 111 | 11/8 | 140.9 / 23.5 | 140.8 / 23.5 | 134.8 / 23.8 | **114.4 / 29.0** | **115.5 / 28.5** | **107.3 / 28.7** | 167.6 / 18.6 | 164.9 / 19.0 | 157.6 / 19.6 |
+| 000 | 4/8 | 76.3 / 39.4 | 79.3 / 38.6 | 79.5 / 38.4 | 61.3 / 45.9 | 64.5 / 44.5 | 65.6 / 43.7 | 91.8 / 33.6 | 94.2 / 33.3 | 93.1 / 33.4 |
+| 001 | 5/8 | 87.8 / 35.8 | 90.2 / 35.2 | 89.8 / 35.1 | 71.1 / 42.1 | 74.0 / 40.8 | 74.3 / 40.2 | 106.0 / 30.2 | 106.8 / 30.0 | 104.8 / 30.3 |
+| 010 | 6/8 | 98.0 / 32.9 | 100.1 / 32.4 | 99.0 / 32.5 | 79.7 / 38.9 | 82.3 / 37.9 | 81.9 / 37.5 | 117.9 / 27.5 | 118.2 / 27.4 | 115.2 / 27.8 |
+| 011 | 7/8 | 107.5 / 30.4 | 109.2 / 30.1 | 107.3 / 30.3 | 87.6 / 36.3 | 90.0 / 35.4 | 88.7 / 35.2 | **128.8 / 25.2** | **128.6 / 25.2** | **124.8 / 25.8** |
+| 100 | 8/8 | 116.2 / 28.4 | 117.6 / 28.1 | 114.9 / 28.4 | 94.8 / 34.1 | 96.8 / 33.4 | 94.6 / 33.2 | 139.0 / 23.2 | 138.2 / 23.4 | 133.5 / 24.0 |
+| 101 | 9/8 | **124.7 / 26.6** | **125.7 / 26.4** | **122.0 / 26.7** | 101.6 / 32.2 | 103.4 / 31.6 | 99.9 / 31.5 | 148.7 / 21.5 | 147.2 / 21.7 | 141.7 / 22.4 |
+| 110 | 10/8 | 132.7 / 25.0 | 133.2 / 24.9 | 128.5 / 25.2 | 108.0 / 30.5 | 109.4 / 30.0 | 104.1 / 30.0 | 157.8 / 20.0 | 155.6 / 20.3 | 149.3 / 20.9 |
+| 111 | 11/8 | 140.4 / 23.5 | 140.3 / 23.5 | 134.2 / 23.9 | **114.1 / 29.0** | **115.2 / 28.5** | **107.0 / 28.7** | 166.4 / 18.7 | 163.5 / 19.1 | 156.1 / 19.7 |
 
 Code 100 gives the figures of the fc and rejection rows in run CI to within 0.1 MHz and 0.01 dB. The chosen codes
-are 101 at tt (126.2 MHz), 111 at ss_cold (115.5 MHz) and 011 at ff_hot (129.7 MHz). On them fc stays within
-107.3 MHz (ss_cold, 85 C) and 129.8 MHz (ff_hot, -20 C), with at least 25.08 dB of rejection (ff_hot, -20 C). The
+are 101 at tt (125.7 MHz), 111 at ss_cold (115.2 MHz) and 011 at ff_hot (128.6 MHz). On them fc stays within
+107.0 MHz (ss_cold, 85 C) and 128.8 MHz (ff_hot, -20 C), with at least 25.16 dB of rejection (ff_hot, -20 C). The
 window of 125 MHz +-12 percent (110 to 140 MHz) with 22 dB of rejection is met everywhere except at ss_cold and
-85 C, where the top code gives 107.3 MHz. There the filter runs out of headroom at 1.08 V, so more current no
-longer raises fc, and wider legs (up to 15/8) reached no more than 108.7 MHz
+85 C, where the top code gives 107.0 MHz. There the filter runs out of headroom at 1.08 V, so more current no
+longer raises fc, and wider legs (up to 15/8) reached no more than 108.7 MHz on the schematic trim DAC
 (`doc/failures/filter-tuning-reach.md`). The legs are therefore unchanged. `doc/plots/tune_fc.png` shows the
 table. `make datasheet` gives the table and the plot from the recorded run, but the committed datasheet was
 written from run CI before the tune bench existed and does not hold them yet.
