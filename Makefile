@@ -105,10 +105,14 @@ logic:
 flow:
 	flow/run.sh
 
-# Short benches at the crossed corners and the whole path slow and hot, outside CI
+# Every bench at the crossed corners and the whole path slow and hot, outside CI, with the
+# table of doc/crossed_corners.md printed even when a row fails
 .PHONY: crossed
+CROSSED_JOBS ?= 5
 crossed: setup cosim flash-netlist gm-netlist trimdac-netlist
-	$(SIGNOFF) run corners/crossed.toml
+	$(SIGNOFF) run corners/crossed.toml -j $(CROSSED_JOBS) || status=$$?; \
+	$(PYTHON) tools/crossed_table.py corners/crossed.toml build/signoff/crossed/spec/values.csv || status=$${status:-1}; \
+	exit $${status:-0}
 
 # Error model fitted at three corners from its block runs, outside CI
 .PHONY: model
