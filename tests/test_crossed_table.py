@@ -25,9 +25,9 @@ def test_table_least_margin_and_corner():
     text, missing = table(CONFIG, CASES / "values.csv")
     lines = text.splitlines()
     assert lines[0] == "| Bench | Figure | Limit | low | high | path_only | Least margin |"
-    assert lines[2] == "| filter | f3db_mhz | 93.75 to 156.25 MHz | 100 | 150 |  | 6.25 at low |"
-    assert lines[3] == "| thd | thd_dbc | at most -30 dBc | -41.3 | -38.4 |  | 8.4 at high |"
-    assert lines[4] == "| path | sndr_db | at least 21 dB |  |  | 22.81 | 1.81 at path_only |"
+    assert lines[2] == "| filter | f3db_mhz | 93.75 to 156.25 MHz | 100 (6.25) | 150 (6.25) |  | 6.25 at low |"
+    assert lines[3] == "| thd | thd_dbc | at most -30 dBc | -41.3 (11.3) | -38.4 (8.4) |  | 8.4 at high |"
+    assert lines[4] == "| path | sndr_db | at least 21 dB |  |  | 22.81 (1.81) | 1.81 at path_only |"
     assert missing == []
 
 
@@ -43,7 +43,7 @@ def test_table_worst_in_either_order(tmp_path):
 def test_table_marks_missing_figure():
     print("fc missing at the high crossing")
     text, missing = table(CONFIG, CASES / "cut.csv")
-    assert "| 100 | not measured |" in text.splitlines()[2]
+    assert "| 100 (6.25) | not measured |" in text.splitlines()[2]
     assert missing == ["fc at high"]
 
 

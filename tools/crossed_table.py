@@ -75,7 +75,7 @@ def limit_text(row):
 
 
 def table(config, values_path):
-    """Markdown table of every row at every crossing with the least margin of each."""
+    """Markdown table of every row at every crossing, each figure with its margin, and each row's least margin."""
     corners, rows = rows_of(config)
     values = values_of(values_path)
     lines = ["| Bench | Figure | Limit | " + " | ".join(corners) + " | Least margin |",
@@ -92,8 +92,8 @@ def table(config, values_path):
                 cells.append("not measured")
                 missing.append(f"{row['name']} at {corner}")
                 continue
-            cells.append(f"{value:.4g}")
             distance = margin(row, value)
+            cells.append(f"{value:.4g} ({distance:.3g})")
             if worst is None or distance < worst[0]:
                 worst = (distance, corner)
         least = "none measured" if worst is None else f"{worst[0]:.3g} at {worst[1]}"
