@@ -8,10 +8,13 @@ HAMSUB start-up calibration and residual offset
 
 * Reset is released at 2 ns, after the logic has taken its reset state at the
 * first clock edge. Clock edge n after release is then at 1.025 + 2n ns, and
-* calibration ends at edge 72 (145 ns). The input is zero until 162 ns and
-* then ramps the flash input from about -9 mV towards +9 mV at 32 cycles; the
-* run ends at 216 ns, about +6 mV, past any residual within the 4 mV limit.
-.param tstart=162n tstop=226n arf=20m
+* calibration ends at edge 72 (145 ns). The input is zero until 162 ns, then
+* steps the flash input to about -6 mV, ramps it to about +6 mV at 194.5 ns and
+* back down at 0.75 mV a cycle (tt). The residual is the mean of the rising
+* and the falling transition, which cancels the comparator's lag and memory.
+* The peak sits a quarter cycle off a clock edge after the filter's delay, so
+* the falling ramp's samples lie about half a step from the rising ramp's.
+.param tstart=162n tpeak=194.5n arf=13.3m
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -36,8 +39,8 @@ Rrst rst_src rst_n 50
 * Ramp the amplitude of a 375 MHz tone in phase with lop, so the mixer turns
 * it into a slow ramp at baseband. The source sits at the common mode, because
 * coupling capacitors stall the first time steps after the operating point.
-Brfp srcp 0 V = 0.8 + 0.5*{arf}*u(time-{tstart})*min(1, (2*time-{tstart}-{tstop})/({tstop}-{tstart}))*sin(2*pi*375e6*(time-0.525e-9))
-Brfn srcn 0 V = 0.8 - 0.5*{arf}*u(time-{tstart})*min(1, (2*time-{tstart}-{tstop})/({tstop}-{tstart}))*sin(2*pi*375e6*(time-0.525e-9))
+Brfp srcp 0 V = 0.8 + 0.5*{arf}*u(time-{tstart})*(1-2*abs(time-{tpeak})/({tpeak}-{tstart}))*sin(2*pi*375e6*(time-0.525e-9))
+Brfn srcn 0 V = 0.8 - 0.5*{arf}*u(time-{tstart})*(1-2*abs(time-{tpeak})/({tpeak}-{tstart}))*sin(2*pi*375e6*(time-0.525e-9))
 Rsp srcp rfp 50
 Rsn srcn rfn 50
 
@@ -59,7 +62,7 @@ Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4
 * Gear damps the ringing of the stiff reference nodes when the fifteen latches
 * fire together, which stopped trapezoidal runs with xtrtol on a too-small step.
 .options method=gear
-.tran 50p 216n 0 50p
+.tran 50p 230n 0 50p
 
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.

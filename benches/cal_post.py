@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure.residual import ResidualError, cal_cycles, clock_edges_after, code_at, residual, window_mean  # noqa: E402
+from measure.residual import ResidualError, cal_cycles, centred_residual, clock_edges_after, code_at, window_mean  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
@@ -15,13 +15,14 @@ COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v
 # Clock edges after reset release, as the calibration logic counts them. The
 # search keeps 10000 until edge 16, bit 0 is judged on the decisions of edges
 # 60 to 63, the short opens at edge 64, and the half step lands with cal_done
-# at edge 72. Each window is one common period of clock and LO, and the input
-# ramp starts after edge 80.
+# at edge 72. Each window is one common period of clock and LO. The input ramp
+# starts after edge 80, and the flash input peaks within a cycle of edge 98.
 UNTRIMMED_EDGES = (8, 16)
 BIT0_EDGES = (60, 64)
 UNCENTRED_EDGES = (68, 72)
 ZERO_EDGES = (76, 80)
 RAMP_EDGE = 84
+PEAK_EDGE = 98
 
 # The SR latch holds a decision from about 0.4 ns after its edge to the next one.
 READ_DELAY = 1.5e-9
@@ -42,7 +43,7 @@ def main():
     # count the search
     cycles = cal_cycles(time, clock, wave["v(rst_n)"], wave["v(cal_done)"], level)
     _, edges = clock_edges_after(time, clock, wave["v(rst_n)"], level)
-    if edges.size < RAMP_EDGE:
+    if edges.size < PEAK_EDGE:
         raise ResidualError(f"the record ends {edges.size} edges after reset")
     print(f"cal_done after {cycles} cycles")
 
@@ -85,19 +86,26 @@ def main():
     uncentred_window = (edge(UNCENTRED_EDGES[0]), edge(UNCENTRED_EDGES[1]))
     zero_window = (edge(ZERO_EDGES[0]), edge(ZERO_EDGES[1]))
     comparator = wave["v(comp_mid)"]
-    offset = residual(time, clock, flash_input, comparator, level, zero_window, edge(RAMP_EDGE), READ_DELAY)
-    uncentred = residual(time, clock, flash_input, comparator, level, uncentred_window, edge(RAMP_EDGE), READ_DELAY)
-    half_step = uncentred - offset
+    ramp = (time, clock, flash_input, comparator, level)
+    centred = centred_residual(*ramp, zero_window, edge(RAMP_EDGE), edge(PEAK_EDGE), READ_DELAY)
+    uncentred = centred_residual(*ramp, uncentred_window, edge(RAMP_EDGE), edge(PEAK_EDGE), READ_DELAY)
+    half_step = uncentred.mean - centred.mean
     print(f"zero-input flash level {window_mean(time, flash_input, *uncentred_window) * 1e3:.3f} mV before the half step, "
           f"{window_mean(time, flash_input, *zero_window) * 1e3:.3f} mV after it")
-    print(f"residual {uncentred * 1e3:.3f} mV uncentred, {offset * 1e3:.3f} mV centred")
+    print(f"transitions {centred.rising * 1e3:+.3f} mV rising, {centred.falling * 1e3:+.3f} mV falling, "
+          f"from the centred level")
+    print(f"residual {uncentred.mean * 1e3:.3f} mV uncentred, {centred.mean * 1e3:.3f} mV centred, "
+          f"lag {centred.lag * 1e3:.3f} mV")
 
     print(f"cal_cycles = {cycles}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"half_step_mv = {half_step * 1e3:.4f}")
-    print(f"uncentred_mv = {abs(uncentred) * 1e3:.4f}")
-    print(f"residual_mv = {abs(offset) * 1e3:.4f}")
+    print(f"residual_rising_mv = {centred.rising * 1e3:.4f}")
+    print(f"residual_falling_mv = {centred.falling * 1e3:.4f}")
+    print(f"residual_lag_mv = {centred.lag * 1e3:.4f}")
+    print(f"uncentred_mv = {abs(uncentred.mean) * 1e3:.4f}")
+    print(f"residual_mv = {abs(centred.mean) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

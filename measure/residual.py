@@ -1,5 +1,7 @@
 """Calibration figures from the cal bench record"""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import waveform
@@ -74,17 +76,20 @@ def cal_cycles(time, clock, reset, done, level):
     return int(np.count_nonzero(edges <= rises[0]))
 
 
-def transition(time, clock, flash_input, comparator, level, start, read_delay):
+def transition(time, clock, flash_input, comparator, level, start, read_delay, stop=None):
     """Flash input at the first decision after start that differs from the first one.
 
     A decision is taken at a rising clock edge and read read_delay later. The
     ramp must move the flash input towards the side that the comparator turns to,
     otherwise the flip is not a transition of the ramp and an error is raised.
-    Returns (edge time, flash input at that edge, direction of the flip).
+    Edges from stop on are left out. Returns (edge time, flash input at that
+    edge, direction of the flip).
     """
     time, (clock, flash_input, comparator) = _check(time, clock, flash_input, comparator)
     edges = rising_edges(time, clock, level)
     edges = edges[(edges >= start) & (edges + read_delay <= time[-1])]
+    if stop is not None:
+        edges = edges[edges < stop]
     if edges.size < 2:
         raise ResidualError("no decisions in the ramp")
     bits = np.interp(edges + read_delay, time, comparator) > level
@@ -106,3 +111,46 @@ def residual(time, clock, flash_input, comparator, level, zero_window, start, re
         raise ResidualError("the ramp search starts inside the zero-input window")
     _, at_transition, _ = transition(time, clock, flash_input, comparator, level, start, read_delay)
     return at_transition - zero
+
+
+@dataclass(frozen=True)
+class Reading:
+    """Transitions of a rising and a falling ramp, relative to the zero-input level."""
+
+    rising: float
+    falling: float
+
+    @property
+    def mean(self):
+        return (self.rising + self.falling) / 2
+
+    @property
+    def lag(self):
+        return (self.rising - self.falling) / 2
+
+
+def centred_residual(time, clock, flash_input, comparator, level, zero_window, start, peak, read_delay):
+    """Mid-scale transition on a ramp that rises from start and falls from peak.
+
+    The rising transition is searched from start up to peak and the falling one
+    from peak on. Their mean is the residual, free of the comparator's lag and
+    of any memory of its earlier decisions, and half their difference is the lag.
+    """
+    zero = window_mean(time, flash_input, *zero_window)
+    if start < zero_window[1]:
+        raise ResidualError("the ramp search starts inside the zero-input window")
+    if not start < peak:
+        raise ResidualError("the ramp's peak is not after its start")
+    try:
+        _, up, direction = transition(time, clock, flash_input, comparator, level, start, read_delay, stop=peak)
+    except ResidualError as error:
+        raise ResidualError(f"rising ramp: {error}") from error
+    if direction != 1:
+        raise ResidualError("rising ramp: the mid-scale comparator turns low")
+    try:
+        _, down, direction = transition(time, clock, flash_input, comparator, level, peak, read_delay)
+    except ResidualError as error:
+        raise ResidualError(f"falling ramp: {error}") from error
+    if direction != -1:
+        raise ResidualError("falling ramp: the mid-scale comparator turns high")
+    return Reading(up - zero, down - zero)
