@@ -1,4 +1,4 @@
-HAMSUB comparator 8 at held levels after calibration
+HAMSUB comparator 8 of the array at held levels
 
 .include ../cells/hamsub_mixer.spice
 .include ../cells/hamsub_filter.spice
@@ -6,14 +6,10 @@ HAMSUB comparator 8 at held levels after calibration
 .include ../cells/hamsub_flash.spice
 .include hamsub_cal_logic.inc
 
-* The calibration runs as in the cal bench, with the same instances in the same
-* order, so each sample draws the same mismatch. From 161.5 ns a source in series
-* with each flash input adds 12 levels, 0.3 mV apart from -0.9 to +2.4 mV above
-* the path's calibrated level. Each level is reached once from 4 mV above and
-* once from 4 mV below: one decision at the approach level, then three at the
-* level itself. Steps land 0.5 ns after a clock edge. lohold=1 stops the LO for
-* the whole run, calibration included.
-.param lohold=0
+* The circuit holds the cal bench's instances in the same order, so each sample
+* draws the same mismatch, but the flash is driven through 500 ohm a side by
+* 15 levels, each reached from above and from below, in place of the filter.
+* Steps land 0.5 ns after a clock edge.
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -28,9 +24,9 @@ Vcode0 code0 0 0
 * clock, LO and reset
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 Rclk clk_src clk 50
-Vlop lop_src 0 pulse({vdd*lohold} {vdd} 0.5n 50p 50p 1.283333n 2.666667n)
+Vlop lop_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.283333n 2.666667n)
 Rlop lop_src lop 50
-Vlon lon_src 0 pulse({vdd*(1-lohold)} 0 0.5n 50p 50p 1.283333n 2.666667n)
+Vlon lon_src 0 pulse({vdd} 0 0.5n 50p 50p 1.283333n 2.666667n)
 Rlon lon_src lon 50
 Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rrst rst_src rst_n 50
@@ -50,35 +46,16 @@ Xinv_trim1 trimb1 trim1 vdd 0 sg13g2_inv_1
 Xinv_trim0 trimb0 trim0 vdd 0 sg13g2_inv_1
 Xinv_half trim_halfb trim_half vdd 0 sg13g2_inv_1
 
-* held levels at the flash input
-Vsetp flash_inp outp pwl(0 0
-+ 161.525n +0.000m 161.575n +1.550m 163.525n +1.550m 163.575n -0.450m 169.525n -0.450m 169.575n -2.450m 171.525n -2.450m 171.575n -0.450m
-+ 177.525n -0.450m 177.575n +1.700m 179.525n +1.700m 179.575n -0.300m 185.525n -0.300m 185.575n -2.300m 187.525n -2.300m 187.575n -0.300m
-+ 193.525n -0.300m 193.575n +1.850m 195.525n +1.850m 195.575n -0.150m 201.525n -0.150m 201.575n -2.150m 203.525n -2.150m 203.575n -0.150m
-+ 209.525n -0.150m 209.575n +2.000m 211.525n +2.000m 211.575n -0.000m 217.525n -0.000m 217.575n -2.000m 219.525n -2.000m 219.575n -0.000m
-+ 225.525n -0.000m 225.575n +2.150m 227.525n +2.150m 227.575n +0.150m 233.525n +0.150m 233.575n -1.850m 235.525n -1.850m 235.575n +0.150m
-+ 241.525n +0.150m 241.575n +2.300m 243.525n +2.300m 243.575n +0.300m 249.525n +0.300m 249.575n -1.700m 251.525n -1.700m 251.575n +0.300m
-+ 257.525n +0.300m 257.575n +2.450m 259.525n +2.450m 259.575n +0.450m 265.525n +0.450m 265.575n -1.550m 267.525n -1.550m 267.575n +0.450m
-+ 273.525n +0.450m 273.575n +2.600m 275.525n +2.600m 275.575n +0.600m 281.525n +0.600m 281.575n -1.400m 283.525n -1.400m 283.575n +0.600m
-+ 289.525n +0.600m 289.575n +2.750m 291.525n +2.750m 291.575n +0.750m 297.525n +0.750m 297.575n -1.250m 299.525n -1.250m 299.575n +0.750m
-+ 305.525n +0.750m 305.575n +2.900m 307.525n +2.900m 307.575n +0.900m 313.525n +0.900m 313.575n -1.100m 315.525n -1.100m 315.575n +0.900m
-+ 321.525n +0.900m 321.575n +3.050m 323.525n +3.050m 323.575n +1.050m 329.525n +1.050m 329.575n -0.950m 331.525n -0.950m 331.575n +1.050m
-+ 337.525n +1.050m 337.575n +3.200m 339.525n +3.200m 339.575n +1.200m 345.525n +1.200m 345.575n -0.800m 347.525n -0.800m 347.575n +1.200m
-+ 353.525n +1.200m 353.575n 0)
-Vsetn flash_inn outn pwl(0 0
-+ 161.525n -0.000m 161.575n -1.550m 163.525n -1.550m 163.575n +0.450m 169.525n +0.450m 169.575n +2.450m 171.525n +2.450m 171.575n +0.450m
-+ 177.525n +0.450m 177.575n -1.700m 179.525n -1.700m 179.575n +0.300m 185.525n +0.300m 185.575n +2.300m 187.525n +2.300m 187.575n +0.300m
-+ 193.525n +0.300m 193.575n -1.850m 195.525n -1.850m 195.575n +0.150m 201.525n +0.150m 201.575n +2.150m 203.525n +2.150m 203.575n +0.150m
-+ 209.525n +0.150m 209.575n -2.000m 211.525n -2.000m 211.575n +0.000m 217.525n +0.000m 217.575n +2.000m 219.525n +2.000m 219.575n +0.000m
-+ 225.525n +0.000m 225.575n -2.150m 227.525n -2.150m 227.575n -0.150m 233.525n -0.150m 233.575n +1.850m 235.525n +1.850m 235.575n -0.150m
-+ 241.525n -0.150m 241.575n -2.300m 243.525n -2.300m 243.575n -0.300m 249.525n -0.300m 249.575n +1.700m 251.525n +1.700m 251.575n -0.300m
-+ 257.525n -0.300m 257.575n -2.450m 259.525n -2.450m 259.575n -0.450m 265.525n -0.450m 265.575n +1.550m 267.525n +1.550m 267.575n -0.450m
-+ 273.525n -0.450m 273.575n -2.600m 275.525n -2.600m 275.575n -0.600m 281.525n -0.600m 281.575n +1.400m 283.525n +1.400m 283.575n -0.600m
-+ 289.525n -0.600m 289.575n -2.750m 291.525n -2.750m 291.575n -0.750m 297.525n -0.750m 297.575n +1.250m 299.525n +1.250m 299.575n -0.750m
-+ 305.525n -0.750m 305.575n -2.900m 307.525n -2.900m 307.575n -0.900m 313.525n -0.900m 313.575n +1.100m 315.525n +1.100m 315.575n -0.900m
-+ 321.525n -0.900m 321.575n -3.050m 323.525n -3.050m 323.575n -1.050m 329.525n -1.050m 329.575n +0.950m 331.525n +0.950m 331.575n -1.050m
-+ 337.525n -1.050m 337.575n -3.200m 339.525n -3.200m 339.575n -1.200m 345.525n -1.200m 345.575n +0.800m 347.525n +0.800m 347.575n -1.200m
-+ 353.525n -1.200m 353.575n 0)
+* held levels
+* Block b holds its level from 21.525 + 8b ns: the first 2 ns at 6 mV above (b
+* even) or below (b odd) it, for one decision, then the level for three. Level
+* k = b/2 sits at -1.6 + 0.4k mV, up to +4.0 mV after 30 blocks.
+Blevel level 0 V = u(time-21.525n)*u(261.525n-time)*(-1.6m + 0.4m*floor((time-21.525n)/16n)
++ + 6m*(1 - 2*(floor((time-21.525n)/8n) - 2*floor((time-21.525n)/16n)))*u(23.525n + 8n*floor((time-21.525n)/8n) - time))
+Bfp fsrcp 0 V = 0.8 + v(level)/2
+Bfn fsrcn 0 V = 0.8 - v(level)/2
+Rfp fsrcp flash_inp 500
+Rfn fsrcn flash_inn 500
 
 * path
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
@@ -89,7 +66,7 @@ Xflash flash_inp flash_inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t
 * Gear damps the ringing of the stiff reference nodes when the fifteen latches
 * fire together, which stopped trapezoidal runs with xtrtol on a too-small step.
 .options method=gear
-.tran 50p 356n 0 50p
+.tran 50p 263n 0 50p
 
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.

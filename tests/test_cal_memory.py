@@ -1,4 +1,4 @@
-"""Comparator 8 at held levels: decisions from above and from below"""
+"""Comparator at held levels: decisions from above and from below"""
 
 import os
 import subprocess
@@ -11,27 +11,25 @@ import pytest
 from test_residual import LEVEL, STEP, VDD, clock, edges_of, hysteretic_latch
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = -0.9e-3 + 0.3e-3 * np.arange(12)
+LEVELS = -1.6e-3 + 0.4e-3 * np.arange(15)
 
 
-def memory_record(path, zero, threshold, band, end=356e-9):
-    """Calibrated level, then each level from 4 mV above and from 4 mV below, as the deck applies them."""
+def memory_record(path, threshold, band, end=263e-9):
+    """Each level from 6 mV above and from 6 mV below, as the decks apply them."""
     time = np.arange(0, end, STEP)
-    edges = edges_of(np.arange(0, 400e-9, STEP))
-    program = np.zeros_like(time)
-    edge = 81
+    edges = edges_of(np.arange(0, 300e-9, STEP))
+    flash_input = np.zeros_like(time)
+    edge = 11
     for value in LEVELS:
         for side in (1, -1):
-            program[time >= edges[edge - 1] + 0.5e-9] = value + side * 4e-3
-            program[time >= edges[edge] + 0.5e-9] = value
+            flash_input[time >= edges[edge - 1] + 0.5e-9] = value + side * 6e-3
+            flash_input[time >= edges[edge] + 0.5e-9] = value
             edge += 4
-    program[time >= edges[edge - 1] + 0.5e-9] = 0.0
-    flash_input = zero + program
+    flash_input[time >= edges[edge - 1] + 0.5e-9] = 0.0
     columns = {
         "v(clk)": clock(time),
         "v(rst_n)": np.where(time > 2e-9, VDD, 0.0),
         "vd": flash_input,
-        "vpath": np.full_like(time, zero),
         "v(comp_mid)": hysteretic_latch(time, flash_input, threshold, band),
     }
     for bit in range(4, -1, -1):
@@ -59,39 +57,39 @@ def figures(text):
 
 def midpoint(limit):
     above = LEVELS[LEVELS > limit][0]
-    return (above + above - 0.3e-3) / 2 * 1e3
+    return (above - 0.2e-3) * 1e3
 
 
-@pytest.mark.parametrize("band", [0.0, 0.5e-3])
+@pytest.mark.parametrize("band", [0.0, 0.9e-3])
 def test_known_answer(tmp_path, band):
-    print(f"threshold 0.55 mV above a 1.2 mV level, band {band * 1e3:.1f} mV")
-    memory_record(tmp_path / "memory_wave.txt", 1.2e-3, 1.75e-3, band)
+    print(f"threshold 1.3 mV, band {band * 1e3:.1f} mV")
+    memory_record(tmp_path / "memory_wave.txt", 1.3e-3, band)
     done = run_post(tmp_path)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["settled_from_above_mv"] == pytest.approx(midpoint(0.55e-3 - band), abs=1e-3)
-    assert found["settled_from_below_mv"] == pytest.approx(midpoint(0.55e-3 + band), abs=1e-3)
-    assert found["settled_band_mv"] == pytest.approx(midpoint(0.55e-3 + band) - midpoint(0.55e-3 - band), abs=1e-3)
+    assert found["from_above_mv"] == pytest.approx(midpoint(1.3e-3 - band), abs=1e-3)
+    assert found["from_below_mv"] == pytest.approx(midpoint(1.3e-3 + band), abs=1e-3)
+    assert found["band_mv"] == pytest.approx(midpoint(1.3e-3 + band) - midpoint(1.3e-3 - band), abs=1e-3)
     assert "final code 10000" in done.stdout
 
 
 def test_band_keeps_its_sign(tmp_path):
-    memory_record(tmp_path / "memory_wave.txt", -0.4e-3, 0.0, 0.6e-3)
+    memory_record(tmp_path / "memory_wave.txt", 0.1e-3, 1.1e-3)
     found = figures(run_post(tmp_path).stdout)
-    assert found["settled_band_mv"] > 0.9
-    assert found["settled_from_below_mv"] > found["settled_from_above_mv"]
+    assert found["band_mv"] > 1.9
+    assert found["from_below_mv"] > found["from_above_mv"]
 
 
 def test_threshold_outside_the_levels_fails(tmp_path):
-    memory_record(tmp_path / "memory_wave.txt", 0.0, 3.0e-3, 0.0)
+    memory_record(tmp_path / "memory_wave.txt", 4.5e-3, 0.0)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "band_mv" not in done.stdout
 
 
 def test_short_record_fails(tmp_path):
-    memory_record(tmp_path / "memory_wave.txt", 0.0, 0.5e-3, 0.0, end=300e-9)
+    memory_record(tmp_path / "memory_wave.txt", 0.5e-3, 0.0, end=200e-9)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "before edge" in done.stderr
