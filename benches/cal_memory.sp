@@ -71,12 +71,13 @@ Xflash flash_inp flash_inn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t
 .control
 * The cosimulated logic cuts trtol to 1 for the whole circuit; restore it.
 set xtrtol=7
-save clk rst_n outp outn flash_inp flash_inn comp_mid trim4 trim3 trim2 trim1 trim0 trim_half cal_short cal_done
+save clk rst_n outp outn flash_inp flash_inn comp_mid xflash.xcomp8_decn xflash.xcomp8_decp xflash.xcomp8_midn xflash.xcomp8_midp xflash.xcomp8_outp xflash.xcomp8_outn xflash.clkbuf trim4 trim3 trim2 trim1 trim0 trim_half cal_short cal_done
 run
 let vd = v(flash_inp) - v(flash_inn)
 let vpath = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata memory_wave.txt v(clk) v(rst_n) vd vpath v(comp_mid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_half) v(cal_short) v(cal_done)
+wrdata memory_latch.txt v(xflash.clkbuf) v(xflash.xcomp8_decn) v(xflash.xcomp8_decp) v(xflash.xcomp8_midn) v(xflash.xcomp8_midp) v(xflash.xcomp8_outp) v(xflash.xcomp8_outn)
 .endc
 .end

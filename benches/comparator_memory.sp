@@ -36,11 +36,12 @@ Xload2 comp_mid load2 vdd 0 sg13g2_inv_1
 .tran 50p 263n 0 50p
 
 .control
-save clk rst_n inp inn comp_mid
+save clk rst_n inp inn comp_mid xcomp.decn xcomp.decp xcomp.midn xcomp.midp xcomp.outp xcomp.outn
 run
 let vd = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames
 wrdata memory_wave.txt v(clk) v(rst_n) vd v(comp_mid)
+wrdata memory_latch.txt v(clk) v(xcomp.decn) v(xcomp.decp) v(xcomp.midn) v(xcomp.midp) v(xcomp.outp) v(xcomp.outn)
 .endc
 .end
