@@ -10,10 +10,10 @@ HAMSUB start-up calibration and residual offset
 * first clock edge. Clock edge n after release is then at 1.025 + 2n ns, and
 * calibration ends at edge 72 (145 ns). The input is zero until 162 ns, then
 * steps the flash input to about -6 mV, ramps it to about +6 mV at 194.5 ns and
-* back down at 0.75 mV a cycle (tt). The residual is the mean of the rising
+* back down at about 0.8 mV a cycle. The residual is the mean of the rising
 * and the falling transition, which cancels the comparator's lag and memory.
-* The peak sits a quarter cycle off a clock edge after the filter's delay, so
-* the falling ramp's samples lie about half a step from the rising ramp's.
+* Where the falling ramp's samples lie against the rising ramp's depends on the
+* filter's delay and the lag, so the mean resolves half an increment at worst.
 .param tstart=162n tpeak=194.5n arf=13.3m
 
 * supplies and references

@@ -391,13 +391,30 @@ on, so the 8 settle cycles (16 ns) leave 3.5 ns over the 12.5 ns that it needs, 
 The first decision comes 12 cycles after release, and the shorted path needs 6.5 cycles after the reset edge at
 ss_cold, so the 4 start cycles leave 5 cycles of margin even for a reset that ends at its first edge. The short
 moves the flash input by less than 0.01 mV, so the cal bench reads the uncentred level on the released input over
-edges 68 to 72, just before the half step, and the centred level over edges 76 to 80. It prints half_step_mv and
-uncentred_mv beside residual_mv from the same ramp.
+edges 68 to 72, just before the half step, and the centred level over edges 76 to 80.
 
-The Results section gives each sample's residual before and after the half step from run CI. In some samples
-the residual before the half step reaches one whole trim step, at ss_cold and ff_hot, because comparator 8 keeps
-its last decision over a band of about half a millivolt there and the rising residual ramp reads it from the
-other side (`doc/failures/cal-centring-memory.md`).
+From 162 ns the input steps the flash input to about 6 mV below the centred level, ramps it to about 6 mV above
+and back down, at about 0.8 mV a cycle, and the run ends at 230 ns. The residual is the
+mean of comparator 8's rising and falling transition minus the zero-input level, as the flash bench reads its
+thresholds, and half_step_mv and uncentred_mv are read the same way. The mean cancels the preamp's delay, the
+ramp's increment and any memory of the comparator, to within half an increment. The bench prints both
+transitions (residual_rising_mv and residual_falling_mv, from the centred level) and half their difference
+(residual_lag_mv) beside residual_mv.
+
+| Figure (array and units extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| residual_lag_mv, five samples (`signoff sim signoff/hamsub.toml cal --corner CORNER`, commit 1834ce7) | 0.67 to 0.70 | 1.21 to 1.69 | 0.84 to 1.22 |
+| Comparator 8's band at held levels, no mismatch (`signoff sim signoff/hamsub.toml cal_memory --corner CORNER --samples 0`, commit e2b5207) | 0.41 | 2.04 | 0.82 |
+
+At tt the lag is the preamp's delay and half an increment, and the band is one step of the held levels. At
+ss_cold comparator 8 of the drawn array also holds its last decision over a band of about 2 mV, because its
+latch does not resolve an input within about 1 mV of its threshold before the clock falls, and the SR latch
+keeps its state. The search can then end up to half the band more than one step below the centre of the band,
+and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of run CI read 3.10 and
+2.50 mV before the half step. Both ramps read
+them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV. The band itself is open. The failure note
+"Calibration: comparator memory offsets the centred residual" gives the runs, which include the held-level
+benches cal_memory and comparator_memory and the cal bench with the LO held (cal_lo_held), all outside CI.
 
 `tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
 input offset, trim step, half step, the LO residue at a four-sample period and optional noise from a fixed seed).

@@ -24,7 +24,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | trimdac-step.md | trim DAC | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
-| cal-centring-memory.md | comparator 8 seen by the calibration | open |
+| cal-centring-memory.md | cal bench and comparator 8 | bench reading made, the memory of the drawn latch open |
 | flash-late-decision.md | flash bench at ss_cold_low_bcs | open |
 | cal-residual-not-measured.md | cal bench and its row | made |
 | encoder-bubbles.md | encoder | made |
