@@ -350,7 +350,7 @@ The search keeps the largest code at which comparator 8 still decides low, so it
 zero and one trim step below the threshold. trim_half then moves the trim DAC's half unit (1 uA against the 2 uA
 unit, two unit sinks in series) from outp to outn. That raises the flash input by half a step, in the same
 direction as one more code, so the residual lies within half a step of zero, widened by the vote's dead band
-where the LO residue is large.
+where the LO residue is large and by half the band over which comparator 8 keeps its last decision.
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -40,7 +40,8 @@ array). It took 5633 CPU seconds and 30 minutes on 8 cores that it shared with u
 filter, trim DAC and encoder are schematics, and the comparator array is extracted. The margin is the distance to
 the nearer limit. The path, flash and cal benches have changed since run X, and it was not repeated:
 the path bench now runs the encoder as logic with its transistors on 16 codes (README, Path bench), the flash
-ramp spans +-180 mV instead of +-189 mV, and the cal run ends at 216 ns instead of 228 ns.
+ramp spans +-180 mV instead of +-189 mV, and the cal run ramps up and back down and ends at 230 ns instead of
+228 ns.
 
 | Bench | Figure | Limit | ss_cold_low_bcs | ff_hot_low_bcs | ff_wcs | ss_bcs | sf | fs | Least margin |
 |---|---|---|---|---|---|---|---|---|---|

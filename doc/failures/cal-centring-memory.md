@@ -83,9 +83,13 @@ clock's feedthrough.
 The cal bench now ramps the flash input up and back down, and the residual is the mean of the rising and the
 falling transition minus the zero-input level, as the flash bench reads its thresholds. half_step_mv and
 uncentred_mv are read the same way, and residual_lag_mv prints half the difference of the two transitions. The
-run grows from 216 to 230 ns. One sample at tt took 191.3 CPU seconds against 180.7 s for the rising ramp
-alone, both run side by side (`/usr/bin/time -v` on the run B and run A commands at tt with `-j 1`, five samples
-each, a sample being a fifth).
+run grows from 216 to 230 ns. The run B and run A commands were run side by side with `-j 1` under
+`/usr/bin/time -v`, five samples each, at tt and then at ff_hot, and a sample is a fifth of the user CPU:
+
+| Corner | Rising ramp alone (run B) | Both ramps (run A) | A / B |
+|---|---|---|---|
+| tt | 180.7 s | 191.3 s | 1.06 |
+| ff_hot | 192.5 s | 202.7 s | 1.05 |
 
 Each sample before (run B) and after (run A), in mV and signed, with the transitions from the centred level and
 the step from run A (the search is the same in both):
