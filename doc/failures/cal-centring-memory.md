@@ -78,6 +78,14 @@ comparator then never turned high from below up to 4.0 mV while it turned low fr
 decisions near the threshold ended unresolved, and the nodes started every decision 7 mV apart from the
 clock's feedthrough.
 
+Stronger regeneration narrows the band but does not remove it. With the cross-coupled pairs at twice their
+width (6 um nmos and 4 um pmos, in two fingers) and the decision nodes' precharge devices at 2 um, run H without
+mismatch read a band of 1.23 mV, with 0.62 mV at most between the nodes at the edge and 7 of 36 decisions near
+the threshold unresolved. The extraction then puts 4.2 fF between decn and decp. At three times the pairs'
+width the band was 1.22 mV, with 4 of 37 unresolved. Both ran on commit e2b5207 with the change, drc and lvs
+clean, and were not kept: they move the latch's kickback, which the reference pairs' length was trimmed
+against, and they were not run through the flash, preamp and path benches.
+
 ## Fix
 
 The cal bench now ramps the flash input up and back down, and the residual is the mean of the rising and the
@@ -122,5 +130,6 @@ No sample now reads its search more than one step below the threshold, or above 
 resolution of half an increment. The
 memory of comparator 8 remains at ss_cold. It widens the search's end by up to half the band beyond one step
 (about 1 mV), and the half step leaves the residual within half a step and half the band of zero, so at most
-about 2 mV against the row's 4 mV. Its remedy lies in the drawn latch (less capacitance on the decision nodes or
-more regeneration at ss_cold) and is open. cal_memory at ss_cold shows whether a change removes the band.
+about 2 mV against the row's 4 mV. Its remedy lies in the drawn latch and is open. Stronger regeneration takes
+the band to about 1.2 mV, and the rest, like the 0.82 mV at ff_hot, has a source that was not found. cal_memory
+at ss_cold shows whether a change removes the band.
