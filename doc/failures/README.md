@@ -22,6 +22,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | path-tt-timestep.md | path bench at tt with the adopted preamp | made, without xtrtol |
 | flash-trap-timestep.md | flash bench | made |
 | trimdac-step.md | trim DAC | made |
+| trimdac-narrow-switches.md | trim DAC layout | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
 | cal-centring-memory.md | cal bench and comparator 8 | bench reading made, the memory of the drawn latch open |
@@ -38,6 +39,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | flow-figure-names.md | calibration logic flow, report script | made |
 | model-noise-save.md | model bench | made |
 | model-filter-fit.md | model, filter fit | made |
+| filter-tuning-reach.md | filter bias codes at ss_cold and 85 C | open, window stated |
 | filter-drawn-unit-capacitance.md | filter with the drawn transconductor | made |
 | model-ramp-lag.md | model, flash thresholds | made, residual within one step |
 | flash-bench-ramp-lag.md | flash bench | made, 1.3 times the CPU |
