@@ -557,7 +557,7 @@ ramp's increment and any memory of the comparator, to within half an increment. 
 transitions (residual_rising_mv and residual_falling_mv, from the centred level) and half their difference
 (residual_lag_mv) beside residual_mv.
 
-| Figure (array and units extracted) | tt | ss_cold | ff_hot |
+| Figure (array and transconductor units extracted, trim DAC schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | residual_lag_mv, five samples (`signoff sim signoff/hamsub.toml cal --corner CORNER`, commit 1834ce7) | 0.67 to 0.70 | 1.21 to 1.69 | 0.84 to 1.22 |
 | Comparator 8's band at held levels, no mismatch (`signoff sim signoff/hamsub.toml cal_memory --corner CORNER --samples 0`, commit e2b5207) | 0.41 | 2.04 | 0.82 |
@@ -567,10 +567,10 @@ ss_cold comparator 8 of the drawn array also holds its last decision over a band
 latch does not resolve an input within about 1 mV of its threshold before the clock falls, and the SR latch
 keeps its state. The search can then end up to half the band more than one step below the centre of the band,
 and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of run CI read 3.10 and
-2.50 mV before the half step. Both ramps read
-them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV. The band itself is open. The failure note
-"Calibration: comparator memory offsets the centred residual" gives the runs, which include the held-level
-benches cal_memory and comparator_memory and the cal bench with the LO held (cal_lo_held), all outside CI.
+2.50 mV before the half step. Both ramps read them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV. The
+band itself is open. The failure note "Calibration: comparator memory offsets the centred residual" gives the
+runs, which include the held-level benches cal_memory and comparator_memory and the cal bench with the LO held
+(cal_lo_held), all outside CI.
 
 `tb/hamsub_cal_tb.sv` checks the logic in Icarus Verilog around a model of the path (`tb/cal_path_model.sv`:
 input offset, trim step, half step, the LO residue at a four-sample period and optional noise from a fixed seed).
