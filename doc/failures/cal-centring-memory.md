@@ -126,6 +126,28 @@ the step from run A (the search is the same in both):
 | ss_cold | 0.01 to 2.09 | 0.35 to 1.16 | 1.21 to 1.69 |
 | ff_hot | 0.16 to 0.28 | 0.42 to 0.90 | 0.84 to 1.22 |
 
+With the drawn trim DAC merged from the main line (commit c7d5d02, the same command with the trim DAC
+extracted), each sample draws other mismatch, and the worst residual_mv is 0.42, 1.16 and 0.87 mV at tt, ss_cold
+and ff_hot, all in 72 cycles:
+
+| Corner, sample | step_mv | rising | falling | uncentred | residual | lag |
+|---|---|---|---|---|---|---|
+| ss_cold 1 | 1.81 | +2.81 | -0.49 | +2.05 | +1.16 | 1.65 |
+| ss_cold 2 | 1.85 | +2.02 | -1.24 | +1.28 | +0.39 | 1.63 |
+| ss_cold 3 | 1.83 | +1.18 | -2.07 | +0.49 | -0.45 | 1.62 |
+| ss_cold 4 | 1.82 | +2.04 | -1.34 | +1.27 | +0.35 | 1.69 |
+| ss_cold 5 | 1.92 | +1.22 | -2.07 | +0.52 | -0.42 | 1.65 |
+| tt 1 | 1.52 | +0.55 | -0.80 | +0.63 | -0.12 | 0.68 |
+| tt 2 | 1.57 | +0.71 | -0.63 | +0.81 | +0.04 | 0.67 |
+| tt 3 | 1.56 | +1.44 | -0.73 | +1.12 | +0.35 | 1.08 |
+| tt 4 | 1.52 | +0.61 | -0.78 | +0.69 | -0.08 | 0.70 |
+| tt 5 | 1.62 | +0.68 | -1.52 | +0.38 | -0.42 | 1.10 |
+| ff_hot 1 | 1.37 | +0.67 | -0.90 | +0.57 | -0.11 | 0.79 |
+| ff_hot 2 | 1.42 | +0.92 | -1.45 | +0.43 | -0.26 | 1.18 |
+| ff_hot 3 | 1.41 | -0.02 | -1.60 | -0.12 | -0.81 | 0.79 |
+| ff_hot 4 | 1.39 | -0.05 | -1.68 | -0.18 | -0.87 | 0.82 |
+| ff_hot 5 | 1.44 | +0.82 | -1.60 | +0.33 | -0.39 | 1.21 |
+
 No sample now reads its search more than one step below the threshold, or above it, beyond the reading's
 resolution of half an increment. The
 memory of comparator 8 remains at ss_cold. It widens the search's end by up to half the band beyond one step
