@@ -32,7 +32,8 @@ and the band between them.
 
 **The ramp's lag.** Read with both ramps (run A), the lag (half the difference of the rising and the falling
 transition) is 1.21 to 1.69 mV in the ss_cold samples, 0.84 to 1.22 mV at ff_hot and 0.67 to 0.70 mV at tt. At
-tt that is the preamp's delay (about 0.8 ns at 0.41 mV/ns) and half an increment, so tt shows no memory. The mean of both transitions cancels all of
+tt that is the preamp's delay (about 0.8 ns at 0.41 mV/ns) and half an increment, so these tt samples show no
+memory. The mean of both transitions cancels all of
 it, and sample 4's uncentred residual drops from 2.50 mV (run B) to 1.25 mV (run A), within its step of
 2.22 mV. Sample 4's search ended where it should, and the rising ramp alone made it look a step off.
 
