@@ -563,14 +563,13 @@ transitions (residual_rising_mv and residual_falling_mv, from the centred level)
 | Comparator 8's band at held levels, no mismatch (`signoff sim signoff/hamsub.toml cal_memory --corner CORNER --samples 0`, commit e2b5207) | 0.41 | 2.04 | 0.82 |
 | residual_lag_mv, five samples, trim DAC extracted too (the same command, commit c7d5d02) | 0.67 to 1.10 | 1.62 to 1.69 | 0.79 to 1.21 |
 
-At tt the lag of most samples is the preamp's delay and half an increment, and the band without mismatch is
-one step of the held levels. At
-ss_cold comparator 8 of the drawn array also holds its last decision over a band of about 2 mV, because its
-latch does not resolve an input within about 1 mV of its threshold before the clock falls, and the SR latch
-keeps its state. The search can then end up to half the band more than one step below the centre of the band,
-and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of run CI read 3.10 and
-2.50 mV before the half step. Both ramps read them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV. The
-band itself is open. The failure note "Calibration: comparator memory offsets the centred residual" gives the
+At tt the lag of most samples is the preamp's delay and half an increment, and the band without mismatch is one
+step of the held levels. At ss_cold comparator 8 of the drawn array also holds its last decision over a band of
+about 2 mV, because its latch does not resolve an input within about 1 mV of its threshold before the clock falls,
+and the SR latch keeps its state. The search can then end up to half the band more than one step below the centre
+of the band, and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of run CI read
+3.10 and 2.50 mV before the half step. Both ramps read them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV.
+The band itself is open. The failure note "Calibration: comparator memory offsets the centred residual" gives the
 runs, which include the held-level benches cal_memory and comparator_memory and the cal bench with the LO held
 (cal_lo_held), all outside CI.
 
