@@ -129,6 +129,18 @@ class Reading:
         return (self.rising - self.falling) / 2
 
 
+def edge_mean(time, clock, signal, level, start, stop):
+    """Mean of signal at the rising clock edges from start to stop."""
+    time, (clock, signal) = _check(time, clock, signal)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ResidualError(f"the window {start:g} to {stop:g} s is not inside the record")
+    edges = rising_edges(time, clock, level)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size == 0:
+        raise ResidualError(f"no clock edge from {start:g} to {stop:g} s")
+    return float(np.mean(np.interp(edges, time, signal)))
+
+
 def centred_residual(time, clock, flash_input, comparator, level, zero_window, start, peak, read_delay):
     """Mid-scale transition on a ramp that rises from start and falls from peak.
 
@@ -136,7 +148,9 @@ def centred_residual(time, clock, flash_input, comparator, level, zero_window, s
     from peak on. Their mean is the residual, free of the comparator's lag and
     of any memory of its earlier decisions, and half their difference is the lag.
     """
-    zero = window_mean(time, flash_input, *zero_window)
+    # Take the zero level at the clock edges, where the transitions are read,
+    # because the latches' kickback leaves the edge samples below the time average.
+    zero = edge_mean(time, clock, flash_input, level, *zero_window)
     if start < zero_window[1]:
         raise ResidualError("the ramp search starts inside the zero-input window")
     if not start < peak:

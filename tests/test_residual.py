@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.residual import ResidualError, cal_cycles, centred_residual, residual, transition, window_mean
+from measure.residual import ResidualError, cal_cycles, centred_residual, edge_mean, residual, transition, window_mean
 
 VDD = 1.2
 LEVEL = VDD / 2
@@ -210,6 +210,25 @@ def test_zero_level_is_a_time_average():
     time = np.arange(0, 16e-9 + STEP, STEP)
     signal = 2e-3 + 1e-3 * np.sin(2 * np.pi * 375e6 * time)
     assert window_mean(time, signal, 0, 16e-9) == pytest.approx(2e-3, abs=2e-6)
+
+
+def test_zero_level_at_the_edges():
+    print("a dip at each clock edge moves the edge mean and not the time average")
+    time = np.arange(0, 16e-9 + STEP, STEP)
+    clk = clock(time)
+    dip = np.zeros_like(time)
+    for edge in edges_of(time):
+        dip -= 0.5e-3 * np.exp(-((time - edge) / 0.2e-9) ** 2)
+    signal = 2e-3 + dip
+    assert edge_mean(time, clk, signal, LEVEL, 0, 16e-9) == pytest.approx(1.5e-3, abs=2e-5)
+    assert window_mean(time, signal, 0, 16e-9) > 1.9e-3
+
+
+def test_zero_level_without_edges_fails():
+    print("a window with no clock edge")
+    time = np.arange(0, 16e-9 + STEP, STEP)
+    with pytest.raises(ResidualError, match="no clock edge"):
+        edge_mean(time, np.zeros_like(time), np.zeros_like(time), LEVEL, 0, 16e-9)
 
 
 def test_no_transition_fails():
