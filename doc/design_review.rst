@@ -207,7 +207,9 @@ changed the plan.
        measured with the drawn blocks included.
      - ``make compare-gm`` (runs R0 and R1 in the README: filter, thd, stability and cal on the unit's
        schematic, per-finger and merged netlists, with 10 merged instances a unit against 156); the CPU table U
-       of the README (filter, thd and path before and after the drawn unit, side by side); run CI
+       of the README (filter, thd and path before and after the drawn unit, side by side); run CI. The drawn trim
+       DAC's 50 fingers merge into 20 instances, and its bits' mismatch before and after the merge is in the
+       README's Drawn trim DAC section
    * - 21
      - The tuning mode's window: gm rises at most as the square root of the current, so code 111 lifts fc by about
        17 percent, to 111 to 114 MHz at ss_cold, and the top code raises every overdrive where ss_cold has 55 to
@@ -215,7 +217,10 @@ changed the plan.
      - medium
      - Give the legs upward range or state the window that the codes reach, and run thd and sndr at ss_cold on
        the top code. The locked fc row stays at code 100.
-     - not yet run: the tuning bench is not built yet
+     - ``make tune`` (run T in the README: fc and rejection on the eight codes at tt, ss_cold and ff_hot and at -20,
+       27 and 85 C, on the drawn array, units and trim DAC); thd and path on the chosen codes at ss_cold and ff_hot,
+       at bins 15 and 31 (run P in the README). The codes reach 107.0 to 128.8 MHz over temperature, short of
+       110 MHz at ss_cold and 85 C, which ``signoff/pending`` lists with its attempt
    * - 22
      - The systematic threshold budget of 0.7 mV sits under the flash bench's own floor: the row's RMS includes
        the common mean, a rising ramp lags through the preamp's pole and 2 mV steps quantise, so a perfect

@@ -140,7 +140,8 @@ nodes and the set and clear nodes each share one track with their mirror image, 
 tracks at the axis, crossing on metal 3 and metal 5. Every femtofarad of difference between the decision nodes
 moves the threshold by about 3 mV (`doc/failures/flash-latch-balance.md`). The latch nets lie around a vss
 shield, and the preamp outputs lie apart from them around a vdd shield among the quiet bias and reference nets,
-so that no latch node couples to its own side's preamp output.
+to keep the latch nodes off their own side's preamp output. The extraction still leaves 0.77 fF from outp to midn
+and 0.90 fF from outn to midp in comparator 8.
 
 The reference pairs' length of 2.27 um is set on the extracted array, not on the schematic. While the latches
 evaluate, the drawn array's kickback pulls the flash input toward mid-scale by up to 3.9 mV near the ends of the
