@@ -25,8 +25,9 @@ The last corner runs only the whole path, in case the flash decision is slowest 
 `make crossed` runs `signoff run corners/crossed.toml`, which holds these corners and rows with the
 specification's limits. The configuration lies outside `signoff/`, because CI runs every configuration there. fc
 and rejection are judged at the crossing's own temperature. The flash and calibration rows have no samples, so
-they judge the nominal circuit, and mismatch stays with the locked rows in `signoff/hamsub.toml`. The array is
-simulated through its merged netlist, so run `make flash-netlist` first if you call signoff yourself. To run one
+they judge the nominal circuit, and mismatch stays with the locked rows in `signoff/hamsub.toml`. The array, the
+transconductor unit and the trim DAC are simulated through their merged netlists, so run `make flash-netlist
+gm-netlist trimdac-netlist` first if you call signoff yourself. To run one
 bench at one crossing, use for example
 
 ```

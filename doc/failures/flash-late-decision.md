@@ -6,6 +6,9 @@ In run X of `doc/crossed_corners.md` (`signoff run corners/crossed.toml`, merged
 the flash bench at ss_cold_low_bcs stopped with "a decision sits between the rails", so the crossing's
 offset_mv was not measured. Every other crossing and every tt sample was read.
 
+Run X2 of the same document (`make crossed` on commit 094ffdb, the flash ramp of +-180 mV) stopped the same way: the
+edge at 429.025 ns sampled comparator 4 at -96.36 mV, and its output read 0.524 V at the read instant.
+
 ## Cause
 
 On the falling ramp the clock edge at 447.025 ns sampled comparator 4 at -96.36 mV, close enough to its threshold that
