@@ -67,7 +67,7 @@ def corner(folder, sigma):
     """Long-record figures of one corner."""
     channel = from_folder(folder)
     name = Path(folder).name
-    print(f"{name}: model figures, fitted to the block runs in {folder} (flash array and transconductor units extracted)", flush=True)
+    print(f"{name}: model figures, fitted to the block runs in {folder} (flash array, transconductor units and trim DAC extracted)", flush=True)
     for line in describe(channel):
         print(f"{name}: {line}", flush=True)
     figures = corner_figures(channel, sigma)
