@@ -25,40 +25,42 @@ The other blocks, and the filter's levels around its units, are schematics with 
 
 ## Results
 
-Every figure below comes from run CI. The comparator array and its ladder, and the filter's seven transconductor
-units, are simulated as extracted from their drawn layouts (capacitance only), through the finger-merged netlists
-described under Drawn array and Drawn transconductor, in every bench that holds them. The mixer, the filter's
-levels around its units, the trim DAC and the encoder are schematics with estimated wire loads. Rows with samples
+Every figure below comes from run CI. The comparator array and its ladder, the filter's seven transconductor
+units and the trim DAC are simulated as extracted from their drawn layouts (capacitance only), through the
+finger-merged netlists described under Drawn array, Drawn transconductor and Drawn trim DAC, in every bench that
+holds them. The mixer, the filter's levels around its units and the encoder are schematics with estimated wire
+loads. Rows with samples
 draw fixed-seed mismatch. Power is a row at tt only, so the corner figures are in parentheses. The runs are
 deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives the same table, written by
-`make datasheet` from the records of run CI and run M.
+`make datasheet` from the records of run CI, run M and run T.
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 2ebe4e1 with an empty HOME, alone on an 8-core machine: 222 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml and signoff/hamsub_gm.toml, in 1194 s. The same run on commit b728866, which adds the layouts' shared top-cell writer, the KLayout lock, a test and these documents, passed 226 tests and gave the same values.csv in all three configurations, in 1303 s |
-| M | `make model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
+| CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s |
+| M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
+| T | `make tune` in the same clone after run M (see Tuning mode) |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.51 | | | array and units extracted |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.03 | -2.44 | -2.02 | array and units extracted |
-| sndr (path.sndr_db) | at least 21 dB | 23.51 | 22.43 | 23.61 | array and units extracted |
-| thd (thd.thd_dbc) | at most -30 dBc | -42.5 | -41.1 | -44.5 | array and units extracted |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.6, 118.1, 115.4 | 95.0, 97.1, 94.9 | 140.0, 139.4, 134.8 | array and units extracted |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.08 | 33.21 | 23.15 | array and units extracted |
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.56 | | | array, units and DAC extracted |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.01 | -2.43 | -2.02 | array, units and DAC extracted |
+| sndr (path.sndr_db) | at least 21 dB | 23.56 | 22.39 | 23.54 | array, units and DAC extracted |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.5 | -41.1 | -44.4 | array, units and DAC extracted |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.2, 117.6, 114.9 | 94.8, 96.8, 94.6 | 139.0, 138.2, 133.5 | array, units and DAC extracted |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.12 | 33.25 | 23.23 | array, units and DAC extracted |
 | comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.88 | | | array extracted |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.15 | 2.17 | 0.64 | array and units extracted |
-| cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | array and units extracted |
-| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | array and units extracted |
-| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.39 | 0.64 | model against the path with array and units extracted |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.8 | 63.0 | 57.1 | units extracted, array as load |
-| startup (startup.settle_ns) | at most 200 ns | 136.3 | 63.3 | 173.5 | units extracted |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 0.53 | 1.34 | 0.70 | array, units and DAC extracted |
+| cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | array, units and DAC extracted |
+| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | array, units and DAC extracted |
+| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.49 | 0.62 | model against the path with array, units and DAC extracted |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.8 | 63.1 | 57.3 | units and DAC extracted, array as load |
+| startup (startup.settle_ns) | at most 200 ns | 136.3 | 63.3 | 173.5 | array, units and DAC extracted |
 | logic_bench (logic.failures) | 0 cases | 0 of 37 | | | RTL |
 | logic_reset (reset.unknown_outputs) | 0 bits | 0 | | | RTL |
 | flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.275 | | | routed logic |
 | flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.091 | | | routed logic |
 | flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
-| sndr_stretch | at least 23 dB | 23.51 | 22.43, missed | 23.61 | array and units extracted |
+| sndr_stretch | at least 23 dB | 23.56 | 22.39, missed | 23.54 | array, units and DAC extracted |
 | comp_offset_stretch | at most 3 mV | 2.88 | | | array extracted |
 
 The project's own rows:
@@ -73,55 +75,63 @@ The project's own rows:
 | startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.5 | | 189.1 | units extracted |
 | array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | array extracted |
 | gm_linearity (hamsub_gm.toml, gm.gm_error_pct) | at most 1 % | 0.252 | 0.180 | 0.253 | unit extracted |
+| trimdac_step (hamsub_trimdac.toml, trimdac.step_error), worst of 10 samples | at most 0.5 of a step | 0.220 | 0.246 | 0.188 | DAC extracted |
 
-The tone level leaves 0.91 dB to the function row's lower limit at tt, 0.92 dB at ff_hot and 0.50 dB at ss_cold.
+The tone level leaves 0.93 dB to the function row's lower limit at tt, 0.92 dB at ff_hot and 0.51 dB at ss_cold.
 The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.56, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
-comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 1.15 MHz to the low end of the
-fc window (ss_cold, 85 C) and 1.15 dB of rejection at ff_hot, -20 C. The flow's slacks are taken with OpenRCX
+comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 0.88 MHz to the low end of the
+fc window (ss_cold, 85 C) and 1.23 dB of rejection at ff_hot, -20 C. The drawn trim DAC's outputs carry 15 to 17 fF
+of wiring where the schematic estimated 10 fF, which took 0.27 MHz off fc at ss_cold and 85 C (Drawn trim DAC). The flow's slacks are taken with OpenRCX
 wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
 
-The residual offset of each calibration sample in run CI, before the half step (uncentred_mv) and after it
-(residual_mv, the row's figure), with the half step that the cal bench measures:
+The cal bench reads comparator 8's threshold on a rising and a falling ramp and takes their mean, which cancels
+the comparator's lag and its memory band from the reading (Calibration logic). The residual offset of each
+calibration sample in run CI, before the half step (uncentred_mv) and after it (residual_mv, the row's figure),
+with the lag, the half step and the trim step that the cal bench measures:
 
-| Corner | uncentred_mv, samples 1 to 5 | residual_mv, samples 1 to 5 | half_step_mv | step_mv |
-|---|---|---|---|---|
-| tt | 1.91, 1.29, 1.21, 1.26, 1.26 | 1.15, 0.52, 0.46, 0.50, 0.48 | 0.75 to 0.78 | 1.55 to 1.81 |
-| ss_cold | 1.21, 3.10, 1.17, 2.50, 1.87 | 0.33, 2.17, 0.29, 1.60, 0.96 | 0.88 to 0.93 | 1.82 to 2.22 |
-| ff_hot | 1.29, 1.34, 0.62, 1.25, 0.69 | 0.61, 0.64, 0.06, 0.57, 0.01 | 0.68 to 0.70 | 1.40 to 1.60 |
+| Corner | uncentred_mv, samples 1 to 5 | residual_mv, samples 1 to 5 | residual_lag_mv | half_step_mv | step_mv |
+|---|---|---|---|---|---|
+| tt | 0.87, 0.89, 1.31, 0.89, 0.48 | 0.11, 0.11, 0.53, 0.11, 0.32 | 0.67 to 1.10 | 0.76 to 0.80 | 1.52 to 1.62 |
+| ss_cold | 2.25, 1.41, 0.64, 1.46, 0.65 | 1.34, 0.49, 0.32, 0.51, 0.33 | 1.62 to 1.69 | 0.92 to 0.98 | 1.81 to 1.92 |
+| ff_hot | 0.88, 0.47, 0.10, 0.09, 0.49 | 0.10, 0.30, 0.69, 0.70, 0.32 | 0.79 to 1.21 | 0.77 to 0.80 | 1.37 to 1.44 |
 
-The samples draw other offsets than before the transconductor was drawn, because the merged units are other
-instances with their own mismatch, so their untrimmed offsets (-3.3 to 3.7 mV) and residuals differ from the
-previous release's. Two samples at ss_cold end the search more than one step below the threshold (3.10 mV against
-a step of 1.84 mV, and 2.50 mV against 2.22 mV), so the half step leaves 2.17 and 1.60 mV, inside the row's 4 mV.
-Comparator 8 keeps its last decision over a band of about half a millivolt at ss_cold, and the rising residual
-ramp reads it from the other side (`doc/failures/cal-centring-memory.md`, open). Before this calibration (104
-cycles, 8 votes, no half step) the worst of the five samples of the schematic units read 1.81, 2.89 and 1.84 mV at
-tt, ss_cold and ff_hot.
+The samples draw other offsets than in the previous release, because the merged trim DAC is another set of
+instances with its own mismatch, and the residual is now read from both ramps with its zero level at the clock
+edges. In the previous release, on the rising ramp alone, two ss_cold samples seemed to end their search more than
+one step below the threshold (3.10 mV against a step of 1.84 mV, and 2.50 mV against 2.22 mV). Read from both
+ramps on the same draws, one of them lay inside its step and the other ended 0.25 mV beyond it. The rest was the
+rising ramp's lag, 1.2 to 1.7 mV at ss_cold. Comparator 8 of the drawn array keeps its last decision over a band of
+about 2 mV at ss_cold, against 0.4 mV for the schematic comparator, so a search can still end up to half that band
+beyond one step: ss_cold sample 1 of run CI ends 2.25 mV below the threshold against its step of 1.81 mV, and its
+residual after the half step, 1.34 mV, is the worst of the run. `doc/failures/cal-centring-memory.md` gives the
+runs that separate the lag, the memory and the LO residue, and the two latch changes that were tried.
 
 Each planted fault was caught in run CI: in `signoff/hamsub.toml` the filter's output capacitors sized without
 the flash input (fc, and `make pole`, whose fitted pair moves), the swapped CMFB sense polarity (cmfb_stability),
-and the flipped vote comparison (logic_bench); the ladder tap slip of `signoff/hamsub_flash.toml` and the triode
-gate slip of `signoff/hamsub_gm.toml`, each by lvs.
+and the flipped vote comparison (logic_bench); the ladder tap slip of `signoff/hamsub_flash.toml`, the triode
+gate slip of `signoff/hamsub_gm.toml` and the unit slip of `signoff/hamsub_trimdac.toml`, each by lvs.
 
 The model of run M, fitted at each corner (noise is an estimate from .noise with the LO held and the latches in
 reset):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | 22.80 dB | 22.82 dB | 22.97 dB |
-| SNDR, 8192 samples, noiseless / with noise | 22.75 / 22.72 dB | 22.85 / 22.82 dB | 22.81 / 22.79 dB |
-| SNDR over 200 draws of comparator offsets at 2.88 mV, mean / worst | 22.47 / 21.39 dB | 22.50 / 21.75 dB | 22.50 / 21.37 dB |
+| SNDR, path record (15 of 128), noiseless | 22.86 dB | 22.88 dB | 22.92 dB |
+| SNDR, 8192 samples, noiseless / with noise | 22.75 / 22.72 dB | 22.83 / 22.81 dB | 22.81 / 22.79 dB |
+| SNDR over 200 draws of comparator offsets at 2.88 mV, mean / worst | 22.47 / 21.37 dB | 22.50 / 21.77 dB | 22.50 / 21.40 dB |
 | DNL / INL, largest | 0.019 / 0.051 LSB | 0.016 / 0.105 LSB | 0.019 / 0.038 LSB |
-| Residual before / after the half step | -0.54 / 0.23 mV | -0.06 / 0.88 mV | -0.17 / 0.52 mV |
-| Offset spur | -58.2 dBFS | -46.6 dBFS | -51.1 dBFS |
-| Filter -3 dB frequency, fitted | 118.9 MHz | 95.5 MHz | 135.2 MHz |
+| Residual before / after the half step | -0.49 / 0.29 mV | -0.31 / 0.62 mV | -0.14 / 0.56 mV |
+| Offset spur | -56.4 dBFS | -49.6 dBFS | -50.6 dBFS |
+| Filter -3 dB frequency, fitted | 118.4 MHz | 95.2 MHz | 133.9 MHz |
 
 The model's offset spur comes from its own calibration of the nominal path, which settles one trim code away
-from the transistor path's at ss_cold (code 17 against 16) and at ff_hot (15 against 16), so it is an estimate
-within one trim step (1.9 and 1.4 mV there). The model's search has no comparator memory, so its residual before
+from the transistor path's at every corner (codes 15, 17 and 15 against 16), so it is an estimate within one trim
+step (1.5 to 1.8 mV). The model's search has no comparator memory, so its residual before
 the half step lies between zero and one step below the threshold, as the search intends.
 
-`signoff/pending`, which CI prints, holds no row and no part. Each design failure met so far has a note in
+`signoff/pending`, which CI prints, holds no binding row and no part of the specification. It lists two figures
+of the project's own that are not met: the tuning mode's window at ss_cold and 85 C (Tuning mode) and the flash
+bench's late decision at one crossed corner (`doc/crossed_corners.md`). Each design failure met so far has a note in
 `doc/failures/` with its cause and its fix, `doc/crossed_corners.md` gives the crossed corners, and
 `doc/design_review.rst` keeps the reviews of the plan.
 
@@ -396,26 +406,26 @@ ss_cold and ff_hot, so it lists its corners, and the bench also prints each bit 
 
 | Run | What was run |
 |---|---|
-| T | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-layout`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught by lvs (bit 3 at 7 units of W=1, bit 2 at 5). The same command on commit 07ec8a3 gave the same figures |
-| T0 | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` on commit 33dd00d, nominal devices |
+| D | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-layout`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught by lvs (bit 3 at 7 units of W=1, bit 2 at 5). The same command on commit 07ec8a3 gave the same figures |
+| D0 | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` on commit 33dd00d, nominal devices |
 
 | Figure, drawn DAC merged | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| step_error, worst of 10 samples (run T, limit 0.5) | 0.220 | 0.246 | 0.188 |
-| step_error, nominal devices (run T0) | 0.090 | 0.115 | 0.055 |
-| step_mv, 10 samples (run T) | 2.035 to 2.075 | 1.946 to 1.991 | 2.095 to 2.129 |
-| bit4_units, 10 samples (run T) | 15.890 to 16.099 | 15.877 to 16.110 | 15.908 to 16.094 |
-| bit3_units, 10 samples (run T) | 7.900 to 8.051 | 7.883 to 8.056 | 7.916 to 8.047 |
-| bit2_units, 10 samples (run T) | 3.959 to 4.071 | 3.956 to 4.086 | 3.962 to 4.056 |
-| bit1_units, 10 samples (run T) | 1.961 to 2.074 | 1.956 to 2.086 | 1.963 to 2.060 |
-| bit0_units, 10 samples (run T) | 0.999 to 1.034 | 1.001 to 1.041 | 0.994 to 1.024 |
-| half_units, 10 samples (run T) | 0.490 to 0.506 | 0.495 to 0.515 | 0.486 to 0.499 |
+| step_error, worst of 10 samples (run D, limit 0.5) | 0.220 | 0.246 | 0.188 |
+| step_error, nominal devices (run D0) | 0.090 | 0.115 | 0.055 |
+| step_mv, 10 samples (run D) | 2.035 to 2.075 | 1.946 to 1.991 | 2.095 to 2.129 |
+| bit4_units, 10 samples (run D) | 15.890 to 16.099 | 15.877 to 16.110 | 15.908 to 16.094 |
+| bit3_units, 10 samples (run D) | 7.900 to 8.051 | 7.883 to 8.056 | 7.916 to 8.047 |
+| bit2_units, 10 samples (run D) | 3.959 to 4.071 | 3.956 to 4.086 | 3.962 to 4.056 |
+| bit1_units, 10 samples (run D) | 1.961 to 2.074 | 1.956 to 2.086 | 1.963 to 2.060 |
+| bit0_units, 10 samples (run D) | 0.999 to 1.034 | 1.001 to 1.041 | 0.994 to 1.024 |
+| half_units, 10 samples (run D) | 0.490 to 0.506 | 0.495 to 0.515 | 0.486 to 0.499 |
 
 The worst step error in every sample is a code step, and the half step stays within 0.015 of half a mean step.
 Without mismatch the steps already differ by up to 0.115 of a step at ss_cold, because the bits' tails sit at
 different voltages behind switches of different current density, and bit 0 reads about 1.02 units. The step at
 the 500 ohm load is not the path's, since the filter's own output conductance differs from 1/gm (the cal bench reads
-1.59 mV at tt). The whole run T took 33.9 s of user CPU and 40 s of wall time, 36 s of it in the spec check's 30
+1.59 mV at tt). The whole run D took 33.9 s of user CPU and 40 s of wall time, 36 s of it in the spec check's 30
 bench runs. One bench run takes under 1 s of CPU on the merged netlist.
 
 The planted fault `tests/faults/trimdac_unit_slip.patch` ties the drain of XMS3_8, one unit of bit 3, to tail2
@@ -568,8 +578,8 @@ At tt the lag of most samples is the preamp's delay and half an increment, and t
 step of the held levels. At ss_cold comparator 8 of the drawn array also holds its last decision over a band of
 about 2 mV, because its latch does not resolve an input within about 1 mV of its threshold before the clock falls,
 and the SR latch keeps its state. The search can then end up to half the band more than one step below the centre
-of the band, and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of run CI read
-3.10 and 2.50 mV before the half step. Both ramps read them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV.
+of the band, and a rising ramp alone reads the top of the band. That made ss_cold samples 2 and 4 of the previous release's run CI
+read 3.10 and 2.50 mV before the half step. Both ramps read them at 2.09 and 1.25 mV against steps of 1.84 and 2.22 mV.
 The band itself is open. The failure note "Calibration: comparator memory offsets the centred residual" gives the
 runs, which include the held-level benches cal_memory and comparator_memory and the cal bench with the LO held
 (cal_lo_held), all outside CI.
@@ -669,8 +679,7 @@ window of 125 MHz +-12 percent (110 to 140 MHz) with 22 dB of rejection is met e
 85 C, where the top code gives 107.0 MHz. There the filter runs out of headroom at 1.08 V, so more current no
 longer raises fc, and wider legs (up to 15/8) reached no more than 108.7 MHz on the schematic trim DAC
 (`doc/failures/filter-tuning-reach.md`). The legs are therefore unchanged. `doc/plots/tune_fc.png` shows the
-table. `make datasheet` gives the table and the plot from the recorded run, but the committed datasheet was
-written from run CI before the tune bench existed and does not hold them yet.
+table, and `make datasheet` gives the table and the plot from the recorded run (run T in the clone of run CI).
 
 ![fc against bias code](doc/plots/tune_fc.png)
 
@@ -704,7 +713,7 @@ measured.
 | power_mw, bin 31 | 16.49 | 19.33 | 35.47 | 32.93 |
 | trim code and half step, bin 31 | 15, 1 | 16, 1 | 16, 1 | 16, 1 |
 
-On code 100 the runs give the figures of run CI (sndr 22.43 and 23.61 dB, thd -41.1 and -44.5 dBc, power 16.4
+On code 100 the runs give the figures of the previous release's run CI (sndr 22.43 and 23.61 dB, thd -41.1 and -44.5 dBc, power 16.4
 and 35.3 mW, model_error_db 0.39 and 0.64 dB), so the default code and bin are unchanged. At ss_cold the top code
 costs 0.74 dB of thd, 0.22 dB of sndr at bin 15 and 2.8 mW, and its figures stay inside the specification's
 limits for thd, sndr and tone level. At bin 31 it needs 0.72 times the RF drive of code 100 for the same swing at
@@ -840,23 +849,26 @@ each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb w
 ## Run time
 
 Time of each bench's runs in run CI, from the file times of its run folders (ngspice on one thread, KLU), with up
-to eight runs sharing the 8 cores. The array and the transconductor units are simulated through their merged
-netlists.
+to eight runs sharing the 8 cores. The array, the transconductor units and the trim DAC are simulated through their
+merged netlists.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| path (levelling run, whole path with 72-cycle calibration, 423.5 ns, the encoder's transistors over 16 codes, and the model's block runs) | 9.6 min | 3 corners |
-| cal (calibration and residual ramp, 216 ns) | 2.6 to 3.3 min a sample | 5 samples at 3 corners |
-| flash (rising and falling ramp across all fifteen thresholds, 483.5 ns) | 3.3 to 4.2 min a sample | 12 samples at tt |
+| path (levelling run, whole path with 72-cycle calibration, 423.5 ns, the encoder's transistors over 16 codes, and the model's block runs) | 8.6 to 9.0 min | 3 corners |
+| cal (calibration and the rising and falling residual ramp, 230 ns) | 3.2 to 3.6 min a sample | 5 samples at 3 corners |
+| flash (rising and falling ramp across all fifteen thresholds, 483.5 ns) | 3.3 to 3.7 min a sample | 12 samples at tt |
 | thd (two 70 ns runs, levelled) | 2.0 min | 3 corners |
-| encoder (212 words, one a clock) | 2.5 min | tt |
-| flow (synthesis to routing of hamsub_cal, two cores) | 2.6 min | once |
+| encoder (212 words, one a clock) | 2.6 min | tt |
+| flow (synthesis to routing of hamsub_cal, two cores) | 2.8 min | once |
 | filter (.ac at three temperatures), stability, startup, preamp, gm | under 0.5 min each | 3 corners |
+| trimdac (.op at 64 settings) | under 1 s of CPU | 10 samples at 3 corners |
 | logic, reset (Icarus) | seconds | once |
-| the faults of hamsub.toml, hamsub_flash.toml and hamsub_gm.toml | 42 s, 7 s and 4 s of wall time | once |
+| the faults of hamsub.toml, hamsub_flash.toml, hamsub_gm.toml and hamsub_trimdac.toml | 58 s, 9 s, 4 s and 4 s of wall time | once |
 
-Run CI took 1194 s (19.9 min) of wall time, alone on the machine. `signoff run signoff/hamsub.toml` took 1092 s for
-its rows, most of it the three path runs, which run side by side with the calibration and flash samples. The CPU
+Run CI took 1257 s (21.0 min) of wall time, alone on the machine. `signoff run signoff/hamsub.toml` took 1114 s for
+its rows, most of it the three path runs, which run side by side with the calibration and flash samples. The
+previous release's run CI took 1194 s on the same kind of machine in another session; the two ramps of the cal
+bench cost about 6 percent more CPU a sample (Calibration logic). The CPU
 of the benches that the drawn transconductor touches is under Drawn transconductor (run U1, one percent more).
 
 The three benches that make up most of CI's work were measured before and after the changes of the previous release, on

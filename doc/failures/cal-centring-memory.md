@@ -156,3 +156,33 @@ memory of comparator 8 remains at ss_cold. It widens the search's end by up to h
 about 2 mV against the row's 4 mV. Its remedy lies in the drawn latch and is open. Stronger regeneration takes
 the band to about 1.2 mV, and the rest, like the 0.82 mV at ff_hot, has a source that was not found. cal_memory
 at ss_cold shows whether a change removes the band.
+
+The figures above take the zero-input level as the time average of the flash input over its window, while the
+transitions are read at the clock edges, where the latches' kickback leaves the input 0.06 to 0.28 mV below that
+average. The zero level is now the mean of the flash input at the window's clock edges, so both are read at the
+same instants. On the same records of commit c7d5d02 this moved residual_mv by 0.01 to 0.18 mV, up in some samples
+and down in others. Run CI of the README (commit d2397dd, every corner and sample, the trim DAC extracted) then
+read, in signed mV:
+
+| Corner, sample | step_mv | rising | falling | uncentred | residual | lag |
+|---|---|---|---|---|---|---|
+| tt 1 | 1.52 | +0.79 | -0.57 | +0.87 | +0.11 | 0.68 |
+| tt 2 | 1.57 | +0.78 | -0.56 | +0.89 | +0.11 | 0.67 |
+| tt 3 | 1.56 | +1.61 | -0.56 | +1.31 | +0.53 | 1.09 |
+| tt 4 | 1.52 | +0.81 | -0.59 | +0.89 | +0.11 | 0.70 |
+| tt 5 | 1.62 | +0.78 | -1.42 | +0.48 | -0.32 | 1.10 |
+| ss_cold 1 | 1.81 | +2.99 | -0.31 | +2.25 | +1.34 | 1.65 |
+| ss_cold 2 | 1.85 | +2.11 | -1.14 | +1.41 | +0.49 | 1.63 |
+| ss_cold 3 | 1.83 | +1.30 | -1.95 | +0.64 | -0.32 | 1.62 |
+| ss_cold 4 | 1.82 | +2.20 | -1.18 | +1.46 | +0.51 | 1.69 |
+| ss_cold 5 | 1.92 | +1.32 | -1.98 | +0.65 | -0.33 | 1.65 |
+| ff_hot 1 | 1.37 | +0.89 | -0.68 | +0.88 | +0.10 | 0.79 |
+| ff_hot 2 | 1.42 | +0.88 | -1.48 | +0.47 | -0.30 | 1.18 |
+| ff_hot 3 | 1.41 | +0.10 | -1.48 | +0.10 | -0.69 | 0.79 |
+| ff_hot 4 | 1.39 | +0.12 | -1.51 | +0.09 | -0.70 | 0.82 |
+| ff_hot 5 | 1.44 | +0.90 | -1.53 | +0.49 | -0.32 | 1.21 |
+
+The uncentred column is the residual before the half step, signed as measured, and the rising and falling
+columns are taken after it. ss_cold sample 1 ends its search 2.25 mV below the threshold against a step of 1.81
+mV, 0.44 mV beyond one step and about half an increment of the ramp, which is the memory band's share described
+above. Its residual after the half step, 1.34 mV, is the worst of run CI, against the row's 4 mV.
