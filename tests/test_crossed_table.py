@@ -16,8 +16,8 @@ def test_margin_to_nearer_limit():
     assert margin(fc, 100.0) == pytest.approx(6.25)
     assert margin(fc, 150.0) == pytest.approx(6.25)
     assert margin(fc, 160.0) == pytest.approx(-3.75)
-    assert margin({"min": None, "max": -30}, -38.4) == pytest.approx(8.4)
-    assert margin({"min": 21, "max": None}, 20.0) == pytest.approx(-1.0)
+    assert margin({"max": -30}, -38.4) == pytest.approx(8.4)
+    assert margin({"min": 21}, 20.0) == pytest.approx(-1.0)
 
 
 def test_table_least_margin_and_corner():

@@ -2,11 +2,12 @@
 """Crossed-corner table"""
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import DatasheetError, limit_text, margin, read_values  # noqa: E402
 
 
 class TableError(ValueError):
@@ -25,8 +26,7 @@ def rows_of(config):
         if "min" not in spec and "max" not in spec:
             raise TableError(f"{config}: row {spec.get('name')} has no limit")
         bench, _, figure = spec["figure"].partition(".")
-        rows.append({"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
-                     "max": spec.get("max"), "unit": spec.get("unit", ""), "corners": spec.get("corners", corners)})
+        rows.append(dict(spec, bench=bench, figure=figure, corners=spec.get("corners", corners)))
     if not rows or not corners:
         raise TableError(f"{config}: no rows or no corners")
     return corners, rows
@@ -35,43 +35,12 @@ def rows_of(config):
 def values_of(path):
     """Figures of a run's values.csv, by row and corner."""
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise TableError(f"{path}: no row, where and value columns")
-            values = {}
-            for line in reader:
-                try:
-                    value = float(line["value"])
-                except (TypeError, ValueError) as error:
-                    raise TableError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from error
-                if not math.isfinite(value):
-                    raise TableError(f"{path}: {line['row']} at {line['where']} is not finite")
-                values[(line["row"], line["where"])] = value
-    except OSError as error:
+        found = read_values(path)
+    except (OSError, DatasheetError) as error:
         raise TableError(f"{path}: {error}") from error
-    if not values:
+    if not found:
         raise TableError(f"{path}: no figures")
-    return values
-
-
-def margin(row, value):
-    """Distance of a figure to the nearer limit, negative where it is missed."""
-    distances = []
-    if row["min"] is not None:
-        distances.append(value - row["min"])
-    if row["max"] is not None:
-        distances.append(row["max"] - value)
-    return min(distances)
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row["unit"] else ""
-    if row["min"] is not None and row["max"] is not None:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if row["min"] is not None:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
+    return {(name, corner): value for name, entries in found.items() for corner, _, value, _ in entries}
 
 
 def table(config, values_path):
