@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure.residual import ResidualError, cal_cycles, centred_residual, clock_edges_after, code_at, window_mean  # noqa: E402
+from measure.residual import ResidualError, cal_cycles, centred_residual, clock_edges_after, code_at, edge_mean, window_mean  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 COLUMNS = ["v(clk)", "v(rst_n)", "vd", "v(comp_mid)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
@@ -90,8 +90,8 @@ def main():
     centred = centred_residual(*ramp, zero_window, edge(RAMP_EDGE), edge(PEAK_EDGE), READ_DELAY)
     uncentred = centred_residual(*ramp, uncentred_window, edge(RAMP_EDGE), edge(PEAK_EDGE), READ_DELAY)
     half_step = uncentred.mean - centred.mean
-    print(f"zero-input flash level {window_mean(time, flash_input, *uncentred_window) * 1e3:.3f} mV before the half step, "
-          f"{window_mean(time, flash_input, *zero_window) * 1e3:.3f} mV after it")
+    print(f"zero-input flash level at the clock edges {edge_mean(*ramp[:3], level, *uncentred_window) * 1e3:.3f} mV "
+          f"before the half step, {edge_mean(*ramp[:3], level, *zero_window) * 1e3:.3f} mV after it")
     print(f"transitions {centred.rising * 1e3:+.3f} mV rising, {centred.falling * 1e3:+.3f} mV falling, "
           f"from the centred level")
     print(f"residual {uncentred.mean * 1e3:.3f} mV uncentred, {centred.mean * 1e3:.3f} mV centred, "
