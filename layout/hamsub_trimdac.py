@@ -142,19 +142,13 @@ def build_dac(layout, library):
     ring_bottom = -3100
     column_top = {}
     for net, x in bus_x.items():
-        ends = [tracks[net] for tracks in row_tracks if net in tracks]
-        if net in switch_tracks:
-            ends.append(switch_tracks[net])
+        ends = [tracks[net] for tracks in row_tracks + [switch_tracks] if net in tracks]
         bottom = ring_bottom if net == "vss" else min(ends) - 300
         column_top[net] = max(ends)
         canvas.box(METAL[5], x - BUS_HALF, bottom, x + BUS_HALF, max(ends) + 300)
-        for tracks in row_tracks:
-            if net in tracks:
-                canvas.box(METAL[4], x - BUS_HALF, tracks[net] - 100, array_x + 300, tracks[net] + 100)
-                canvas.via(4, x, tracks[net])
-        if net in switch_tracks:
-            canvas.box(METAL[4], x - BUS_HALF, switch_tracks[net] - 100, array_x + 300, switch_tracks[net] + 100)
-            canvas.via(4, x, switch_tracks[net])
+        for end in ends:
+            canvas.box(METAL[4], x - BUS_HALF, end - 100, array_x + 300, end + 100)
+            canvas.via(4, x, end)
 
     # right bus: bias and ground, down to the capacitor
     right_x = {net: array_right + 1000 + index * (BUS_PITCH + 500) for index, net in enumerate(BUS_RIGHT)}
