@@ -232,3 +232,67 @@ changed the plan.
        extracted array (2.27 um), where the latches' kickback spreads the end thresholds outward.
      - flash bench (rows comp_offset and comp_offset_stretch); ``tests/test_transitions.py``; the nominal
        thresholds before and after in ``doc/failures/flash-kickback-gain.md``
+
+Review of the flash's gain, the band and the drawn mixer
+--------------------------------------------------------
+
+The landed project's path waveforms were read against an ideal quantiser, and the plan gained the flash's gain
+at the slow corner, late decisions, a band bench and the drawn mixer. A fresh reviewer read the specification,
+the plan, the cells and the path bench and ran no circuit. Finding 28 came from a run of the landed design at
+ss_cold. The rows below name what covers each finding so far, and say plainly where the covering run has not
+been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The preamp's pole is 200 to 203 MHz at every corner, yet the flash's fitted gain is 0.980 at tt and
+       ff_hot and 0.950 at ss_cold, so bandwidth does not explain the slow corner's loss. The thresholds' static
+       scale carries about 0.8 of its 3 percent (1.0013, 1.0091 and 0.9929 at tt, ss_cold and ff_hot).
+     - high
+     - Split the loss per corner (static scale, preamp response at 58.59375 and 121.09375 MHz, the flash alone
+       driven by both tones) and use a reference pair that tracks the input pair.
+     - not yet run: the gain table and the tracking reference pair are the next work on the flash; row
+       sndr_stretch is still missed at ss_cold (22.39 dB in run CI of the README)
+   * - 24
+     - No bandwidth remedy reaches 0.98 at 58.6 MHz at ss_cold within the power, gain and offset budgets (at most
+       1.18 times the pole, a degeneration capacitor boosting by at most 1.23).
+     - high
+     - Targets follow the budgets: static scale within 0.5 percent of one, ss_cold within 1 percent of tt, and
+       0.88 or more at 121.1 MHz where the budgets allow, each remedy naming the rows that it spends.
+     - not yet run: the preamp rows, comp_offset_stretch and the flash's power before and after a remedy
+   * - 25
+     - One 128-code record resolves the gain only to about 0.5 percent, and its ideal SNDR is not monotonic in
+       gain.
+     - medium
+     - Judge the gain by continuous figures, keep the code fit as a cross-check and sndr as the path's judge.
+     - not yet run: the code fit and its tests are not built yet
+   * - 26
+     - Levelled to 300 mVpp at the flash, a 121.1 MHz tone at ss_cold on the nominal code needs 2.24 times the
+       drive, beyond the range where linearity is shown, and twelve path runs do not fit a 15-minute CI.
+     - medium
+     - A band bench outside CI holds the RF level that gives 300 mVpp at 58.6 MHz on the same code and corner,
+       and judges each bin against an ideal quantiser.
+     - partly: the path bench takes ``--at bias_code`` and ``--at tone_bin`` (run P in the README, bin 31 at
+       ss_cold and ff_hot, levelled per bin); ``make band`` is not built yet
+   * - 27
+     - Shorted, the ring inputs see about 120 ohm to vcm, in operation about 55 ohm, so calibration cancels about
+       2.2 times the operating self-mixing offset.
+     - medium
+     - The shunt path presents about the operating impedance, and the drawn mixer gets a row of its own.
+     - not yet run: the mixer is still a schematic
+   * - 28
+     - At ss_cold a comparator near its threshold decided 591 ps before the encoder's clock edge, and the
+       encoder's transistors gave a code one LSB off its logic.
+     - high
+     - Give the encoder's first rank more of the cycle, and measure the decision time against overdrive at
+       ss_cold.
+     - not yet run: the encoder is unchanged. Run X2 of ``doc/crossed_corners.md`` shows the same slow
+       regeneration in the flash bench at ss_cold_low_bcs, and ``doc/failures/cal-centring-memory.md`` shows it
+       as a memory band of comparator 8 at ss_cold
