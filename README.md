@@ -504,6 +504,21 @@ plus system time of signoff and its children, taken beside simulations of other 
 the figures compare only roughly. The merged DAC adds 20 MOS instances and 209 capacitors to a bench, against 50
 MOS instances in the schematic.
 
+The merged netlist stands in for signoff's per-finger extraction (87 MOS instances, 37 of them dummies), so both
+were run side by side without mismatch on commit c88ffb6: `signoff sim signoff/hamsub_trimdac.toml trimdac
+--corner tt,ss_cold,ff_hot --samples 0`, `signoff sim signoff/hamsub.toml filter --corner ss_cold` and `signoff
+sim signoff/hamsub.toml cal --corner tt --samples 0`, each once with `-D trimdac_netlist=` (per-finger) and once
+without (merged), six at a time on the 8-core machine. Every figure agreed to the digits printed:
+
+| Figure | Per-finger | Merged |
+|---|---|---|
+| step_error, tt / ss_cold / ff_hot | 0.08971 / 0.11542 / 0.05525 | 0.08971 / 0.11542 / 0.05525 |
+| step_mv of the DAC bench, tt / ss_cold / ff_hot | 2.0445 / 1.957 / 2.1022 | 2.0445 / 1.957 / 2.1022 |
+| fc at ss_cold, -20 / 27 / 85 C | 94.764 / 96.847 / 94.626 MHz | 94.764 / 96.847 / 94.626 MHz |
+| rejection at ss_cold, -20 / 27 / 85 C | 34.149 / 33.401 / 33.246 dB | 34.149 / 33.401 / 33.246 dB |
+| cal at tt: step_mv, untrimmed_mv, half_step_mv, residual_mv, residual_lag_mv | 1.5881, 0.3542, 0.7676, 0.7090, 0.6867 | 1.5881, 0.3542, 0.7676, 0.7090, 0.6867 |
+| CPU of the cal run, user plus system | 220.4 s | 213.0 s |
+
 ## Calibration logic
 
 `rtl/hamsub_cal.sv` holds the path's input shorted and the trim DAC at 10000, with its half unit off, while rst_n
