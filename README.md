@@ -36,7 +36,7 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s. The same run on commit eef794e, which adds the datasheet, one printed line of the model and these documents, passed the same 286 tests and gave the same values.csv in all four configurations, in 1257 s |
+| CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s. The same run on commit eef794e, which adds the datasheet, one printed line of the model and these documents, passed the same 286 tests and gave the same values.csv in all four configurations, in 1257 s. So did the run on commit e79b0f9 (the crossed table's shared helpers, one printed line of the cal post, the trim DAC's bus loop with an unchanged layout, and documents), in 1318 s, 286 tests |
 | M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 | T | `make tune` in the same clone after run M (see Tuning mode) |
 
