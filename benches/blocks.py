@@ -61,7 +61,7 @@ Itrim vdd ibias_trim 10u
 * mixer, filter at code 100, trim DAC and flash
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm vdd 0 0 vdd 0 hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn ibias_trim vdd 0
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn vrefn ibias_trim vdd 0
 + hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 """ % {"vrefp": simulation.VREFP, "vrefn": simulation.VREFN}

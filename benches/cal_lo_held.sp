@@ -58,7 +58,7 @@ Xinv_half trim_halfb trim_half vdd 0 sg13g2_inv_1
 * path
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm code2 code1 code0 vdd 0 hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn tibias vdd 0 hamsub_trimdac
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn vrefn tibias vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
 
 * Gear damps the ringing of the stiff reference nodes when the fifteen latches

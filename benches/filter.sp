@@ -31,7 +31,7 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 
 * output loads at mid trim code
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn vrefn tibias vdd 0 hamsub_trimdac
 Vtr4 tr4 0 {vdd}
 Vtr3 tr3 0 0
 Vtr2 tr2 0 0

@@ -179,7 +179,7 @@ def level(folder, vdd, chosen=Setting()):
 * mixer, filter, trim DAC at 10000 and flash as load
 Xmixer rfp rfn lop lon 0 vdd vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm {chosen.code_pins} vdd 0 hamsub_filter
-Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd outp outn ibias_trim vdd 0 hamsub_trimdac
+Xtrimdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd outp outn vrefn ibias_trim vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd 0 hamsub_flash
 {sources(FIRST_AMPLITUDE, chosen.rf)}
 .tran 20p {stop:.6e} 0 50p

@@ -44,7 +44,7 @@ Vz3 fbb3 fba3 dc 0 ac 0
 Iz3 0 fbb3 dc 0 ac 0
 
 * output loads at mid trim code
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb cop con tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb cop con vrefn tibias vdd 0 hamsub_trimdac
 Vtr4 tr4 0 {vdd}
 Vtr3 tr3 0 0
 Vtr2 tr2 0 0
@@ -64,7 +64,7 @@ Rclk clk_src clk 50
 Iflash vdd fibias 20u
 
 * the real filter output carries the same loads
-Xtrim2 tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias2 vdd 0 hamsub_trimdac
+Xtrim2 tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn vrefn tibias2 vdd 0 hamsub_trimdac
 Itrim2 vdd tibias2 10u
 Xflash2 outp outn vrefp vrefn clk u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 fibias2 vdd 0 hamsub_flash
 Iflash2 vdd fibias2 20u

@@ -28,7 +28,7 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 
 * output loads at mid trim code, clock held low
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn vrefn tibias vdd 0 hamsub_trimdac
 Etr4 tr4 0 vdd 0 1
 Vtr3 tr3 0 0
 Vtr2 tr2 0 0
@@ -52,7 +52,7 @@ Iflash vdd fibias 20u
 .include ../cells/hamsub_trimdac.spice
 .include ../cells/hamsub_flash.spice
 
-.save v(xfilter.nb1) v(xfilter.n1p) v(xfilter.n1n) v(xfilter.n2p) v(xfilter.n2n) v(outp) v(outn) v(vdd)
+.save v(xfilter.nb1) v(xfilter.n1p) v(xfilter.n1n) v(xfilter.n2p) v(xfilter.n2n) v(outp) v(outn) v(vdd) v(xtrim.force)
 
 .control
 tran 0.1n 300n 0 0.2n
@@ -99,5 +99,13 @@ if final_bias < 0.2 or stray > 0.1 or settle > 250e-9
 end
 let settle_ns = (settle - ramp_end)*1e9
 echo "settle_ns = $&settle_ns"
+
+* The trim DAC's reference within 1 percent of its final level, which sets the
+* unit current for the first calibration step.
+let force = v(xtrim.force)
+let final_force = force[length(force) - 1]
+let late_force = vecmax(time*(abs(force - final_force) gt 0.01*final_force))
+let trim_settle_ns = (late_force - ramp_end)*1e9
+echo "trim_settle_ns = $&trim_settle_ns"
 .endc
 .end

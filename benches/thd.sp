@@ -40,7 +40,7 @@ Vcode1 code1 0 {vdd*(floor(bias_code/2) - 2*floor(bias_code/4))}
 Vcode0 code0 0 {vdd*(bias_code - 2*floor(bias_code/2))}
 
 * trim DAC at mid code 10000 and the flash as load
-Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn tibias vdd 0 hamsub_trimdac
+Xtrim tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 th thb outp outn vrefn tibias vdd 0 hamsub_trimdac
 Vtr4 tr4_src 0 {vdd}
 Vtr3 tr3_src 0 0
 Vtr2 tr2_src 0 0

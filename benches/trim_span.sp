@@ -6,6 +6,10 @@ Vrefp_src vrefp_src 0 0.89375
 Vrefn_src vrefn_src 0 0.70625
 Rrefp vrefp_src vrefp 2
 Rrefn vrefn_src vrefn 2
+
+* the trim DAC's reference from its own 2 ohm branch, to drive its loop alone in .ac
+Vref_src vref_src 0 dc 0.70625 ac 1
+Rref vref_src dac_vref 2
 Iflash vdd fibias 20u
 Itrim vdd tibias 10u
 
@@ -52,7 +56,7 @@ Xinv_half trim_halfb trim_half vdd 0 sg13g2_inv_1
 * front end with the flash as load, clock held low
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd 0 hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm code2 code1 code0 vdd 0 hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn tibias vdd 0 hamsub_trimdac
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn dac_vref tibias vdd 0 hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 fibias vdd 0 hamsub_flash
 Vclk clk_src 0 0
 Rclk clk_src clk 50
@@ -104,5 +108,20 @@ echo "step_mv = $&step_mv"
 echo "low_mv = $&low_mv"
 echo "mid_mv = $&mid_mv"
 echo "high_mv = $&high_mv"
+
+* Closed loop from the reference to the resistor, so the loop gain is T / (1 - T).
+ac dec 40 10k 10g
+let closed = v(xtrimdac.force) / v(dac_vref)
+let loop = closed / (1 - closed)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at find loop_phase at=unity_hz
+let loop_margin_deg = 180 + phase_at
+let unity_mhz = unity_hz / 1e6
+let dc_loop_db = loop_db[0]
+echo "loop_unity_mhz = $&unity_mhz"
+echo "loop_dc_db = $&dc_loop_db"
+echo "loop_margin_deg = $&loop_margin_deg"
 .endc
 .end

@@ -1,13 +1,15 @@
 Trim DAC steps into the filter's output
 
-* The filter's output transconductor holds each output near vcm through about
-* 1/gm, 1.8 to 2.3 mS, so the load is 500 ohm to vcm.
-.param rload = 500
+* The filter holds each output near vcm through 1/gm, 2.1 to 2.8 mS over the
+* corners, so the load is 390 ohm to vcm as at typical.
+.param rload = 390
 
 * feed supply, common mode and the bias current
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.8
 Ibias vdd ibias 10u
+Vref_src vref_src 0 0.70625
+Rref vref_src vref 2
 
 * code levels, set by the control loop
 V4 trim4 0 0
@@ -24,7 +26,7 @@ Vh trim_half 0 0
 Vhb trim_halfb 0 {vdd}
 
 Xdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb
-+ outp outn ibias vdd 0 hamsub_trimdac
++ outp outn vref ibias vdd 0 hamsub_trimdac
 
 * load each output with 1/gm to vcm
 Rp outp vcm {rload}

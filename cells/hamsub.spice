@@ -6,7 +6,7 @@
 * signal path
 Xmixer rfp rfn lop lon cal_short cal_shortb vcm bbp bbn vdd vss hamsub_mixer
 Xfilter bbp bbn outp outn vrefp vrefn vcm bias_code2 bias_code1 bias_code0 vdd vss hamsub_filter
-Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn ibias_trim vdd vss
+Xtrimdac trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 trim_half trim_halfb outp outn vrefn ibias_trim vdd vss
 + hamsub_trimdac
 Xflash outp outn vrefp vrefn clk t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4 t3 t2 t1 ibias_flash vdd vss hamsub_flash
 Xencoder t15 t14 t13 t12 t11 t10 t9 comp_mid t7 t6 t5 t4 t3 t2 t1 clk rst_n d3 d2 d1 d0 vdd vss hamsub_encoder

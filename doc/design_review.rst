@@ -239,7 +239,7 @@ Review of the flash's gain, the band and the drawn mixer
 The landed project's path waveforms were read against an ideal quantiser, and the plan gained the flash's gain
 at the slow corner, late decisions, a band bench and the drawn mixer. A fresh reviewer read the specification,
 the plan, the cells and the path bench and ran no circuit. Finding 28 came from a run of the landed design at
-ss_cold. The rows below name what covers each finding so far, and say plainly where the covering run has not
+ss_cold, and finding 29 from a front-end run of it at three corners. The rows below name what covers each finding so far, and say plainly where the covering run has not
 been made yet.
 
 .. list-table::
@@ -296,3 +296,9 @@ been made yet.
      - not yet run: the encoder is unchanged. Run X2 of ``doc/crossed_corners.md`` shows the same slow
        regeneration in the flash bench at ss_cold_low_bcs, and ``doc/failures/cal-centring-memory.md`` shows it
        as a memory band of comparator 8 at ss_cold
+   * - 29
+     - The trim DAC's fixed unit current against the filter's corner-following gm gave 1.41 to 1.86 mV steps,
+       a span of 43.6 to 57.7 mV against 62.
+     - medium
+     - The unit current follows 1/R of an rppd resistor through a reference loop.
+     - rows trim_span and trimdac_loop at every corner

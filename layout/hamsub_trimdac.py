@@ -23,16 +23,26 @@ ARRAY = [
     "43424d0D42434",
     "32D434S414D34",
 ]
-GROUPS = {"4": "tail4", "3": "tail3", "2": "tail2", "1": "tail1", "0": "tail0", "H": "tailh", "S": "stackh", "D": "ibias"}
+GROUPS = {"4": "tail4", "3": "tail3", "2": "tail2", "1": "tail1", "0": "tail0", "H": "tailh", "S": "stackh", "D": "iref"}
 NAMES = {"4": "bit 4", "3": "bit 3", "2": "bit 2", "1": "bit 1", "0": "bit 0", "H": "half", "D": "diodes"}
 
-ARRAY_TRACKS = ["vss", "ibias", "tail4", "tail3", "tail2", "tail1", "tail0", "tailh", "stackh"]
+ARRAY_TRACKS = ["vss", "iref", "tail4", "tail3", "tail2", "tail1", "tail0", "tailh", "stackh"]
 BUS_LEFT = ["vss", "tail4", "tail3", "tail2", "tail1", "tail0", "tailh", "stackh"]
-BUS_RIGHT = ["vss", "ibias"]
+BUS_RIGHT = ["vss", "iref"]
 SWITCHES = ["XMP4", "XMN4", "XMP3", "XMN3", "XMP2", "XMN2", "XMP1", "XMN1", "XMP0", "XMN0", "XMPH", "XMNH"]
 SWITCH_PORTS = ("outp", "outn", "trim4", "trimb4", "trim3", "trimb3", "trim2", "trimb2", "trim1", "trimb1",
                 "trim0", "trimb0", "trim_half", "trim_halfb")
 SWITCH_TAILS = ("tail4", "tail3", "tail2", "tail1", "tail0", "tailh", "vss")
+
+# Reference loop right of the right bus: OTA and current mirror in one row, the
+# reference and nulling resistors in a row above it, the Miller capacitor on top.
+# The resistor's seven series segments are drawn as one device folded in seven, an odd
+# number so that its two ends lie on opposite sides.
+REFERENCE_N = ["XMB", "XMT", "XMA1", "XMA2"]
+REFERENCE_P = ["XML1", "XML2", "XMV", "XMR"]
+SEGMENTS = [f"XRT{index}" for index in range(1, 8)]
+RESISTORS = ["XRT", "XRZ"]
+COLUMNS = ["miller", "force", "ota_out", "vss", "vdd"]
 
 BUS_PITCH = 800
 BUS_HALF = 150
@@ -43,7 +53,7 @@ TOP_VIA = 420
 def unit_of(device):
     """Group letter of a unit sink or diode, from its drain."""
     for letter, net in GROUPS.items():
-        if device["kind"] == "nmos" and device["d"] == net and device["g"] == "ibias":
+        if device["kind"] == "nmos" and device["d"] == net and device["g"] == "iref":
             return letter
     return None
 
@@ -90,13 +100,74 @@ def via_stack(canvas, x, y, low, high):
         canvas.pad(level + 1, x, y)
 
 
+def build_reference(layout, library, top, canvas, devices, left, bottom):
+    """Reference loop from its left edge and bottom: rows, capacitor and the columns that join them."""
+    segment = devices[SEGMENTS[0]]
+    if any(devices[name]["w"] != segment["w"] or devices[name]["l"] != segment["l"] for name in SEGMENTS):
+        raise ValueError("reference resistor segments differ")
+    chain = ["force"] + [devices[name]["c"] for name in SEGMENTS]
+    if [devices[name]["a"] for name in SEGMENTS] != chain[:-1] or chain[-1] != "vss":
+        raise ValueError("reference resistor segments are not one chain from force to vss")
+    folded = dict(devices, XRT={"name": "XRT", "kind": "rppd", "a": "force", "c": "vss", "w": segment["w"],
+                                "l": segment["l"] * len(SEGMENTS)})
+
+    # OTA and mirror row, resistor row above it
+    placed = {}
+    reference, reference_width, reference_height, reference_tracks = build_row(
+        layout, library, "hamsub_trimdac_reference", devices, REFERENCE_N, REFERENCE_P,
+        ("iref", "ibias", "vref"), ("force", "ota_out", "vss", "vdd"))
+    top.insert(pya.CellInstArray(reference.cell_index(), pya.Trans(left, bottom)))
+    placed["reference"] = (reference_width, {net: bottom + y for net, y in reference_tracks.items()})
+    resistor_y = bottom + reference_height + 2500
+    resistors, resistors_width, resistors_height, resistor_tracks = build_row(
+        layout, library, "hamsub_trimdac_resistors", folded, RESISTORS, [], (), ("force", "ota_out", "miller", "vss"),
+        folded={"XRT": len(SEGMENTS)})
+    top.insert(pya.CellInstArray(resistors.cell_index(), pya.Trans(left, resistor_y)))
+    placed["resistors"] = (resistors_width, {net: resistor_y + y for net, y in resistor_tracks.items()})
+
+    # Miller capacitor above the rows
+    cap = devices["XCC"]
+    cap_w, cap_l = microns(cap["params"]["w"]), microns(cap["params"]["l"])
+    cap_x, cap_y = left + 1500, resistor_y + resistors_height + 1500
+    cell = library.get("cmim", w=cap["params"]["w"], l=cap["params"]["l"])
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(cap_x, cap_y)))
+
+    # columns right of both rows, each row's tracks out to them on metal 4
+    cells_right = left + max(reference_width, resistors_width)
+    column_x = {net: cells_right + 1000 + index * BUS_PITCH for index, net in enumerate(COLUMNS)}
+    ends = {net: [] for net in COLUMNS}
+    for width, tracks in placed.values():
+        for net, y in tracks.items():
+            if net in column_x:
+                canvas.box(METAL[4], left + width - 300, y - 100, column_x[net] + BUS_HALF, y + 100)
+                canvas.via(4, column_x[net], y)
+                ends[net].append(y)
+
+    # bottom plate to miller on metal 5, top plate to force through a top via
+    plate_y = cap_y + cap_l // 2
+    canvas.box(METAL[5], cap_x + cap_w, plate_y - 500, column_x["miller"] + BUS_HALF, plate_y + 500)
+    ends["miller"].append(plate_y)
+    tie_x, tie_y = column_x["force"], plate_y + cap_l // 4
+    canvas.box((126, 0), cap_x, tie_y - 1000, tie_x + 1000, tie_y + 1000)
+    canvas.box(METAL[5], tie_x - 500, tie_y - 500, tie_x + 500, tie_y + 500)
+    canvas.box((125, 0), tie_x - TOP_VIA // 2, tie_y - TOP_VIA // 2, tie_x + TOP_VIA // 2, tie_y + TOP_VIA // 2)
+    ends["force"].append(tie_y)
+    for net, x in column_x.items():
+        if net in ("vss", "vdd"):
+            continue
+        canvas.box(METAL[5], x - BUS_HALF, min(ends[net]) - 300, x + BUS_HALF, max(ends[net]) + 300)
+    return placed["reference"][1], column_x, ends, cap_y + cap_l
+
+
 def build_dac(layout, library):
-    """Unit array with dummies, steering switches and bias capacitor below it, inside two rings."""
+    """Unit array with dummies, steering switches and bias capacitor below it, reference loop beside it, inside two rings."""
     ports, devices = read_subckt(os.path.join(CELLS, "hamsub_trimdac.spice"), "hamsub_trimdac")
     devices = {device["name"]: device for device in devices}
     grid = assign(devices)
     dummy = f"dummy:{grid[0][0]}"
-    check_covers(devices, [name for row in grid for name in row if name] + SWITCHES, ("nmos",))
+    check_covers(devices, [name for row in grid for name in row if name] + SWITCHES + REFERENCE_N + REFERENCE_P,
+                 ("nmos", "pmos"))
+    check_covers(devices, SEGMENTS + ["XRZ"], ("rppd",))
     top = layout.create_cell("hamsub_trimdac")
     canvas = Canvas(layout, top)
 
@@ -119,7 +190,7 @@ def build_dac(layout, library):
         active = 0 < index < len(rows) - 1
         cell, width, height, tracks = build_row(
             layout, library, f"hamsub_trimdac_row{index}", devices, order, [],
-            ARRAY_TRACKS if active else ("vss",), ("ibias", "vss") if active else ("vss",),
+            ARRAY_TRACKS if active else ("vss",), ("iref", "vss") if active else ("vss",),
             order=ARRAY_TRACKS if active else None, placed=placed)
         y += 1100
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(array_x, y)))
@@ -166,22 +237,36 @@ def build_dac(layout, library):
                 canvas.box(METAL[4], array_right - 300, tracks[net] - 100, x + BUS_HALF, tracks[net] + 100)
                 canvas.via(4, x, tracks[net])
 
-    # bias capacitor: bottom plate to vss on metal 5, top plate to ibias through a top via
+    # bias capacitor: bottom plate to vss on metal 5, top plate to iref through a top via
     cell = library.get("cmim", w=cap["params"]["w"], l=cap["params"]["l"])
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(cap_x, cap_y)))
     canvas.box(METAL[5], cap_x + cap_w, cap_y + cap_l // 2 - 2000, right_x["vss"], cap_y + cap_l // 2 - 1000)
-    tie_x, tie_y = right_x["ibias"], cap_y + cap_l // 2
+    tie_x, tie_y = right_x["iref"], cap_y + cap_l // 2
     canvas.box((126, 0), cap_x, tie_y - 1000, tie_x + 1000, tie_y + 1000)
     canvas.box(METAL[5], tie_x - 500, tie_y - 500, tie_x + 500, tie_y + 500)
     canvas.box((125, 0), tie_x - TOP_VIA // 2, tie_y - TOP_VIA // 2, tie_x + TOP_VIA // 2, tie_y + TOP_VIA // 2)
 
+    # reference loop right of the right bus, its iref track into the bus
+    reference_left = right_x["iref"] + 2500
+    reference_tracks, column_x, ends, reference_top = build_reference(layout, library, top, canvas, devices,
+                                                                       reference_left, 0)
+    iref_y = reference_tracks["iref"]
+    if not cap_y + cap_l // 2 - 500 < iref_y < min(column_top["right vss"], column_top["right iref"]):
+        raise ValueError("reference iref track misses the bus")
+    canvas.box(METAL[4], right_x["iref"] - BUS_HALF, iref_y - 100, reference_left + 300, iref_y + 100)
+    canvas.via(4, right_x["iref"], iref_y)
+
     # substrate ring on vss, well ring on vdd around it
     left, bottom = -1500, ring_bottom
-    right, upper = right_x["ibias"] + 2500, array_top + 1000
-    guard_ring(canvas, left, bottom, right, upper, True)
-    for x in (bus_x["vss"], right_x["vss"]):
-        via_stack(canvas, x, bottom + 250, 1, 5)
+    right, upper = column_x["vdd"] + 2500, max(array_top, reference_top) + 1000
     outer = 2500
+    guard_ring(canvas, left, bottom, right, upper, True)
+    for x in (bus_x["vss"], right_x["vss"], column_x["vss"]):
+        via_stack(canvas, x, bottom + 250, 1, 5)
+    canvas.box(METAL[5], column_x["vss"] - BUS_HALF, bottom, column_x["vss"] + BUS_HALF, max(ends["vss"]) + 300)
+    vdd_y = bottom - outer + 250
+    canvas.box(METAL[5], column_x["vdd"] - BUS_HALF, vdd_y, column_x["vdd"] + BUS_HALF, max(ends["vdd"]) + 300)
+    via_stack(canvas, column_x["vdd"], vdd_y, 1, 5)
     guard_ring(canvas, left - outer, bottom - outer, right + outer, upper + outer, False)
     for box in ((left - outer - 400, bottom - outer - 400, right + outer + 400, bottom - outer + 900),
                 (left - outer - 400, upper + outer - 900, right + outer + 400, upper + outer + 400),
@@ -192,10 +277,11 @@ def build_dac(layout, library):
     # port labels
     for net in SWITCH_PORTS:
         canvas.label(4, net, array_x + 300, switch_tracks[net])
-    canvas.label(5, "ibias", right_x["ibias"], column_top["right ibias"])
+    for net in ("ibias", "vref"):
+        canvas.label(4, net, reference_left + 300, reference_tracks[net])
     canvas.label(5, "vss", bus_x["vss"], column_top["vss"])
     canvas.label(1, "vdd", left - outer + 250, (bottom + upper) // 2)
-    missing = set(ports) - set(SWITCH_PORTS) - {"ibias", "vss", "vdd"}
+    missing = set(ports) - set(SWITCH_PORTS) - {"ibias", "vref", "vss", "vdd"}
     if missing:
         raise ValueError(f"ports not labelled: {sorted(missing)}")
     return top

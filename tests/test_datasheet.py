@@ -85,6 +85,11 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     assert dac_row[3:6] == ["0.2197", "0.2457", "0.1855"] and "extracted trim DAC" in dac_row[7]
     assert "its area is 9587 um2" in text
 
+    # the trim range: spans from values.csv, steps from each corner's log
+    assert "| tt | 67.6 mV (+-33.8 mV) | 2.181 mV |" in text
+    assert "| ss_cold | 74.6 mV (+-37.3 mV) | 2.407 mV |" in text
+    assert "| ff_hot | 65.9 mV (+-33.0 mV) | 2.127 mV |" in text
+
     # the tune run's table, chosen codes and window
     tuning = text.split("## Tuning mode")[1].split("## Model")[0]
     assert "| 111 | 11/8 |" in tuning and "**115.5 / 28.5**" in tuning
@@ -106,6 +111,7 @@ def test_writes_every_row_and_plot(build, tmp_path, capsys):
     ("signoff/hamsub/spec/path/tt/codes.txt", "signoff run signoff/hamsub.toml"),
     ("signoff/hamsub/spec/cal/tt_sample_1/cal_wave.txt", "signoff run signoff/hamsub.toml"),
     ("signoff/hamsub/spec/flash/tt_sample_1/flash_ramp.txt", "signoff run signoff/hamsub.toml"),
+    ("signoff/hamsub/spec/trim_span/ss_cold/run.log", "signoff run signoff/hamsub.toml"),
     ("signoff/hamsub_flash/report.json", "signoff run signoff/hamsub_flash.toml"),
     ("signoff/hamsub_flash/spec/values.csv", "signoff run signoff/hamsub_flash.toml"),
     ("signoff/hamsub_gm/report.json", "signoff run signoff/hamsub_gm.toml"),
@@ -133,6 +139,14 @@ def test_garbled_values_fail(build, tmp_path, capsys):
     code, out = run(build, tmp_path)
     assert code == 1 and not out.exists()
     assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", ["span_mv = 1\n", "step_mv = 2.1\nstep_mv = 2.2\n", "step_mv = -2.1\n"])
+def test_garbled_trim_step_fails(build, tmp_path, capsys, log):
+    (build / "signoff/hamsub/spec/trim_span/tt/run.log").write_text(log)
+    code, out = run(build, tmp_path)
+    assert code == 1 and not out.exists()
+    assert "trim_span/tt/run.log" in capsys.readouterr().err
 
 
 def test_missing_verdict_fails(build, tmp_path, capsys):

@@ -366,6 +366,28 @@ def tuning_section(sweep, netlist, picture):
     ]
 
 
+# Trim range
+
+STEP_LINE = re.compile(r"^step_mv = ([-+0-9.eE]+)$", re.M)
+
+
+def trim_range(run, corners):
+    """Span and mean step of the trim DAC at the flash input at each corner, from the trim_span bench of a run."""
+    spans = {where: value for where, _, value, _ in run.values.get("trim_span", [])}
+    lines = ["| Corner | Span, 00000 to 11111 | Mean step |", "|---|---|---|"]
+    for corner in corners:
+        name = corner["name"]
+        log = run.record("trim_span", name, "run.log")
+        steps = STEP_LINE.findall(log.read_text(errors="replace"))
+        if name not in spans or len(steps) != 1:
+            raise DatasheetError(f"{log}: no trim_span figure or not one step_mv line; make it again with `{run.command}`")
+        step = float(steps[0])
+        if not np.isfinite(step) or step <= 0:
+            raise DatasheetError(f"{log}: step_mv = {steps[0]} is not a positive step")
+        lines.append(f"| {name} | {spans[name]:.1f} mV (+-{spans[name] / 2:.1f} mV) | {step:.3f} mV |")
+    return lines
+
+
 # Document
 
 def ports_table():
@@ -413,6 +435,7 @@ def write(options):
     area, drc, lvs = drawn_checks(flash, "hamsub_flash")
     gm_area, gm_drc, gm_lvs = drawn_checks(gm, "hamsub_gm")
     dac_area, dac_drc, dac_lvs = drawn_checks(dac, "hamsub_trimdac")
+    span_table = trim_range(main, corners)
     tune_run = build / "tune"
     try:
         sweep = tune.read_sweep(tune_run)
@@ -525,12 +548,19 @@ def write(options):
         "## Drawn trim DAC",
         "",
         f"The trim DAC (hamsub_trimdac) is drawn from the kit's PCells, its unit sinks, half unit and reference diodes in one "
-        f"common-centroid array. In run D the DRC {dac_drc}ed and the LVS {dac_lvs}ed, and its area is {dac_area:.0f} um2. "
-        f"Its row takes the largest error of the 31 code steps and of the half step, in mean steps.",
+        f"common-centroid array, with its reference current loop beside them. In run D the DRC {dac_drc}ed and the LVS "
+        f"{dac_lvs}ed, and its area is {dac_area:.0f} um2. Its row takes the largest error of the 31 code steps and of the "
+        f"half step, in mean steps.",
         "",
         *rows_table(dac_rows, dac, corners, "D"),
         "",
-        f"![Drawn trim DAC, switches and capacitor below the array]({relative['trimdac_layout']})",
+        "The unit current follows 1/R of an rppd resistor, as the filter's gm does, so the step at the flash input holds "
+        "over the corners. The trim_span bench of run S reads outp - outn of the front end (mixer, filter at code 100, "
+        "trim DAC and array as load) at codes 00000 and 11111 with the half unit off:",
+        "",
+        *span_table,
+        "",
+        f"![Drawn trim DAC, switches and bias capacitor below the array, reference loop at the right]({relative['trimdac_layout']})",
         "",
         *tuning_section(sweep, tune_netlist, relative["tune_fc"]),
         "## Model",

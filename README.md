@@ -350,6 +350,40 @@ codes on both (sndr 23.51 dB, power 24.035 mW), and thd at tt read -42.50 dBc ag
 
 ## Drawn trim DAC
 
+The trim DAC steers 31 unit sinks in binary groups, and a half unit, between outp and outn. One code moves one
+unit from outp to outn, so the step at the flash input is two units over the conductance of the flash node. That
+conductance is the filter's output gm, 2.56 mS a side at tt, 2.15 mS at ss_cold and 2.84 mS at ff_hot, and it
+follows 1/R of the constant-gm rppd resistor in the filter's bias. The unit current therefore comes from a
+reference loop that follows 1/R too: a five-transistor OTA drives a PMOS pair so that vref (vrefn, 0.706 V) stands
+across a 51 kohm rppd resistor of seven series segments, and the pair's second device copies the resistor's
+current into the five reference diodes, so each unit carries a fifth of it (2.6 to 3.0 uA over the corners). The
+10 uA on ibias only biases the OTA. The loop is compensated by a 0.6 pF Miller capacitor with a 6.5 kohm nulling
+resistor. The resistor is sized for 2.13 mV a step at ff_hot, the corner with the highest conductance.
+
+| Corner | Span, 00000 to 11111 | Mean step | Loop unity gain | Loop phase margin |
+|---|---|---|---|---|
+| tt | 67.6 mV (+-33.8 mV) | 2.181 mV | 17.0 MHz | 73.1 deg |
+| ss_cold | 74.6 mV (+-37.3 mV) | 2.407 mV | 17.3 MHz | 76.6 deg |
+| ff_hot | 65.9 mV (+-33.0 mV) | 2.127 mV | 16.3 MHz | 70.7 deg |
+
+The figures come from the bench `benches/trim_span.sp` in run CI, with the array, the transconductor units and the
+trim DAC extracted. It builds the front end as the top level wires it: the mixer with a 50 ohm source a side at
+the termination's common mode, the LO held, the filter at bias code 100, the trim DAC and the array as the
+filter's load, the trim controls through the top level's inverters, the references from 2 ohm sources, 20 uA into
+the flash's bias and 10 uA into the DAC's. An .op at codes 00000, 10000 and 11111, with trim_half low, reads
+outp - outn. The row trim_span holds the span to at least 62 mV (+-31 mV) at every corner, and the bench prints
+the mean step beside it. The same bench drives the DAC's vref through its own 2 ohm source with an .ac source,
+reads the loop's closed-loop response T from vref to the resistor, and takes the loop gain as T / (1 - T). The
+row trimdac_loop holds its phase margin to at least 45 degrees. At the six crossed corners the span reads 64.3 to
+75.9 mV, least at ff_wcs, and the margin 71.0 to 74.4 degrees (run X3 of `doc/crossed_corners.md`).
+
+The start-up bench also prints trim_settle_ns, the time after the supply ramp at which the loop's resistor
+voltage last lay outside 1 percent of its final value: 13.7, 0.1 and 14.7 ns at tt, ss_cold and ff_hot, and
+11.5 and 12.5 ns at 1.08 V (tt, ff_hot). The loop has settled long before the filter, and before calibration can
+start.
+
+### Layout
+
 `layout/hamsub_trimdac.py` draws hamsub_trimdac with the row drawer and reads every size from
 `cells/hamsub_trimdac.spice`. The 31 unit sinks of the five bits, the half unit's two series devices and the five
 reference diodes, all 1 um by 4 um, sit in one array of three rows of thirteen units. A dummy unit closes each
@@ -380,53 +414,36 @@ centroid against the centre of the 39 places when it runs:
 | reference diodes | 5 | +1207.0, 0.0 nm (a fifth of the 6.035 um column pitch) |
 
 The twelve steering switches sit in one row below the array, with outp and outn on tracks of equal span about a
-vss shield, and the 10 um by 10 um cmim below the array's right end. Metal 5 columns left of the array carry vss,
-tail4 to tail0, tailh and stackh between the unit rows and the switch row, and two columns on the right carry
-ibias and vss to the capacitor, whose top plate reaches the ibias column through a top via. A substrate ring on
-vss surrounds the block, and an n-well ring on vdd surrounds that, which is vdd's only use in the DAC. The inputs
-and outputs are labelled on metal 4 at the switch row's left edge, ibias and vss on metal 5 and vdd on the well
-ring's metal 1. The DAC measures 112.7 um by 85.0 um (9587 um2, signoff's hamsub_trimdac.area_um2).
+vss shield, and the 10 um by 10 um bias capacitor below the array's right end. Metal 5 columns left of the array
+carry vss, tail4 to tail0, tailh and stackh between the unit rows and the switch row, and two columns on the right
+carry iref and vss to the capacitor, whose top plate reaches the iref column through a top via. The reference
+loop stands right of those columns: one row of the row drawer holds the OTA's bias, tail and input pair below and
+its loads and the PMOS pair above in one n-well, a second row holds the reference resistor, folded in seven so
+that its ends lie on opposite sides, and the nulling resistor, and the Miller capacitor sits on top. Five metal 5
+columns join the rows and the capacitor (miller, force, ota_out, vss and vdd), and the iref track runs into the
+iref column on metal 4. A substrate ring on vss surrounds the block, and an n-well ring on vdd surrounds that,
+where the vdd column lands. The switch inputs and the outputs are labelled on metal 4 at the switch row's left
+edge, ibias and vref on metal 4 at the reference row's left edge, vss on metal 5 and vdd on the well ring's metal
+1. The DAC measures 177.8 um by 85.0 um (15119 um2, signoff's hamsub_trimdac.area_um2).
 
-The switches of bits 2, 1 and 0 and of the half unit are drawn 1 um wide, against 0.5 um in the schematic
-before, because the row drawer needs 0.89 um of finger for its source and drain bars
-(`doc/failures/trimdac-narrow-switches.md`). Extracted, outp carries 14.8 fF of wiring and outn 17.4 fF, where
-the schematic estimated 10 fF on each.
+The switches of bits 2, 1 and 0 and of the half unit are drawn 1 um wide, because the row drawer needs 0.89 um of
+finger for its source and drain bars (`doc/failures/trimdac-narrow-switches.md`).
 
 ### Step row
 
 `signoff/hamsub_trimdac.toml` checks the DAC alone: DRC, LVS, extraction, the planted unit slip and the row
-trimdac_step. Its bench `benches/trimdac.sp` feeds ibias with 10 uA, loads each output with 500 ohm to vcm = 0.8 V,
-which stands for 1/gm of the filter's output transconductor (1.8 to 2.3 mS), and puts 0.5 pF on each output for
-the flash input. A .control loop sets each of the 32 codes, with the half unit off and then on, and runs an .op
-for each. The mean step is the rise of outp - outn from code 0 to code 31 over 31. The row's figure
+trimdac_step. Its bench `benches/trimdac.sp` feeds ibias with 10 uA and vref with 0.70625 V through 2 ohm, loads
+each output with 390 ohm to vcm = 0.8 V, which stands for the flash node's 2.56 mS at tt, and puts 0.5 pF on each
+output for the flash input. A .control loop sets each of the 32 codes, with the half unit off and then on, and
+runs an .op for each. The mean step is the rise of outp - outn from code 0 to code 31 over 31. The row's figure
 (trimdac.step_error) is the largest of the 31 code steps' errors and of the half step's error against half a mean
 step, in mean steps, over all 32 codes. Its limit of 0.5 keeps every step positive, so the DAC stays monotonic, and
 leaves the search no gap wider than 1.5 steps. The row draws 10 fixed-seed mismatch samples at each of tt,
 ss_cold and ff_hot, so it lists its corners, and the bench also prints each bit and the half unit in mean units.
+The fixed load does not follow the filter, so this bench's step (2.22, 1.97 and 2.48 mV without mismatch) is not
+the path's: the trim_span bench gives that.
 
-| Run | What was run |
-|---|---|
-| D | `signoff run signoff/hamsub_trimdac.toml -j 1` on commit 33dd00d after `make trimdac-layout`: SIGNOFF PASS with DRC clean, LVS matched, the row met at three corners and the unit slip caught by lvs (bit 3 at 7 units of W=1, bit 2 at 5). The same command on commit 07ec8a3 gave the same figures |
-| D0 | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` on commit 33dd00d, nominal devices |
-
-| Figure, drawn DAC merged | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| step_error, worst of 10 samples (run D, limit 0.5) | 0.220 | 0.246 | 0.188 |
-| step_error, nominal devices (run D0) | 0.090 | 0.115 | 0.055 |
-| step_mv, 10 samples (run D) | 2.035 to 2.075 | 1.946 to 1.991 | 2.095 to 2.129 |
-| bit4_units, 10 samples (run D) | 15.890 to 16.099 | 15.877 to 16.110 | 15.908 to 16.094 |
-| bit3_units, 10 samples (run D) | 7.900 to 8.051 | 7.883 to 8.056 | 7.916 to 8.047 |
-| bit2_units, 10 samples (run D) | 3.959 to 4.071 | 3.956 to 4.086 | 3.962 to 4.056 |
-| bit1_units, 10 samples (run D) | 1.961 to 2.074 | 1.956 to 2.086 | 1.963 to 2.060 |
-| bit0_units, 10 samples (run D) | 0.999 to 1.034 | 1.001 to 1.041 | 0.994 to 1.024 |
-| half_units, 10 samples (run D) | 0.490 to 0.506 | 0.495 to 0.515 | 0.486 to 0.499 |
-
-The worst step error in every sample is a code step, and the half step stays within 0.015 of half a mean step.
-Without mismatch the steps already differ by up to 0.115 of a step at ss_cold, because the bits' tails sit at
-different voltages behind switches of different current density, and bit 0 reads about 1.02 units. The step at
-the 500 ohm load is not the path's, since the filter's own output conductance differs from 1/gm (the cal bench reads
-1.59 mV at tt). The whole run D took 33.9 s of user CPU and 40 s of wall time, 36 s of it in the spec check's 30
-bench runs. One bench run takes under 1 s of CPU on the merged netlist.
+{STEP_TABLE}
 
 The planted fault `tests/faults/trimdac_unit_slip.patch` ties the drain of XMS3_8, one unit of bit 3, to tail2
 in the script, so bit 3 draws seven units and bit 2 five. It is built with `make trimdac-gds` and caught by lvs.
@@ -436,13 +453,14 @@ in the script, so bit 3 draws seven units and bit 2 five. It is built with `make
 Every configuration names the DAC's merged netlist `build/merged/hamsub_trimdac.spice` through the `extracted`
 key of its hamsub_trimdac cell (variables trimdac_layout and trimdac_netlist), and `make trimdac-netlist` writes
 it as the array's is written. Every `signoff` command that simulates the DAC needs that netlist first, and every
-make target that simulates it makes it. Magic's extraction holds 87 MOS instances, 37 of them dummies tied to
-vss. The merge drops the dummies and joins the units of each bit, and the five diodes, into one instance each, so the 16 units of
-bit 4 become one instance with m = 16 and the netlist holds 20 MOS instances and 209 capacitors.
+make target that simulates it makes it. Magic's extraction holds 99 MOS instances, 37 of them dummies tied to
+vss. The merge drops the dummies and joins the units of each bit, the five diodes and each device's fingers into
+one instance each, so the 16 units of bit 4 become one instance with m = 16, and the netlist holds 28 MOS
+instances, 8 rppd devices and 317 capacitors.
 
 The kit's model scales the threshold and mobility spread of a merged instance with 1/sqrt(m w l), as for separate
-units, but draws the width and length offsets once for the whole instance. For one unit at tt (gm/Id of 8.56 at
-2 uA, from an .op of one unit diode) the threshold spread gives 1.67 percent of current, the mobility 0.25 percent
+units, but draws the width and length offsets once for the whole instance. For one unit at tt at the 2 uA of run K (gm/Id
+of 8.56, from an .op of one unit diode) the threshold spread gives 1.67 percent of current, the mobility 0.25 percent
 and the width and length offsets 0.40 and 0.05 percent, 1.74 percent in all. The bench divides by the mean step,
 so a bit's figure in mean units carries its own error less the share of the whole. The table gives the sigma of
 each bit over fixed-seed runs at tt on signoff's per-finger extraction and on the merged netlist, beside what the
@@ -450,7 +468,7 @@ model's spreads give for separate units and for one merged instance a bit.
 
 | Run | What was run |
 |---|---|
-| K | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt --samples 100 -j 1`, once with `-D trimdac_netlist=` (per-finger) and once without (merged), on commit 33dd00d; the sigma is the one that signoff prints over the 100 samples |
+| K | `signoff sim signoff/hamsub_trimdac.toml trimdac --corner tt --samples 100 -j 1`, once with `-D trimdac_netlist=` (per-finger) and once without (merged), on commit 33dd00d, whose DAC took its unit current from ibias through the same array and diodes; the sigma is the one that signoff prints over the 100 samples |
 
 | Bit | Units | Sigma per-finger (run K) | Sigma merged (run K) | Model, separate units | Model, one merged instance |
 |---|---|---|---|---|---|
@@ -475,49 +493,12 @@ step_error was 0.054 per-finger and 0.060 merged, and its worst of 100 samples 0
 the difference in the worst sample is below the sampling spread. The merged netlist took 65 s of user CPU for the
 100 samples and the per-finger one 186 s.
 
-### The path on the drawn DAC
-
-Every bench that holds the DAC simulates it through its merged netlist. The cal bench (tt, no mismatch) and the
-filter bench (ss_cold) were run before and after, each as `signoff sim signoff/hamsub.toml BENCH --corner CORNER
--j 1` under `/usr/bin/time -v`, cal with `--samples 0`: on commit 40bbc70 (the schematic DAC with 0.5 um switches
-and its estimated wire loads), on commit 33dd00d with `-D trimdac_layout= -D trimdac_netlist=` (the schematic DAC
-with 1 um switches and no wire loads), and on commit 33dd00d (the drawn DAC, merged). The array and the
-transconductor units are extracted and merged in every run.
-
-| Figure | Schematic, 0.5 um switches (40bbc70) | Schematic, 1 um switches (33dd00d) | Drawn, merged (33dd00d) |
-|---|---|---|---|
-| step_mv, tt | 1.5775 | 1.5882 | 1.5881 |
-| half_step_mv, tt | 0.7626 | 0.7641 | 0.7621 |
-| untrimmed_mv, tt | 0.4077 | 0.3542 | 0.3542 |
-| uncentred_mv, tt | 0.6539 | 0.6554 | 0.6747 |
-| residual_mv, tt | 0.1087 | 0.1087 | 0.0874 |
-| fc at ss_cold, -20 / 27 / 85 C | 94.987 / 97.108 / 94.897 MHz | 95.147 / 97.284 / 95.064 MHz | 94.764 / 96.847 / 94.626 MHz |
-| rejection at ss_cold, -20 / 27 / 85 C | 34.118 / 33.370 / 33.215 dB | 34.088 / 33.340 / 33.186 dB | 34.149 / 33.401 / 33.246 dB |
-| CPU, cal at tt | 206.4 s | 175.8 s | 184.3 s |
-| CPU, filter at ss_cold | 13.6 s | 13.5 s | 17.2 s |
-
-The wider switches and the removed wire loads move the untrimmed offset by 0.05 mV and the step by 0.7 percent. The drawn DAC adds 15 and
-17 fF of wiring to outp and outn against the schematic's 10 fF estimate, so fc at ss_cold falls by 0.27 MHz at
-85 C against the first column and keeps 0.88 MHz to its lower limit of 93.75 MHz, where it kept 1.15 MHz. The
-rejection rises by 0.03 dB. The cal run settles on the same code, and its residual moves by 0.02 mV. CPU is user
-plus system time of signoff and its children, taken beside simulations of other work on the 8-core machine, so
-the figures compare only roughly. The merged DAC adds 20 MOS instances and 209 capacitors to a bench, against 50
-MOS instances in the schematic.
-
-The merged netlist stands in for signoff's per-finger extraction (87 MOS instances, 37 of them dummies), so both
-were run side by side without mismatch on commit c88ffb6: `signoff sim signoff/hamsub_trimdac.toml trimdac
---corner tt,ss_cold,ff_hot --samples 0`, `signoff sim signoff/hamsub.toml filter --corner ss_cold` and `signoff
-sim signoff/hamsub.toml cal --corner tt --samples 0`, each once with `-D trimdac_netlist=` (per-finger) and once
-without (merged), six at a time on the 8-core machine. Every figure agreed to the digits printed:
-
-| Figure | Per-finger | Merged |
-|---|---|---|
-| step_error, tt / ss_cold / ff_hot | 0.08971 / 0.11542 / 0.05525 | 0.08971 / 0.11542 / 0.05525 |
-| step_mv of the DAC bench, tt / ss_cold / ff_hot | 2.0445 / 1.957 / 2.1022 | 2.0445 / 1.957 / 2.1022 |
-| fc at ss_cold, -20 / 27 / 85 C | 94.764 / 96.847 / 94.626 MHz | 94.764 / 96.847 / 94.626 MHz |
-| rejection at ss_cold, -20 / 27 / 85 C | 34.149 / 33.401 / 33.246 dB | 34.149 / 33.401 / 33.246 dB |
-| cal at tt: step_mv, untrimmed_mv, half_step_mv, residual_mv, residual_lag_mv | 1.5881, 0.3542, 0.7676, 0.7090, 0.6867 | 1.5881, 0.3542, 0.7676, 0.7090, 0.6867 |
-| CPU of the cal run, user plus system | 220.4 s | 213.0 s |
+The per-finger and merged netlists of the present DAC were run side by side without mismatch: `signoff sim
+signoff/hamsub_trimdac.toml trimdac --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim signoff/hamsub.toml
+trim_span --corner tt,ss_cold,ff_hot`, each once with `-D trimdac_netlist=` (per-finger) and once without
+(merged). Every printed figure agreed to its last digit, among them step_error 0.09192 / 0.11858 / 0.06144, the
+span 67.603 / 74.607 / 65.923 mV and the loop's phase margin 73.05 / 76.60 / 70.70 degrees (tt / ss_cold /
+ff_hot).
 
 ## Calibration logic
 
@@ -529,8 +510,8 @@ is released, and 8 cycles later trim_half and cal_done rise together, 72 cycles 
 a final code of 00000 or 11111.
 
 The search keeps the largest code at which comparator 8 still decides low, so it leaves the flash input between
-zero and one trim step below the threshold. trim_half then moves the trim DAC's half unit (1 uA against the 2 uA
-unit, two unit sinks in series) from outp to outn. That raises the flash input by half a step, in the same
+zero and one trim step below the threshold. trim_half then moves the trim DAC's half unit (half a
+unit current, two unit sinks in series) from outp to outn. That raises the flash input by half a step, in the same
 direction as one more code, so the residual lies within half a step of zero, widened by the vote's dead band
 where the LO residue is large and by half the band over which comparator 8 keeps its last decision.
 
@@ -830,9 +811,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | rfp, rfn | in | RF, 100 ohm differential termination to vcm, about 250 mVpp at the pins |
 | lop, lon | in | complementary 375 MHz LO, 0 to vdd |
 | clk | in | 500 MHz sample clock, 0 to vdd |
-| vrefp, vrefn | in | 0.89375 V and 0.70625 V from sources of at most 2 ohm |
+| vrefp, vrefn | in | 0.89375 V and 0.70625 V from sources of at most 2 ohm; vrefn also sets the trim DAC's unit current |
 | ibias_flash | in | 20 uA into the flash bias diode |
-| ibias_trim | in | 10 uA into the trim DAC bias diode |
+| ibias_trim | in | 10 uA into the bias diode of the trim DAC's reference loop |
 | bias_code2..0 | in | filter bias code, 100 nominal, chosen once per part in the tuning mode |
 | trim4..0, trim_half, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
@@ -841,7 +822,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The top cell `cells/hamsub.spice` takes two bias currents, one for the flash and one for the trim DAC, because
-each mirrors its own bias diode. It makes trimb4..0, trim_halfb and cal_shortb with sg13g2 inverters.
+each mirrors its own bias diode. The trim DAC's unit current does not follow ibias_trim, which only biases the
+OTA of its reference loop: it is vrefn over an rppd resistor, so it tracks the filter's gm. It makes trimb4..0, trim_halfb and cal_shortb with sg13g2 inverters.
 
 ## Files
 

@@ -23,6 +23,7 @@ reltol=1e-4 until the project moved to trapezoidal integration at reltol=1e-3.
 | flash-trap-timestep.md | flash bench | made |
 | trimdac-step.md | trim DAC | made |
 | trimdac-narrow-switches.md | trim DAC layout | made |
+| trimdac-span.md | trim DAC reference current | made |
 | cal-coupling-caps.md | cal bench | made |
 | cal-run-time.md | cal bench | made, with its accuracy cost |
 | cal-centring-memory.md | cal bench and comparator 8 | bench reading made, the memory of the drawn latch open |

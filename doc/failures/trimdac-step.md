@@ -10,4 +10,4 @@ The step is 2 I / gm, because each code moves one unit sink from outp to outn. T
 
 ## Fix
 
-The reference diode is now five units, so each sink carries 2 uA. The cal bench then measures 1.82 mV a code at tt and 2.25 mV at ss_cold, for a range of at least +-28 mV. If the filter's gm changes, you must rescale the reference diode with it.
+The reference diode is now five units, so each sink carries 2 uA. The cal bench then measures 1.82 mV a code at tt and 2.25 mV at ss_cold, for a range of at least +-28 mV. The unit current now follows the filter's gm through its own reference loop (trimdac-span.md).

@@ -26,3 +26,5 @@
 | Comparator preamp differential gain at +-164 mV at typical | at least 4 | 1 |  | tt | 1 | 1 | met |
 | Largest encoder code error over the 16 codes and every single bubble | at most 1 LSB | 1 | LSB | tt | 1 | 1 | met |
 | Filter start-up at 1.08 V, typical and fast corners | at most 200 ns | 1 | ns | tt | 1 | 1 | met |
+| Trim DAC span at the flash input from code 00000 to 11111, front end with the flash as load, nominal bias code | at least 62 mV | 65.9 | mV | ff_hot | 65.9 | 74.6 | met |
+| Phase margin of the trim DAC's reference current loop, from its closed-loop response to the reference | at least 45 deg | 70.7 | deg | ff_hot | 70.7 | 76.6 | met |
