@@ -38,7 +38,7 @@ signoff sim corners/crossed.toml filter --corner sf --out build/crossed/sf
 
 Run X2 is `make crossed` on commit 094ffdb (`signoff run corners/crossed.toml -j 8`, then
 `python3 tools/crossed_table.py corners/crossed.toml build/signoff/crossed/spec/values.csv`, which prints the
-table below), on the final design of this release: the comparator array, the transconductor units and the trim
+table below), on the design before the trim DAC took its unit current from its reference loop: the comparator array, the transconductor units and the trim
 DAC drawn and simulated through their merged extracted netlists, the mixer, the filter's levels and the encoder as
 schematics, the cal bench reading both ramps. It took 4762 CPU seconds and 16.7 minutes on 8 cores, with nothing
 else running but short tests. Each figure is followed by its margin, the distance to the nearer limit, and the last column gives
@@ -79,3 +79,21 @@ ss_cold_low_bcs, against 2.23 mV on the rising ramp alone in the previous run), 
 the search ends stays in the figure (`doc/failures/cal-centring-memory.md`). The drawn trim DAC keeps its steps within 0.12 of a
 mean step at every crossing, and the transconductor's gm within 0.29 percent, with its bias held at the tt
 currents.
+
+## Trim DAC span and reference loop
+
+The rows trim_span and trimdac_loop joined the configuration with the trim DAC's reference loop (commit 211bd6a),
+after run X2, and `make crossed` has not been run on that design. Run X3 is the trim_span bench alone at the six
+crossings, `signoff sim corners/crossed.toml trim_span --corner ss_cold_low_bcs,ff_hot_low_bcs,ff_wcs,ss_bcs,sf,fs
+-j 3`, on the drawn DAC, array and transconductor units extracted. The other figures of the table above were not
+rerun on the new DAC.
+
+| Figure | Limit | ss_cold_low_bcs | ff_hot_low_bcs | ff_wcs | ss_bcs | sf | fs |
+|---|---|---|---|---|---|---|---|
+| span_mv | at least 62 mV | 75.91 | 70.29 | 64.29 | 70.91 | 67.82 | 67.38 |
+| step_mv | | 2.449 | 2.267 | 2.074 | 2.287 | 2.188 | 2.173 |
+| loop_margin_deg | at least 45 deg | 72.9 | 71.0 | 74.4 | 71.9 | 73.3 | 72.8 |
+
+ff_wcs keeps the least span, 2.3 mV over its limit. There the fast transistors lift the node conductance furthest
+above the 1/R that the unit current follows.
+
