@@ -39,6 +39,7 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 | CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s. The same run on commit eef794e, which adds the datasheet, one printed line of the model and these documents, passed the same 286 tests and gave the same values.csv in all four configurations, in 1257 s. So did the run on commit e79b0f9 (the crossed table's shared helpers, one printed line of the cal post, the trim DAC's bus loop with an unchanged layout, and documents), in 1318 s, 286 tests |
 | M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 | T | `make tune` in the same clone after run M (see Tuning mode) |
+| W | on commit 211bd6a, in the work tree: `signoff run signoff/hamsub_trimdac.toml`, and `signoff sim signoff/hamsub.toml BENCH --corner tt,ss_cold,ff_hot` for trim_span, startup, path and cal (5 samples a corner); the rows trimdac_step, trim_span and trimdac_loop below, the Drawn trim DAC section and the figures of this release's failure note come from it. The other figures of these tables are still those of run CI on commit d2397dd, before the trim DAC's reference loop; run W's path gave sndr 23.49 / 22.48 / 23.56 dB, power 24.08 mW at tt and model error 0.63 / 0.48 / 0.71 dB, and its cal runs a worst residual of 1.09 / 1.36 / 1.07 mV |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -75,13 +76,15 @@ The project's own rows:
 | startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.5 | | 189.1 | units extracted |
 | array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | array extracted |
 | gm_linearity (hamsub_gm.toml, gm.gm_error_pct) | at most 1 % | 0.252 | 0.180 | 0.253 | unit extracted |
-| trimdac_step (hamsub_trimdac.toml, trimdac.step_error), worst of 10 samples | at most 0.5 of a step | 0.220 | 0.246 | 0.188 | DAC extracted |
+| trimdac_step (hamsub_trimdac.toml, trimdac.step_error), worst of 10 samples | at most 0.5 of a step | 0.220 | 0.255 | 0.190 | DAC extracted |
+| trim_span (trim_span.span_mv) | at least 62 mV | 67.6 | 74.6 | 65.9 | array, units and DAC extracted |
+| trimdac_loop (trim_span.loop_margin_deg) | at least 45 deg | 73.1 | 76.6 | 70.7 | array, units and DAC extracted |
 
 The tone level leaves 0.93 dB to the function row's lower limit at tt, 0.92 dB at ff_hot and 0.51 dB at ss_cold.
 The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.56, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
 comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 0.88 MHz to the low end of the
-fc window (ss_cold, 85 C) and 1.23 dB of rejection at ff_hot, -20 C. The drawn trim DAC's outputs carry 15 to 17 fF
-of wiring where the schematic estimated 10 fF, which took 0.27 MHz off fc at ss_cold and 85 C (Drawn trim DAC). The flow's slacks are taken with OpenRCX
+fc window (ss_cold, 85 C) and 1.23 dB of rejection at ff_hot, -20 C. The trim DAC spans 65.9 to 74.6 mV at the flash input in
+steps of 2.13 to 2.41 mV (Drawn trim DAC). The flow's slacks are taken with OpenRCX
 wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
 
 The cal bench reads comparator 8's threshold on a rising and a falling ramp and takes their mean, which cancels
@@ -859,6 +862,7 @@ merged netlists.
 | flow (synthesis to routing of hamsub_cal, two cores) | 2.8 min | once |
 | filter (.ac at three temperatures), stability, startup, preamp, gm | under 0.5 min each | 3 corners |
 | trimdac (.op at 64 settings) | under 1 s of CPU | 10 samples at 3 corners |
+| trim_span (.op at 3 codes and .ac of the reference loop) | under 0.5 min | 3 corners |
 | logic, reset (Icarus) | seconds | once |
 | the faults of hamsub.toml, hamsub_flash.toml, hamsub_gm.toml and hamsub_trimdac.toml | 58 s, 9 s, 4 s and 4 s of wall time | once |
 
