@@ -39,6 +39,7 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 | CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s. The same run on commit eef794e, which adds the datasheet, one printed line of the model and these documents, passed the same 286 tests and gave the same values.csv in all four configurations, in 1257 s. So did the run on commit e79b0f9 (the crossed table's shared helpers, one printed line of the cal post, the trim DAC's bus loop with an unchanged layout, and documents), in 1318 s, 286 tests |
 | M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
 | T | `make tune` in the same clone after run M (see Tuning mode) |
+| CI2 | `bash .ci/run` on a clean clone of commit 211bd6a with an empty HOME: 290 Python tests passed and SIGNOFF PASS on all four configurations, in 3188 s with model runs beside it for its first half, so its time does not compare with run CI. Its trim_span, startup, path sndr and stability figures equal run W's |
 | W | on commit 211bd6a, in the work tree: `signoff run signoff/hamsub_trimdac.toml`, and `signoff sim signoff/hamsub.toml BENCH --corner tt,ss_cold,ff_hot` for trim_span, startup, path and cal (5 samples a corner); the rows trimdac_step, trim_span and trimdac_loop below, the Drawn trim DAC section and the figures of this release's failure note come from it. The other figures of these tables are still those of run CI on commit d2397dd, before the trim DAC's reference loop; run W's path gave sndr 23.49 / 22.48 / 23.56 dB, power 24.08 mW at tt and model error 0.63 / 0.48 / 0.71 dB, and its cal runs a worst residual of 1.09 / 1.36 / 1.07 mV |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
