@@ -259,7 +259,7 @@ been made yet.
      - Split the loss per corner (static scale, preamp response at 58.59375 and 121.09375 MHz, the flash alone
        driven by both tones) and use a reference pair that tracks the input pair.
      - not yet run: the gain table and the tracking reference pair are the next work on the flash; row
-       sndr_stretch is still missed at ss_cold (22.39 dB in run CI of the README)
+       sndr_stretch is still missed at ss_cold (22.48 dB in run CI of the README)
    * - 24
      - No bandwidth remedy reaches 0.98 at 58.6 MHz at ss_cold within the power, gain and offset budgets (at most
        1.18 times the pole, a degeneration capacitor boosting by at most 1.23).

@@ -36,33 +36,31 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit d2397dd with an empty HOME, alone on an 8-core machine: 286 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1257 s. The same run on commit eef794e, which adds the datasheet, one printed line of the model and these documents, passed the same 286 tests and gave the same values.csv in all four configurations, in 1257 s. So did the run on commit e79b0f9 (the crossed table's shared helpers, one printed line of the cal post, the trim DAC's bus loop with an unchanged layout, and documents), in 1318 s, 286 tests |
-| M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders |
-| T | `make tune` in the same clone after run M (see Tuning mode) |
-| CI2 | `bash .ci/run` on a clean clone of commit 211bd6a with an empty HOME: 290 Python tests passed and SIGNOFF PASS on all four configurations, in 3188 s with model runs beside it for its first half, so its time does not compare with run CI. Its trim_span, startup, path sndr and stability figures equal run W's |
-| W | on commit 211bd6a, in the work tree: `signoff run signoff/hamsub_trimdac.toml`, and `signoff sim signoff/hamsub.toml BENCH --corner tt,ss_cold,ff_hot` for trim_span, startup, path and cal (5 samples a corner); the rows trimdac_step, trim_span and trimdac_loop below, the Drawn trim DAC section and the figures of this release's failure note come from it. The other figures of these tables are still those of run CI on commit d2397dd, before the trim DAC's reference loop; run W's path gave sndr 23.49 / 22.48 / 23.56 dB, power 24.08 mW at tt and model error 0.63 / 0.48 / 0.71 dB, and its cal runs a worst residual of 1.09 / 1.36 / 1.07 mV |
+| CI | `bash .ci/run` on a clean clone of commit 3bc093f with an empty HOME, alone on an 8-core machine: 290 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1212 s |
+| M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders; 559 s of CPU and 199 s of wall time |
+| T | `make tune` in the same clone after run M, alone on the machine (see Tuning mode) |
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| function_tt (path.sndr_db) | at least 21 dB, tt | 23.56 | | | array, units and DAC extracted |
-| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.01 | -2.43 | -2.02 | array, units and DAC extracted |
-| sndr (path.sndr_db) | at least 21 dB | 23.56 | 22.39 | 23.54 | array, units and DAC extracted |
-| thd (thd.thd_dbc) | at most -30 dBc | -42.5 | -41.1 | -44.4 | array, units and DAC extracted |
-| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.2, 117.6, 114.9 | 94.8, 96.8, 94.6 | 139.0, 138.2, 133.5 | array, units and DAC extracted |
-| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.12 | 33.25 | 23.23 | array, units and DAC extracted |
+| function_tt (path.sndr_db) | at least 21 dB, tt | 23.49 | | | array, units and DAC extracted |
+| function (path.signal_dbfs) | -2.94 to -0.94 dBFS | -2.05 | -2.43 | -2.04 | array, units and DAC extracted |
+| sndr (path.sndr_db) | at least 21 dB | 23.49 | 22.48 | 23.56 | array, units and DAC extracted |
+| thd (thd.thd_dbc) | at most -30 dBc | -42.5 | -40.8 | -44.3 | array, units and DAC extracted |
+| fc (filter.f3db_mhz) at -20, 27, 85 C | 93.75 to 156.25 MHz | 116.4, 118.0, 115.3 | 94.8, 97.1, 95.0 | 139.8, 138.9, 134.2 | array, units and DAC extracted |
+| rejection (filter.rej375_db), lowest of the three temperatures | at least 22 dB | 28.11 | 33.23 | 23.20 | array, units and DAC extracted |
 | comp_offset (flash.offset_mv), mean of 12 samples | at most 4 mV | 2.88 | | | array extracted |
-| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 0.53 | 1.34 | 0.70 | array, units and DAC extracted |
+| residual_offset (cal.residual_mv), worst of 5 samples | at most 4 mV | 1.09 | 1.36 | 1.07 | array, units and DAC extracted |
 | cal_cycles (cal.cal_cycles) | at most 256 | 72 | 72 | 72 | array, units and DAC extracted |
-| power (path.power_mw) | at most 28 mW, tt | 24.0 | (16.4) | (35.3) | array, units and DAC extracted |
-| model (path.model_error_db) | at most 1.5 dB | 0.71 | 0.49 | 0.62 | model against the path with array, units and DAC extracted |
-| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.8 | 63.1 | 57.3 | units and DAC extracted, array as load |
-| startup (startup.settle_ns) | at most 200 ns | 136.3 | 63.3 | 173.5 | array, units and DAC extracted |
+| power (path.power_mw) | at most 28 mW, tt | 24.1 | (16.4) | (35.4) | array, units and DAC extracted |
+| model (path.model_error_db) | at most 1.5 dB | 0.63 | 0.48 | 0.71 | model against the path with array, units and DAC extracted |
+| cmfb_stability (stability.phase_margin_deg) | at least 45 deg | 58.9 | 64.0 | 57.5 | units and DAC extracted, array as load |
+| startup (startup.settle_ns) | at most 200 ns | 136.5 | 63.9 | 173.5 | array, units and DAC extracted |
 | logic_bench (logic.failures) | 0 cases | 0 of 37 | | | RTL |
 | logic_reset (reset.unknown_outputs) | 0 bits | 0 | | | RTL |
 | flow_setup (flow.setup_slack_ns), slow corner | at least 0 ns | 0.275 | | | routed logic |
 | flow_hold (flow.hold_slack_ns), fast corner | at least 0 ns | 0.091 | | | routed logic |
 | flow_violations (flow.route_violations) | 0 | 0 | | | routed logic |
-| sndr_stretch | at least 23 dB | 23.56 | 22.39, missed | 23.54 | array, units and DAC extracted |
+| sndr_stretch | at least 23 dB | 23.49 | 22.48, missed | 23.56 | array, units and DAC extracted |
 | comp_offset_stretch | at most 3 mV | 2.88 | | | array extracted |
 
 The project's own rows:
@@ -74,17 +72,17 @@ The project's own rows:
 | preamp_gain_end (preamp.gain_end) | at least 3 | 5.15 | 5.17 | 4.95 | array extracted |
 | preamp_gain_end_tt (preamp.gain_end) | at least 4, tt | 5.15 | | | array extracted |
 | encoder_bubble (encoder.encoder_error_lsb) | at most 1 LSB, tt | 1 | | | schematic |
-| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.5 | | 189.1 | units extracted |
+| startup_low_supply (startup.settle_ns at 1.08 V) | at most 200 ns, tt and ff_hot | 148.7 | | 189.1 | array, units and DAC extracted |
 | array_preamp_pole, array_preamp_gain_end (hamsub_flash.toml) | at least 170 MHz, at least 3 | 200.0, 5.15 | 203.1, 5.17 | 200.8, 4.95 | array extracted |
 | gm_linearity (hamsub_gm.toml, gm.gm_error_pct) | at most 1 % | 0.252 | 0.180 | 0.253 | unit extracted |
 | trimdac_step (hamsub_trimdac.toml, trimdac.step_error), worst of 10 samples | at most 0.5 of a step | 0.220 | 0.255 | 0.190 | DAC extracted |
 | trim_span (trim_span.span_mv) | at least 62 mV | 67.6 | 74.6 | 65.9 | array, units and DAC extracted |
 | trimdac_loop (trim_span.loop_margin_deg) | at least 45 deg | 73.1 | 76.6 | 70.7 | array, units and DAC extracted |
 
-The tone level leaves 0.93 dB to the function row's lower limit at tt, 0.92 dB at ff_hot and 0.51 dB at ss_cold.
+The tone level leaves 0.89 dB to the function row's lower limit at tt, 0.90 dB at ff_hot and 0.51 dB at ss_cold.
 The twelve flash samples read 2.83, 2.87, 3.79, 2.20, 2.87, 3.06, 3.56, 2.45, 2.27, 3.60, 2.66 and 2.36 mV, so
-comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 0.88 MHz to the low end of the
-fc window (ss_cold, 85 C) and 1.23 dB of rejection at ff_hot, -20 C. The trim DAC spans 65.9 to 74.6 mV at the flash input in
+comp_offset meets its limit and its 3 mV stretch row, by 0.12 mV. The filter keeps 1.09 MHz to the low end of the
+fc window (ss_cold, -20 C) and 1.20 dB of rejection at ff_hot, -20 C. The trim DAC spans 65.9 to 74.6 mV at the flash input in
 steps of 2.13 to 2.41 mV (Drawn trim DAC). The flow's slacks are taken with OpenRCX
 wiring scaled by 1.1 (slow) and 0.9 (fast) and a 5 percent derate.
 
@@ -95,19 +93,14 @@ with the lag, the half step and the trim step that the cal bench measures:
 
 | Corner | uncentred_mv, samples 1 to 5 | residual_mv, samples 1 to 5 | residual_lag_mv | half_step_mv | step_mv |
 |---|---|---|---|---|---|
-| tt | 0.87, 0.89, 1.31, 0.89, 0.48 | 0.11, 0.11, 0.53, 0.11, 0.32 | 0.67 to 1.10 | 0.76 to 0.80 | 1.52 to 1.62 |
-| ss_cold | 2.25, 1.41, 0.64, 1.46, 0.65 | 1.34, 0.49, 0.32, 0.51, 0.33 | 1.62 to 1.69 | 0.92 to 0.98 | 1.81 to 1.92 |
-| ff_hot | 0.88, 0.47, 0.10, 0.09, 0.49 | 0.10, 0.30, 0.69, 0.70, 0.32 | 0.79 to 1.21 | 0.77 to 0.80 | 1.37 to 1.44 |
+| tt | 2.02, 0.02, 0.41, 1.21, 1.18 | 0.94, 1.09, 0.71, 0.12, 0.11 | 0.68 to 1.08 | 1.07 to 1.11 | 2.12 to 2.30 |
+| ss_cold | 0.87, 0.10, 2.55, 2.59, 2.55 | 0.32, 1.12, 1.32, 1.36, 1.35 | 1.63 to 1.69 | 1.19 to 1.23 | 2.15 to 2.54 |
+| ff_hot | 1.65, 1.67, 0.11, 0.85, 0.43 | 0.51, 0.50, 1.07, 0.30, 0.70 | 0.83 to 1.21 | 1.13 to 1.18 | 2.08 to 2.28 |
 
-The samples draw other offsets than in the previous release, because the merged trim DAC is another set of
-instances with its own mismatch, and the residual is now read from both ramps with its zero level at the clock
-edges. In the previous release, on the rising ramp alone, two ss_cold samples seemed to end their search more than
-one step below the threshold (3.10 mV against a step of 1.84 mV, and 2.50 mV against 2.22 mV). Read from both
-ramps on the same draws, one of them lay inside its step and the other ended 0.25 mV beyond it. The rest was the
-rising ramp's lag, 1.2 to 1.7 mV at ss_cold. Comparator 8 of the drawn array keeps its last decision over a band of
-about 2 mV at ss_cold, against 0.4 mV for the schematic comparator, so a search can still end up to half that band
-beyond one step: ss_cold sample 1 of run CI ends 2.25 mV below the threshold against its step of 1.81 mV, and its
-residual after the half step, 1.34 mV, is the worst of the run. `doc/failures/cal-centring-memory.md` gives the
+Comparator 8 of the drawn array keeps its last decision over a band of about 2 mV at ss_cold, against 0.4 mV for
+the schematic comparator, so a search can end up to half that band beyond one step below the threshold. In run CI
+ss_cold samples 3, 4 and 5 end 2.55, 2.59 and 2.55 mV below the threshold against steps of 2.54, 2.34 and 2.39 mV,
+and sample 4's residual after the half step, 1.36 mV, is the worst of the run. `doc/failures/cal-centring-memory.md` gives the
 runs that separate the lag, the memory and the LO residue, and the two latch changes that were tried.
 
 Each planted fault was caught in run CI: in `signoff/hamsub.toml` the filter's output capacitors sized without
@@ -120,17 +113,17 @@ reset):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | 22.86 dB | 22.88 dB | 22.92 dB |
-| SNDR, 8192 samples, noiseless / with noise | 22.75 / 22.72 dB | 22.83 / 22.81 dB | 22.81 / 22.79 dB |
-| SNDR over 200 draws of comparator offsets at 2.88 mV, mean / worst | 22.47 / 21.37 dB | 22.50 / 21.77 dB | 22.50 / 21.40 dB |
-| DNL / INL, largest | 0.019 / 0.051 LSB | 0.016 / 0.105 LSB | 0.019 / 0.038 LSB |
-| Residual before / after the half step | -0.49 / 0.29 mV | -0.31 / 0.62 mV | -0.14 / 0.56 mV |
-| Offset spur | -56.4 dBFS | -49.6 dBFS | -50.6 dBFS |
-| Filter -3 dB frequency, fitted | 118.4 MHz | 95.2 MHz | 133.9 MHz |
+| SNDR, path record (15 of 128), noiseless | 22.86 dB | 22.96 dB | 22.86 dB |
+| SNDR, 8192 samples, noiseless / with noise | 22.74 / 22.72 dB | 22.81 / 22.80 dB | 22.80 / 22.78 dB |
+| SNDR over 200 draws of comparator offsets at 2.88 mV, mean / worst | 22.48 / 21.42 dB | 22.50 / 21.74 dB | 22.49 / 21.51 dB |
+| DNL / INL, largest | 0.019 / 0.050 LSB | 0.016 / 0.105 LSB | 0.019 / 0.038 LSB |
+| Residual before / after the half step | -0.935 / 0.158 mV | -1.948 / -0.735 mV | -0.656 / 0.402 mV |
+| Offset spur | -61.5 dBFS | -48.1 dBFS | -53.4 dBFS |
+| Filter -3 dB frequency, fitted | 118.7 MHz | 95.3 MHz | 134.6 MHz |
 
-The model's offset spur comes from its own calibration of the nominal path, which settles one trim code away
-from the transistor path's at every corner (codes 15, 17 and 15 against 16), so it is an estimate within one trim
-step (1.5 to 1.8 mV). The model's search has no comparator memory, so its residual before
+The model's offset spur comes from its own calibration of the nominal path, which settles on the transistor
+path's code at tt and ss_cold (15 and 16) and one code below it at ff_hot (15 against 16), so it is an estimate
+within one trim step (2.0 to 2.3 mV). The model's search has no comparator memory, so its residual before
 the half step lies between zero and one step below the threshold, as the search intends.
 
 `signoff/pending`, which CI prints, holds no binding row and no part of the specification. It lists two figures
@@ -447,8 +440,6 @@ ss_cold and ff_hot, so it lists its corners, and the bench also prints each bit 
 The fixed load does not follow the filter, so this bench's step (2.22, 1.97 and 2.48 mV without mismatch) is not
 the path's: the trim_span bench gives that.
 
-{STEP_TABLE}
-
 The planted fault `tests/faults/trimdac_unit_slip.patch` ties the drain of XMS3_8, one unit of bit 3, to tail2
 in the script, so bit 3 draws seven units and bit 2 five. It is built with `make trimdac-gds` and caught by lvs.
 
@@ -537,7 +528,7 @@ the flash. The table gives how long the flash input takes to stay within 0.3 mV 
 waveform is the last 8 ns before the next event, repeated backward, so the LO residue and the latches' kickback,
 which repeat every 8 ns (four clock and three LO periods), are not counted as error.
 
-| Event at the flash input (`make settle`, 2026-12-22, commit d4d9120) | tt | ss_cold | ff_hot |
+| Event at the flash input (`make settle`, 2026-12-22, commit d4d9120, before the trim DAC's reference loop) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Short closed and code 00000 to 10000 (the reset edge) | 9.50 ns | 12.99 ns | 7.80 ns |
 | 16-code step | 9.69 ns | 13.46 ns | 7.88 ns |
@@ -659,24 +650,24 @@ No row reads the bench, and CI does not run it. Run T below made this table, in 
 
 | Run | What was run |
 |---|---|
-| T | `make tune` on commit df26acb, 2026-12-22 (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j 3 --out build/tune`, then `python3 tools/tune.py --run build/tune`), array, transconductor units and trim DAC extracted, mixer and filter levels schematic; 229 s of CPU (user plus system of the whole make target, which also draws and extracts the three blocks) and 103 s of wall time, while other benches ran on the machine |
+| T | `make tune` on commit 3bc093f, 2026-12-23, in the clone of run CI after run M (`signoff sim signoff/hamsub.toml tune --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 -j 3 --out build/tune`, then `python3 tools/tune.py --run build/tune`), array, transconductor units and trim DAC extracted, mixer and filter levels schematic; 272 s of CPU (user plus system of the whole make target, which also draws and extracts the three blocks) and 113 s of wall time, alone on the machine |
 
 | Code | Current | tt -20 C | tt 27 C | tt 85 C | ss_cold -20 C | ss_cold 27 C | ss_cold 85 C | ff_hot -20 C | ff_hot 27 C | ff_hot 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 000 | 4/8 | 76.3 / 39.4 | 79.3 / 38.6 | 79.5 / 38.4 | 61.3 / 45.9 | 64.5 / 44.5 | 65.6 / 43.7 | 91.8 / 33.6 | 94.2 / 33.3 | 93.1 / 33.4 |
-| 001 | 5/8 | 87.8 / 35.8 | 90.2 / 35.2 | 89.8 / 35.1 | 71.1 / 42.1 | 74.0 / 40.8 | 74.3 / 40.2 | 106.0 / 30.2 | 106.8 / 30.0 | 104.8 / 30.3 |
-| 010 | 6/8 | 98.0 / 32.9 | 100.1 / 32.4 | 99.0 / 32.5 | 79.7 / 38.9 | 82.3 / 37.9 | 81.9 / 37.5 | 117.9 / 27.5 | 118.2 / 27.4 | 115.2 / 27.8 |
-| 011 | 7/8 | 107.5 / 30.4 | 109.2 / 30.1 | 107.3 / 30.3 | 87.6 / 36.3 | 90.0 / 35.4 | 88.7 / 35.2 | **128.8 / 25.2** | **128.6 / 25.2** | **124.8 / 25.8** |
-| 100 | 8/8 | 116.2 / 28.4 | 117.6 / 28.1 | 114.9 / 28.4 | 94.8 / 34.1 | 96.8 / 33.4 | 94.6 / 33.2 | 139.0 / 23.2 | 138.2 / 23.4 | 133.5 / 24.0 |
-| 101 | 9/8 | **124.7 / 26.6** | **125.7 / 26.4** | **122.0 / 26.7** | 101.6 / 32.2 | 103.4 / 31.6 | 99.9 / 31.5 | 148.7 / 21.5 | 147.2 / 21.7 | 141.7 / 22.4 |
-| 110 | 10/8 | 132.7 / 25.0 | 133.2 / 24.9 | 128.5 / 25.2 | 108.0 / 30.5 | 109.4 / 30.0 | 104.1 / 30.0 | 157.8 / 20.0 | 155.6 / 20.3 | 149.3 / 20.9 |
-| 111 | 11/8 | 140.4 / 23.5 | 140.3 / 23.5 | 134.2 / 23.9 | **114.1 / 29.0** | **115.2 / 28.5** | **107.0 / 28.7** | 166.4 / 18.7 | 163.5 / 19.1 | 156.1 / 19.7 |
+| 000 | 4/8 | 76.6 / 39.4 | 79.5 / 38.6 | 79.8 / 38.3 | 61.4 / 45.9 | 64.7 / 44.5 | 65.8 / 43.6 | 92.4 / 33.6 | 94.8 / 33.2 | 93.7 / 33.4 |
+| 001 | 5/8 | 88.0 / 35.8 | 90.5 / 35.1 | 90.1 / 35.1 | 71.1 / 42.1 | 74.1 / 40.8 | 74.6 / 40.2 | 106.7 / 30.2 | 107.5 / 30.0 | 105.5 / 30.3 |
+| 010 | 6/8 | 98.1 / 32.9 | 100.4 / 32.4 | 99.3 / 32.5 | 79.8 / 38.9 | 82.5 / 37.9 | 82.2 / 37.5 | 118.6 / 27.4 | 118.9 / 27.3 | 115.9 / 27.8 |
+| 011 | 7/8 | 107.6 / 30.4 | 109.5 / 30.1 | 107.7 / 30.3 | 87.6 / 36.3 | 90.2 / 35.4 | 89.0 / 35.2 | **129.6 / 25.1** | **129.3 / 25.2** | **125.5 / 25.7** |
+| 100 | 8/8 | 116.4 / 28.4 | 118.0 / 28.1 | 115.3 / 28.4 | 94.8 / 34.2 | 97.1 / 33.4 | 95.0 / 33.2 | 139.8 / 23.2 | 138.9 / 23.3 | 134.2 / 23.9 |
+| 101 | 9/8 | **124.9 / 26.6** | **126.1 / 26.4** | **122.5 / 26.7** | 101.7 / 32.2 | 103.6 / 31.6 | 100.3 / 31.5 | 149.5 / 21.5 | 148.0 / 21.7 | 142.5 / 22.3 |
+| 110 | 10/8 | 133.0 / 25.0 | 133.6 / 24.9 | 129.0 / 25.2 | 108.1 / 30.5 | 109.7 / 30.0 | 104.6 / 30.0 | 158.6 / 20.0 | 156.4 / 20.3 | 150.1 / 20.9 |
+| 111 | 11/8 | 140.7 / 23.5 | 140.7 / 23.5 | 134.8 / 23.8 | **114.2 / 29.0** | **115.5 / 28.5** | **107.6 / 28.7** | 167.2 / 18.7 | 164.3 / 19.0 | 157.0 / 19.6 |
 
-Code 100 gives the figures of the fc and rejection rows in run CI to within 0.1 MHz and 0.01 dB. The chosen codes
-are 101 at tt (125.7 MHz), 111 at ss_cold (115.2 MHz) and 011 at ff_hot (128.6 MHz). On them fc stays within
-107.0 MHz (ss_cold, 85 C) and 128.8 MHz (ff_hot, -20 C), with at least 25.16 dB of rejection (ff_hot, -20 C). The
+Code 100 gives the figures of the fc and rejection rows in run CI to every printed digit. The chosen codes
+are 101 at tt (126.1 MHz), 111 at ss_cold (115.5 MHz) and 011 at ff_hot (129.3 MHz). On them fc stays within
+107.6 MHz (ss_cold, 85 C) and 129.6 MHz (ff_hot, -20 C), with at least 25.13 dB of rejection (ff_hot, -20 C). The
 window of 125 MHz +-12 percent (110 to 140 MHz) with 22 dB of rejection is met everywhere except at ss_cold and
-85 C, where the top code gives 107.0 MHz. There the filter runs out of headroom at 1.08 V, so more current no
+85 C, where the top code gives 107.6 MHz. There the filter runs out of headroom at 1.08 V, so more current no
 longer raises fc, and wider legs (up to 15/8) reached no more than 108.7 MHz on the schematic trim DAC
 (`doc/failures/filter-tuning-reach.md`). The legs are therefore unchanged. `doc/plots/tune_fc.png` shows the
 table, and `make datasheet` gives the table and the plot from the recorded run (run T in the clone of run CI).
@@ -855,23 +846,22 @@ merged netlists.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| path (levelling run, whole path with 72-cycle calibration, 423.5 ns, the encoder's transistors over 16 codes, and the model's block runs) | 8.6 to 9.0 min | 3 corners |
-| cal (calibration and the rising and falling residual ramp, 230 ns) | 3.2 to 3.6 min a sample | 5 samples at 3 corners |
-| flash (rising and falling ramp across all fifteen thresholds, 483.5 ns) | 3.3 to 3.7 min a sample | 12 samples at tt |
-| thd (two 70 ns runs, levelled) | 2.0 min | 3 corners |
-| encoder (212 words, one a clock) | 2.6 min | tt |
-| flow (synthesis to routing of hamsub_cal, two cores) | 2.8 min | once |
+| path (levelling run, whole path with 72-cycle calibration, 423.5 ns, the encoder's transistors over 16 codes, and the model's block runs) | 8.6 to 8.9 min | 3 corners |
+| cal (calibration and the rising and falling residual ramp, 230 ns) | 2.7 to 3.2 min a sample | 5 samples at 3 corners |
+| flash (rising and falling ramp across all fifteen thresholds, 483.5 ns) | 3.2 to 3.6 min a sample | 12 samples at tt |
+| thd (two 70 ns runs, levelled) | 1.9 min | 3 corners |
+| encoder (212 words, one a clock) | 2.5 min | tt |
+| flow (synthesis to routing of hamsub_cal, two cores) | 2.6 min | once |
 | filter (.ac at three temperatures), stability, startup, preamp, gm | under 0.5 min each | 3 corners |
-| trimdac (.op at 64 settings) | under 1 s of CPU | 10 samples at 3 corners |
+| trimdac (.op at 64 settings) | 3 to 8 s a sample | 10 samples at 3 corners |
 | trim_span (.op at 3 codes and .ac of the reference loop) | under 0.5 min | 3 corners |
 | logic, reset (Icarus) | seconds | once |
-| the faults of hamsub.toml, hamsub_flash.toml, hamsub_gm.toml and hamsub_trimdac.toml | 58 s, 9 s, 4 s and 4 s of wall time | once |
+| the faults of hamsub.toml, hamsub_flash.toml, hamsub_gm.toml and hamsub_trimdac.toml | 70 s, 9 s, 4 s and 5 s of wall time | once |
 
-Run CI took 1257 s (21.0 min) of wall time, alone on the machine. `signoff run signoff/hamsub.toml` took 1114 s for
-its rows, most of it the three path runs, which run side by side with the calibration and flash samples. The
-previous release's run CI took 1194 s on the same kind of machine in another session; the two ramps of the cal
-bench cost about 6 percent more CPU a sample (Calibration logic). The CPU
-of the benches that the drawn transconductor touches is under Drawn transconductor (run U1, one percent more).
+Run CI took 1212 s (20.2 min) of wall time, alone on the machine, with 8055 s of CPU (user plus system). `signoff
+run signoff/hamsub.toml` took 1036 s for its rows, most of it the three path runs, which run side by side with the
+calibration and flash samples. The CPU of the benches that the drawn transconductor touches is under Drawn
+transconductor (run U1, one percent more).
 
 The three benches that make up most of CI's work were measured before and after the changes of the previous release, on
 one 8-core machine in one earlier session (2026-12-22), each time with the before and after runs side by side:

@@ -24,9 +24,9 @@ The flash input has a full scale of 375 mVpp differential, so 1 LSB is 23.4 mV. 
 | rfp, rfn | in | RF, 100 ohm differential termination to vcm, about 250 mVpp at the pins |
 | lop, lon | in | complementary 375 MHz LO, 0 to vdd |
 | clk | in | 500 MHz sample clock, 0 to vdd |
-| vrefp, vrefn | in | 0.89375 V and 0.70625 V from sources of at most 2 ohm |
+| vrefp, vrefn | in | 0.89375 V and 0.70625 V from sources of at most 2 ohm; vrefn also sets the trim DAC's unit current |
 | ibias_flash | in | 20 uA into the flash bias diode |
-| ibias_trim | in | 10 uA into the trim DAC bias diode |
+| ibias_trim | in | 10 uA into the bias diode of the trim DAC's reference loop |
 | bias_code2..0 | in | filter bias code, 100 nominal, chosen once per part in the tuning mode |
 | trim4..0, trim_half, cal_short | in | from hamsub_cal |
 | rst_n | in | encoder and calibration reset, active low |
@@ -50,32 +50,34 @@ Each figure is the worst point at its corner unless the row takes a mean. Figure
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Taken as | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | path.sndr_db | at least 21 dB | 23.56 |  |  |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| function | path.signal_dbfs | -2.94 to -0.94 dBFS | -2.006 | -2.425 | -2.02 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| sndr | path.sndr_db | at least 21 dB | 23.56 | 22.39 | 23.54 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| thd | thd.thd_dbc | at most -30 dBc | -42.47 | -41.12 | -44.39 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| fc | filter.f3db_mhz | 93.75 to 156.25 MHz | 114.9 | 94.63 | 139 | worst over temp -20, 27, 85 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| rejection | filter.rej375_db | at least 22 dB | 28.12 | 33.25 | 23.23 | worst over temp -20, 27, 85 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| function_tt | path.sndr_db | at least 21 dB | 23.49 |  |  |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| function | path.signal_dbfs | -2.94 to -0.94 dBFS | -2.051 | -2.429 | -2.041 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| sndr | path.sndr_db | at least 21 dB | 23.49 | 22.48 | 23.56 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| thd | thd.thd_dbc | at most -30 dBc | -42.47 | -40.83 | -44.3 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| fc | filter.f3db_mhz | 93.75 to 156.25 MHz | 115.3 | 94.84 | 139.8 | worst over temp -20, 27, 85 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| rejection | filter.rej375_db | at least 22 dB | 28.11 | 33.23 | 23.2 | worst over temp -20, 27, 85 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
 | comp_offset | flash.offset_mv | at most 4 mV | 2.878 |  |  | mean of 12 samples | extracted array | met | S |
-| residual_offset | cal.residual_mv | at most 4 mV | 0.5269 | 1.338 | 0.698 | worst of 5 samples | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| residual_offset | cal.residual_mv | at most 4 mV | 1.093 | 1.359 | 1.072 | worst of 5 samples | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
 | cal_cycles | cal.cal_cycles | at most 256 cycles | 72 | 72 | 72 | worst of 5 samples | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| power | path.power_mw | at most 28 mW | 24.03 |  |  |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| model | path.model_error_db | at most 1.5 dB | 0.7052 | 0.493 | 0.6173 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| cmfb_stability | stability.phase_margin_deg | at least 45 deg | 58.81 | 63.06 | 57.28 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
-| startup | startup.settle_ns | at most 200 ns | 136.3 | 63.3 | 173.5 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| power | path.power_mw | at most 28 mW | 24.08 |  |  |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| model | path.model_error_db | at most 1.5 dB | 0.6312 | 0.4812 | 0.7064 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| cmfb_stability | stability.phase_margin_deg | at least 45 deg | 58.92 | 64 | 57.52 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| startup | startup.settle_ns | at most 200 ns | 136.5 | 63.9 | 173.5 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
 | logic_bench | logic.failures | at most 0 cases | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | logic_reset | reset.unknown_outputs | at most 0 bits | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 0.2745 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.0909 |  |  |  | RTL and flow, no SPICE netlist | met | S |
 | flow_violations | flow.route_violations | at most 0 markers | 0 |  |  |  | RTL and flow, no SPICE netlist | met | S |
-| sndr_stretch (stretch) | path.sndr_db | at least 23 dB | 23.56 | 22.39 | 23.54 |  | schematic, array and transconductor and trim DAC extracted | missed on the schematic (stretch) | S |
+| sndr_stretch (stretch) | path.sndr_db | at least 23 dB | 23.49 | 22.48 | 23.56 |  | schematic, array and transconductor and trim DAC extracted | missed on the schematic (stretch) | S |
 | comp_offset_stretch (stretch) | flash.offset_mv | at most 3 mV | 2.878 |  |  | mean of 12 samples | extracted array | met (stretch) | S |
 | preamp_pole | preamp.pole_mhz | at least 170 MHz | 200 | 203.1 | 200.8 |  | extracted array | met | S |
 | preamp_gain_mid_tt | preamp.gain_mid | at least 5 | 5.58 |  |  |  | extracted array | met | S |
 | preamp_gain_end | preamp.gain_end | at least 3 | 5.152 | 5.174 | 4.949 |  | extracted array | met | S |
 | preamp_gain_end_tt | preamp.gain_end | at least 4 | 5.152 |  |  |  | extracted array | met | S |
+| trim_span | trim_span.span_mv | at least 62 mV | 67.6 | 74.61 | 65.92 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| trimdac_loop | trim_span.loop_margin_deg | at least 45 deg | 73.05 | 76.6 | 70.7 |  | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
 | encoder_bubble | encoder.encoder_error_lsb | at most 1 LSB | 1 |  |  |  | schematic | met on the schematic | S |
-| startup_low_supply | startup.settle_ns | at most 200 ns | 148.5 |  | 189.1 | at vdd 1.08 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
+| startup_low_supply | startup.settle_ns | at most 200 ns | 148.7 |  | 189.1 | at vdd 1.08 | schematic, array and transconductor and trim DAC extracted | met on the schematic | S |
 
 ## Drawn array
 
@@ -100,13 +102,21 @@ The transconductor unit (hamsub_gm) is drawn from the kit's PCells, and the filt
 
 ## Drawn trim DAC
 
-The trim DAC (hamsub_trimdac) is drawn from the kit's PCells, its unit sinks, half unit and reference diodes in one common-centroid array. In run D the DRC passed and the LVS passed, and its area is 9587 um2. Its row takes the largest error of the 31 code steps and of the half step, in mean steps.
+The trim DAC (hamsub_trimdac) is drawn from the kit's PCells, its unit sinks, half unit and reference diodes in one common-centroid array, with its reference current loop beside them. In run D the DRC passed and the LVS passed, and its area is 15119 um2. Its row takes the largest error of the 31 code steps and of the half step, in mean steps.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Taken as | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| trimdac_step | trimdac.step_error | at most 0.5 | 0.2197 | 0.2457 | 0.188 | worst of 10 samples | extracted trim DAC | met | D |
+| trimdac_step | trimdac.step_error | at most 0.5 | 0.2201 | 0.2549 | 0.1898 | worst of 10 samples | extracted trim DAC | met | D |
 
-![Drawn trim DAC, switches and capacitor below the array](plots/trimdac_layout.png)
+The unit current follows 1/R of an rppd resistor, as the filter's gm does, so the step at the flash input holds over the corners. The trim_span bench of run S reads outp - outn of the front end (mixer, filter at code 100, trim DAC and array as load) at codes 00000 and 11111 with the half unit off:
+
+| Corner | Span, 00000 to 11111 | Mean step |
+|---|---|---|
+| tt | 67.6 mV (+-33.8 mV) | 2.181 mV |
+| ss_cold | 74.6 mV (+-37.3 mV) | 2.407 mV |
+| ff_hot | 65.9 mV (+-33.0 mV) | 2.127 mV |
+
+![Drawn trim DAC, switches and bias capacitor below the array, reference loop at the right](plots/trimdac_layout.png)
 
 ## Tuning mode
 
@@ -114,16 +124,16 @@ The filter's static bias code (bias_code2..0) scales its bias current from 4/8 t
 
 | Code | Current | tt -20 C | tt 27 C | tt 85 C | ss_cold -20 C | ss_cold 27 C | ss_cold 85 C | ff_hot -20 C | ff_hot 27 C | ff_hot 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 000 | 4/8 | 76.3 / 39.4 | 79.3 / 38.6 | 79.5 / 38.4 | 61.3 / 45.9 | 64.5 / 44.5 | 65.6 / 43.7 | 91.8 / 33.6 | 94.2 / 33.3 | 93.1 / 33.4 |
-| 001 | 5/8 | 87.8 / 35.8 | 90.2 / 35.2 | 89.8 / 35.1 | 71.1 / 42.1 | 74.0 / 40.8 | 74.3 / 40.2 | 106.0 / 30.2 | 106.8 / 30.0 | 104.8 / 30.3 |
-| 010 | 6/8 | 98.0 / 32.9 | 100.1 / 32.4 | 99.0 / 32.5 | 79.7 / 38.9 | 82.3 / 37.9 | 81.9 / 37.5 | 117.9 / 27.5 | 118.2 / 27.4 | 115.2 / 27.8 |
-| 011 | 7/8 | 107.5 / 30.4 | 109.2 / 30.1 | 107.3 / 30.3 | 87.6 / 36.3 | 90.0 / 35.4 | 88.7 / 35.2 | **128.8 / 25.2** | **128.6 / 25.2** | **124.8 / 25.8** |
-| 100 | 8/8 | 116.2 / 28.4 | 117.6 / 28.1 | 114.9 / 28.4 | 94.8 / 34.1 | 96.8 / 33.4 | 94.6 / 33.2 | 139.0 / 23.2 | 138.2 / 23.4 | 133.5 / 24.0 |
-| 101 | 9/8 | **124.7 / 26.6** | **125.7 / 26.4** | **122.0 / 26.7** | 101.6 / 32.2 | 103.4 / 31.6 | 99.9 / 31.5 | 148.7 / 21.5 | 147.2 / 21.7 | 141.7 / 22.4 |
-| 110 | 10/8 | 132.7 / 25.0 | 133.2 / 24.9 | 128.5 / 25.2 | 108.0 / 30.5 | 109.4 / 30.0 | 104.1 / 30.0 | 157.8 / 20.0 | 155.6 / 20.3 | 149.3 / 20.9 |
-| 111 | 11/8 | 140.4 / 23.5 | 140.3 / 23.5 | 134.2 / 23.9 | **114.1 / 29.0** | **115.2 / 28.5** | **107.0 / 28.7** | 166.4 / 18.7 | 163.5 / 19.1 | 156.1 / 19.7 |
+| 000 | 4/8 | 76.6 / 39.4 | 79.5 / 38.6 | 79.8 / 38.3 | 61.4 / 45.9 | 64.7 / 44.5 | 65.8 / 43.6 | 92.4 / 33.6 | 94.8 / 33.2 | 93.7 / 33.4 |
+| 001 | 5/8 | 88.0 / 35.8 | 90.5 / 35.1 | 90.1 / 35.1 | 71.1 / 42.1 | 74.1 / 40.8 | 74.6 / 40.2 | 106.7 / 30.2 | 107.5 / 30.0 | 105.5 / 30.3 |
+| 010 | 6/8 | 98.1 / 32.9 | 100.4 / 32.4 | 99.3 / 32.5 | 79.8 / 38.9 | 82.5 / 37.9 | 82.2 / 37.5 | 118.6 / 27.4 | 118.9 / 27.3 | 115.9 / 27.8 |
+| 011 | 7/8 | 107.6 / 30.4 | 109.5 / 30.1 | 107.7 / 30.3 | 87.6 / 36.3 | 90.2 / 35.4 | 89.0 / 35.2 | **129.6 / 25.1** | **129.3 / 25.2** | **125.5 / 25.7** |
+| 100 | 8/8 | 116.4 / 28.4 | 118.0 / 28.1 | 115.3 / 28.4 | 94.8 / 34.2 | 97.1 / 33.4 | 95.0 / 33.2 | 139.8 / 23.2 | 138.9 / 23.3 | 134.2 / 23.9 |
+| 101 | 9/8 | **124.9 / 26.6** | **126.1 / 26.4** | **122.5 / 26.7** | 101.7 / 32.2 | 103.6 / 31.6 | 100.3 / 31.5 | 149.5 / 21.5 | 148.0 / 21.7 | 142.5 / 22.3 |
+| 110 | 10/8 | 133.0 / 25.0 | 133.6 / 24.9 | 129.0 / 25.2 | 108.1 / 30.5 | 109.7 / 30.0 | 104.6 / 30.0 | 158.6 / 20.0 | 156.4 / 20.3 | 150.1 / 20.9 |
+| 111 | 11/8 | 140.7 / 23.5 | 140.7 / 23.5 | 134.8 / 23.8 | **114.2 / 29.0** | **115.5 / 28.5** | **107.6 / 28.7** | 167.2 / 18.7 | 164.3 / 19.0 | 157.0 / 19.6 |
 
-The chosen codes are 101 at tt, 111 at ss_cold, 011 at ff_hot. On them fc stays within 107.0 MHz (ss_cold, 85 C) and 128.8 MHz (ff_hot, -20 C), with at least 25.16 dB of rejection (ff_hot, -20 C). Against 110 to 140 MHz with 22 dB of rejection this is missed: fc 107.0 MHz under 110 MHz.
+The chosen codes are 101 at tt, 111 at ss_cold, 011 at ff_hot. On them fc stays within 107.6 MHz (ss_cold, 85 C) and 129.6 MHz (ff_hot, -20 C), with at least 25.13 dB of rejection (ff_hot, -20 C). Against 110 to 140 MHz with 22 dB of rejection this is missed: fc 107.6 MHz under 110 MHz.
 
 ![fc against bias code](plots/tune_fc.png)
 
@@ -133,19 +143,19 @@ These are model figures, fitted at each corner to the block runs of the model be
 
 | Figure | Unit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| SNDR, path record (15 of 128), noiseless | dB | 22.86 | 22.88 | 22.92 | M |
-| SNDR, long record, noiseless | dB | 22.75 | 22.83 | 22.81 | M |
-| SNDR, long record, with noise | dB | 22.72 | 22.81 | 22.79 | M |
-| Tone level, long record | dBFS | -2.36 | -2.34 | -2.32 | M |
-| SNDR over comparator offset draws, mean | dB | 22.47 | 22.50 | 22.50 | M |
-| SNDR over comparator offset draws, worst | dB | 21.37 | 21.77 | 21.40 | M |
+| SNDR, path record (15 of 128), noiseless | dB | 22.86 | 22.96 | 22.86 | M |
+| SNDR, long record, noiseless | dB | 22.74 | 22.81 | 22.80 | M |
+| SNDR, long record, with noise | dB | 22.72 | 22.80 | 22.78 | M |
+| Tone level, long record | dBFS | -2.36 | -2.32 | -2.32 | M |
+| SNDR over comparator offset draws, mean | dB | 22.48 | 22.50 | 22.49 | M |
+| SNDR over comparator offset draws, worst | dB | 21.42 | 21.74 | 21.51 | M |
 | DNL, largest | LSB | 0.019 | 0.016 | 0.019 | M |
-| INL, largest | LSB | 0.051 | 0.105 | 0.038 | M |
-| Offset spur | dBFS | -56.36 | -49.59 | -50.57 | M |
-| DC at the flash input after calibration | mV | -0.62 | 1.69 | -0.25 | M |
-| Noise at the flash input, mixer and filter | mV rms | 0.269 | 0.251 | 0.286 | M |
+| INL, largest | LSB | 0.050 | 0.105 | 0.038 | M |
+| Offset spur | dBFS | -61.49 | -48.14 | -53.37 | M |
+| DC at the flash input after calibration | mV | -0.80 | -0.11 | -0.46 | M |
+| Noise at the flash input, mixer and filter | mV rms | 0.270 | 0.252 | 0.287 | M |
 | Noise of the comparator preamp, input-referred | mV rms | 0.276 | 0.249 | 0.319 | M |
-| Filter -3 dB frequency, fitted | MHz | 118.40 | 95.25 | 133.86 | M |
+| Filter -3 dB frequency, fitted | MHz | 118.72 | 95.33 | 134.55 | M |
 
 ## Calibration logic
 

@@ -2,7 +2,7 @@
 
 These pictures are generated, and each is written again by the command in its row. The eight pictures of the
 datasheet were written by `make datasheet` from the records of run CI in the README (`bash .ci/run` on a clean
-clone of commit d2397dd, drawn array, transconductor units and trim DAC extracted) and from the block runs of
+clone of commit 3bc093f, drawn array, transconductor units and trim DAC extracted) and from the block runs of
 `make model` and the sweep of `make tune` in that clone (runs M and T).
 
 | Picture | Generator | Record |
@@ -17,7 +17,7 @@ clone of commit d2397dd, drawn array, transconductor units and trim DAC extracte
 | trimdac_layout.png | `tools/plot_layout.py` at 800 by 500 pixels, run by `make datasheet` and by `make trimdac-layout` | build/layout/hamsub_trimdac.gds, drawn by `make trimdac-gds` |
 | tune_fc.png | `tools/plot_tune.py`, run by `make datasheet` | build/tune/spec/tune/CORNER_temp_TEMP/run.log, the tune bench at tt, ss_cold and ff_hot and at -20, 27 and 85 C from `make tune` |
 
-The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.56 dB at -2.01 dBFS. The calibration
+The spectrum shows the 58.59375 MHz tone after calibration, with SNDR 23.49 dB at -2.05 dBFS. The calibration
 trace shows the trim code through the binary search and the flash-input voltage, which settles within one step of
 zero and then follows the residual-offset ramp after cal_done (dashed line).
 
@@ -33,9 +33,11 @@ The transconductor picture shows the pmos row inside its n-well ring at the top,
 nmos row inside its substrate ring at the bottom left, with the tails, the input pair and the triode devices
 from left to right.
 
-The trim DAC picture shows the unit array with its dummy rows at the top, the metal 5 bus columns at its left
-and right, the switch row below the array at the left and the bias capacitor below it at the right, inside the
-substrate and n-well rings.
+The trim DAC picture shows the unit array with its dummy rows at the top left, the metal 5 bus columns at its
+left and right, the switch row below the array at the left and the bias capacitor below it at the right. Right of
+the bus columns stands the reference loop: the Miller capacitor at the top, the folded reference resistor and the
+nulling resistor in the middle, and the OTA and PMOS pair at the bottom, all inside the substrate and n-well
+rings.
 
 The last eight pictures belong to the datasheet, and `make datasheet` writes them again together with it from the
 last recorded runs. It runs no simulation, and it fails with the name of the missing run when a record is absent.
