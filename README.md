@@ -36,7 +36,7 @@ deterministic, so `signoff sim` gives the same figures. `doc/datasheet.md` gives
 
 | Run | What was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone of commit 3bc093f with an empty HOME, alone on an 8-core machine: 290 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1212 s |
+| CI | `bash .ci/run` on a clean clone of commit 3bc093f with an empty HOME, alone on an 8-core machine: 290 Python tests passed, and `signoff run` ended SIGNOFF PASS on signoff/hamsub.toml, signoff/hamsub_flash.toml, signoff/hamsub_gm.toml and signoff/hamsub_trimdac.toml, in 1212 s. The same run on commit 764fd0e, which changes documents only, passed the same 290 tests and gave the same values.csv in all four configurations, alone on the machine in 1635 s with 11149 s of CPU against 8055 s, so the machine ran the same work slower then |
 | M | `make -j3 model` in the clone of run CI after it: `signoff sim signoff/hamsub.toml model --corner CORNER` at tt, ss_cold and ff_hot, then `python3 -m model` on the three run folders; 559 s of CPU and 199 s of wall time |
 | T | `make tune` in the same clone after run M, alone on the machine (see Tuning mode) |
 
